@@ -1,0 +1,75 @@
+"""Decks of the command benches: the kit header and cells from signoff, the
+levels above the leaf blocks, the bench circuit and its control section."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from kinvo.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ("spice/kinvo_core.sp", "spice/kinvo_analog.sp", "spice/kinvo.sp")
+BENCH_PARTS = ("spice/ibias_src.sp",)
+BOLTZMANN = 1.380649e-23
+
+
+class Corner:
+    """The corner and sample that signoff runs this command for."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.folder = Path(environ["SIGNOFF_DIR"])
+        except (KeyError, ValueError) as error:
+            raise MeasureError(f"not run by signoff: {error}") from error
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+    @property
+    def kelvin(self):
+        return self.temp + 273.15
+
+
+def levels():
+    text = "\n".join((ROOT / name).read_text() for name in LEVELS + BENCH_PARTS)
+    return re.sub(r"\$ROOT\b", str(ROOT), text)
+
+
+def tank_noise(corner, rp_ohm, step):
+    """Sigma of a white current whose density across the tank is 4kT/Rp, sampled every step."""
+    density = 4 * BOLTZMANN * corner.kelvin / rp_ohm
+    return (density / (2 * step)) ** 0.5
+
+
+def run(corner, name, body, control):
+    """Write NAME.sp in the run folder, simulate it and return the folder."""
+    text = "\n".join([
+        f"kinvo {name} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        levels(),
+        body,
+        ".control",
+        "set num_threads=1",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name],
+        cwd=corner.folder, capture_output=True, text=True,
+    )
+    log = corner.folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    fatal = [line for line in (result.stdout + result.stderr).splitlines()
+             if re.search(r"(?i)\berror\b|failed|singular|timestep too small", line)]
+    if result.returncode != 0 or fatal:
+        raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(fatal[:3])}")
+    return corner.folder

@@ -1,0 +1,241 @@
+"""Command benches that need the code nearest 2.44 GHz at VTUNE 0.9 V: wake and push.
+
+The code is searched in two steps. The small-signal resonance of the analog
+macro is found for every code from an AC run at its operating point, and the
+transient run at the best code gives the ratio of the large-signal frequency
+to that resonance. The code is chosen again with the ratio applied, and the
+transient is repeated only when the choice moves.
+"""
+
+import sys
+
+import numpy as np
+
+from kinvo import measure
+from kinvo.deck import Corner, run, tank_noise
+
+TARGET = 2.44e9
+VTUNE = 0.9
+VVARB = 1.65
+STEP = 4e-12
+RP_DIFF = 250.0
+CODES = range(8)
+
+
+def code_sources(code):
+    lines = []
+    for bit in range(3):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append(f"vcode{bit} code{bit}_src 0 {level}")
+        lines.append(f"rcode{bit} code{bit}_src code{bit} 1k")
+    return "\n".join(lines)
+
+
+def bias_sources(vdda="{vdd}"):
+    return f"""
+vdda vdda_bus 0 {vdda}
+vmeas_vdda vdda_bus vdda 0
+xibias vdda_bus ibias_out ibias_src
+vmeas_ibias ibias_out ibias 0
+vvarb vvarb_src 0 {VVARB}
+vmeas_vvarb vvarb_src vvarb_in 0
+rvarb vvarb_in vvarb 1k
+vtune vtune_src 0 {VTUNE}
+rtune vtune_src vtune 1k
+ctune vtune 0 10p
+vpsc vpsc 0 {{vdd}}
+xpscp ckp qp vpsc 0 psc_in
+xpscn ckn qn vpsc 0 psc_in
+xcoil tankp tankn vdda coil
+"""
+
+
+def seed(corner):
+    sigma = tank_noise(corner, RP_DIFF, STEP)
+    return f"inoise tankp tankn dc 0 trrandom(2 {STEP} 0 {sigma:.4g} 0)"
+
+
+def analog_enable():
+    return """
+ven en_src 0 {vdd}
+ren en_src en 1k
+venb enb_src 0 0
+renb enb_src enb 1k
+vclk clk 0 0
+vclken clken 0 0
+xdut tankp tankn vdda 0 ibias en enb vtune vvarb code0 code1 code2 clk clken det ckp ckn kinvo_analog
+"""
+
+
+def resonances(corner):
+    """Small-signal differential resonance of the analog macro for every code."""
+    body = "\n".join([
+        bias_sources(),
+        analog_enable(),
+        ".param b0=0 b1=0 b2=0",
+        "vcode0 code0 0 {b0*vdd}",
+        "vcode1 code1 0 {b1*vdd}",
+        "vcode2 code2 0 {b2*vdd}",
+        "iac tankp tankn dc 0 ac 1",
+    ])
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for code in CODES:
+        control += [
+            f"alterparam b0={code & 1}",
+            f"alterparam b1={code >> 1 & 1}",
+            f"alterparam b2={code >> 2 & 1}",
+            "reset",
+            "ac lin 1401 1.8g 3.2g",
+            "let zdiff = mag(v(tankp) - v(tankn))",
+            f"wrdata ac_code{code}.dat zdiff",
+        ]
+    folder = run(corner, "search", body, "\n".join(control))
+    found = []
+    for code in CODES:
+        data = measure.load(folder / f"ac_code{code}.dat")
+        found.append(peak(data["frequency"], data["zdiff"]))
+    return np.array(found)
+
+
+def peak(freq, mag):
+    index = int(np.argmax(mag))
+    if index in (0, len(mag) - 1):
+        raise measure.MeasureError("no resonance inside the AC sweep")
+    left, middle, right = mag[index - 1:index + 2]
+    offset = 0.5 * (left - right) / (left - 2 * middle + right)
+    return freq[index] + offset * (freq[index + 1] - freq[index])
+
+
+def nearest(resonance, ratio):
+    return int(np.argmin(np.abs(resonance * ratio - TARGET)))
+
+
+def searched(corner, transient):
+    """Run transient(code) at the code nearest the target; it returns (figures, frequency in Hz)."""
+    resonance = resonances(corner)
+    code = nearest(resonance, 1.0)
+    tried = {}
+    while code not in tried:
+        tried[code] = transient(code)
+        ratio = tried[code][1] / resonance[code]
+        code = nearest(resonance, ratio)
+    figures = dict(tried[code][0])
+    figures["code"] = code
+    figures["f_ac_mhz"] = resonance[code] * 1e-6
+    figures["f_ratio"] = tried[code][1] / resonance[code]
+    return figures
+
+
+# wake
+
+def wake(corner, tail=150e-9, limit=700e-9):
+    half = corner.vdd / 2
+    t_enable = 10e-9
+
+    def transient(code):
+        body = "\n".join([
+            bias_sources(),
+            code_sources(code),
+            "vddd vddd 0 {vdd}",
+            f"ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 100e-12} {{vdd}})",
+            "ren en_src en 50",
+            "vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 15.525n 31.25n)",
+            "rclk clk_src clk_ref 50",
+            "cready ready 0 10f",
+            "ctimeout timeout 0 10f",
+            seed(corner),
+            "xdut vdda 0 vddd en clk_ref ibias vvarb vtune code0 code1 code2 tankp tankn ckp ckn ready timeout kinvo",
+        ])
+        control = f"""
+set wr_singlescale
+set wr_vecnames
+save v(ckp) v(en) v(ready) v(timeout) i(vmeas_vdda) i(vmeas_ibias)
+stop when v(ready) > {half}
+tran 1p {limit} 0 {STEP}
+let tready = time[length(time) - 1]
+if tready < {limit * 0.999}
+  delete all
+  let tend = tready + {tail}
+  stop when time > $&tend
+  resume
+end
+wrdata wake_code{code}.dat v(ckp) v(en) v(ready) v(timeout) i(vmeas_vdda) i(vmeas_ibias)
+"""
+        folder = run(corner, f"wake_code{code}", body, control)
+        data = measure.load(folder / f"wake_code{code}.dat")
+        time = data["time"]
+        figures = measure.wake(time, data["v(ckp)"] - half, data["v(en)"], data["v(ready)"], corner.vdd, tail)
+        t_ready = t_enable + figures["t_ready_ns"] * 1e-9
+        window = time >= t_ready
+        current = -(data["i(vmeas_vdda)"] + data["i(vmeas_ibias)"])
+        figures["idd_ma"] = np.trapezoid(current[window], time[window]) / (time[-1] - t_ready) * 1e3
+        figures["timeout"] = float(np.max(data["v(timeout)"]) > half)
+        return figures, figures["fout_mhz"] * 1e6
+
+    return searched(corner, transient)
+
+
+# push
+
+def push(corner, settle=60e-9, start=150e-9):
+    step = 0.1 if corner.vdd + 0.1 <= 1.98 + 1e-9 else -0.1
+    after = corner.vdd + step
+    t_step = start
+
+    def transient(code):
+        stop = t_step + settle + 10e-9
+        vdda = f"pwl(0 {{vdd}} {t_step} {{vdd}} {t_step + 1e-9} {after:.3f})"
+        body = "\n".join([
+            bias_sources(vdda),
+            code_sources(code),
+            "ven en_src 0 {vdd}",
+            "ren en_src en 1k",
+            "venb enb_src 0 0",
+            "renb enb_src enb 1k",
+            "vclk clk 0 0",
+            "vclken clken 0 0",
+            seed(corner),
+            "xdut tankp tankn vdda 0 ibias en enb vtune vvarb code0 code1 code2 clk clken det ckp ckn kinvo_analog",
+        ])
+        control = f"""
+set wr_singlescale
+set wr_vecnames
+save v(tankp) v(tankn)
+tran 1p {stop} 0 {STEP}
+let vdiff = v(tankp) - v(tankn)
+wrdata push_code{code}.dat vdiff
+"""
+        folder = run(corner, f"push_code{code}", body, control)
+        data = measure.load(folder / f"push_code{code}.dat")
+        time, diff = data["time"], data["vdiff"]
+        f_before = measure.frequency_before(time, diff, t_step)
+        f_after = measure.frequency_before(time, diff, stop)
+        figures = {
+            "push_mhz_v": measure.pushing(f_before, f_after, corner.vdd, after),
+            "f_before_mhz": f_before * 1e-6,
+            "f_after_mhz": f_after * 1e-6,
+            "vdda_after_v": after,
+        }
+        return figures, f_before
+
+    return searched(corner, transient)
+
+
+BENCHES = {"wake": wake, "push": push}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m kinvo.wake {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        corner = Corner()
+        measure.print_figures(BENCHES[argv[1]](corner))
+    except measure.MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
