@@ -12,70 +12,36 @@ import sys
 import numpy as np
 
 from kinvo import measure
-from kinvo.deck import Corner, run, tank_noise
+from kinvo.deck import ROOT, Corner, run, tank_noise
 
 TARGET = 2.44e9
 VTUNE = 0.9
-VVARB = 1.65
 STEP = 4e-12
+NOISE_STEP = 40e-12
 RP_DIFF = 250.0
 CODES = range(8)
 
 
-def code_sources(code):
-    lines = []
-    for bit in range(3):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"vcode{bit} code{bit}_src 0 {level}")
-        lines.append(f"rcode{bit} code{bit}_src code{bit} 1k")
-    return "\n".join(lines)
+def params(code=4, vtune=VTUNE, ton=1e-9, tpush=1.0, dpush=0.0):
+    bits = " ".join(f"b{bit}={code >> bit & 1}" for bit in range(3))
+    return (f".param vtune={vtune} ton={ton} tpush={tpush} dpush={dpush} {bits}\n"
+            f".include {ROOT}/benches/fixture.sp")
 
 
-def bias_sources(vdda="{vdd}"):
-    return f"""
-vdda vdda_bus 0 {vdda}
-vmeas_vdda vdda_bus vdda 0
-xibias vdda_bus ibias_out ibias_src
-vmeas_ibias ibias_out ibias 0
-vvarb vvarb_src 0 {VVARB}
-vmeas_vvarb vvarb_src vvarb_in 0
-rvarb vvarb_in vvarb 1k
-vtune vtune_src 0 {VTUNE}
-rtune vtune_src vtune 1k
-ctune vtune 0 10p
-vpsc vpsc 0 {{vdd}}
-xpscp ckp qp vpsc 0 psc_in
-xpscn ckn qn vpsc 0 psc_in
-xcoil tankp tankn vdda coil
-"""
+def analog(corner):
+    return f"{seed(corner)}\n.include {ROOT}/benches/analog_on.sp"
 
 
 def seed(corner):
-    sigma = tank_noise(corner, RP_DIFF, STEP)
-    return f"inoise tankp tankn dc 0 trrandom(2 {STEP} 0 {sigma:.4g} 0)"
-
-
-def analog_enable():
-    return """
-ven en_src 0 {vdd}
-ren en_src en 1k
-venb enb_src 0 0
-renb enb_src enb 1k
-vclk clk 0 0
-vclken clken 0 0
-xdut tankp tankn vdda 0 ibias en enb vtune vvarb code0 code1 code2 clk clken det ckp ckn kinvo_analog
-"""
+    sigma = tank_noise(corner, RP_DIFF, NOISE_STEP)
+    return f"inoise tankp tankn dc 0 trrandom(2 {NOISE_STEP} 0 {sigma:.4g} 0)"
 
 
 def resonances(corner):
     """Small-signal differential resonance of the analog macro for every code."""
     body = "\n".join([
-        bias_sources(),
-        analog_enable(),
-        ".param b0=0 b1=0 b2=0",
-        "vcode0 code0 0 {b0*vdd}",
-        "vcode1 code1 0 {b1*vdd}",
-        "vcode2 code2 0 {b2*vdd}",
+        params(),
+        f".include {ROOT}/benches/analog_on.sp",
         "iac tankp tankn dc 0 ac 1",
     ])
     control = ["set wr_singlescale", "set wr_vecnames"]
@@ -134,8 +100,7 @@ def wake(corner, tail=150e-9, limit=700e-9):
 
     def transient(code):
         body = "\n".join([
-            bias_sources(),
-            code_sources(code),
+            params(code),
             "vddd vddd 0 {vdd}",
             f"ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 100e-12} {{vdd}})",
             "ren en_src en 50",
@@ -167,7 +132,7 @@ wrdata wake_code{code}.dat v(ckp) v(en) v(ready) v(timeout) i(vmeas_vdda) i(vmea
         figures = measure.wake(time, data["v(ckp)"] - half, data["v(en)"], data["v(ready)"], corner.vdd, tail)
         t_ready = t_enable + figures["t_ready_ns"] * 1e-9
         window = time >= t_ready
-        current = -(data["i(vmeas_vdda)"] + data["i(vmeas_ibias)"])
+        current = data["i(vmeas_vdda)"] + data["i(vmeas_ibias)"]
         figures["idd_ma"] = np.trapezoid(current[window], time[window]) / (time[-1] - t_ready) * 1e3
         figures["timeout"] = float(np.max(data["v(timeout)"]) > half)
         return figures, figures["fout_mhz"] * 1e6
@@ -184,19 +149,7 @@ def push(corner, settle=60e-9, start=150e-9):
 
     def transient(code):
         stop = t_step + settle + 10e-9
-        vdda = f"pwl(0 {{vdd}} {t_step} {{vdd}} {t_step + 1e-9} {after:.3f})"
-        body = "\n".join([
-            bias_sources(vdda),
-            code_sources(code),
-            "ven en_src 0 {vdd}",
-            "ren en_src en 1k",
-            "venb enb_src 0 0",
-            "renb enb_src enb 1k",
-            "vclk clk 0 0",
-            "vclken clken 0 0",
-            seed(corner),
-            "xdut tankp tankn vdda 0 ibias en enb vtune vvarb code0 code1 code2 clk clken det ckp ckn kinvo_analog",
-        ])
+        body = "\n".join([params(code, tpush=t_step, dpush=step), analog(corner)])
         control = f"""
 set wr_singlescale
 set wr_vecnames

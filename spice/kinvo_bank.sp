@@ -1,0 +1,83 @@
+* kinvo_bank: fixed centring caps and 3-bit switched mim bank
+* mos junctions: ad = as = 0.29*w and pd = ps = 2*(w + 0.29*nf), fingers sharing diffusion
+* bank mims are 11.43 um squares (0.268 pf), repeated per bit so every step keeps the same edge ratio
+
+.subckt kinvo_bank TANKP TANKN CODE0 CODE1 CODE2 EN ENB VDDA VSSA
+
+* fixed centring caps
+* bottom plates sit on vssa, so they need no bottom-plate load
+xfp1 TANKP VSSA sky130_fd_pr__cap_mim_m3_1 w=21.02 l=21.02 $ half of the 1.80 pf centring cap
+xfp2 TANKP VSSA sky130_fd_pr__cap_mim_m3_1 w=21.02 l=21.02 $ half of the 1.80 pf centring cap
+xfn1 TANKN VSSA sky130_fd_pr__cap_mim_m3_1 w=21.02 l=21.02 $ half of the 1.80 pf centring cap
+xfn2 TANKN VSSA sky130_fd_pr__cap_mim_m3_1 w=21.02 l=21.02 $ half of the 1.80 pf centring cap
+
+* code drivers
+xna0 CODE0 EN VSSA VSSA VDDA VDDA onb0 sky130_fd_sc_hd__nand2_1
+xna1 CODE1 EN VSSA VSSA VDDA VDDA onb1 sky130_fd_sc_hd__nand2_1
+xna2 CODE2 EN VSSA VSSA VDDA VDDA onb2 sky130_fd_sc_hd__nand2_1
+xin0 onb0 VSSA VSSA VDDA VDDA on0 sky130_fd_sc_hd__inv_2
+xin1 onb1 VSSA VSSA VDDA VDDA on1 sky130_fd_sc_hd__inv_2
+xin2 onb2 VSSA VSSA VDDA VDDA on2 sky130_fd_sc_hd__inv_4
+xor0 CODE0 ENB VSSA VSSA VDDA VDDA offb0 sky130_fd_sc_hd__or2_1
+xor1 CODE1 ENB VSSA VSSA VDDA VDDA offb1 sky130_fd_sc_hd__or2_1
+xor2 CODE2 ENB VSSA VSSA VDDA VDDA offb2 sky130_fd_sc_hd__or2_1
+cw0 on0 VSSA 5f $ wire-load estimate, gate line along the bit
+cw1 on1 VSSA 10f $ wire-load estimate, gate line along the bit
+cw2 on2 VSSA 20f $ wire-load estimate, gate line along the bit
+
+* off-plate bias dividers
+* each divider runs only while its bit is off and the bank is enabled, and holds vdda/2
+* its resistance and the plate resistors settle the plates with a time constant near 50 ns
+* headers use l=0.35 because l=0.15 pfets leak about 50 na/um when off at ff and 85 c
+xh0 top0 offb0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1% of the divider
+xh1 top1 offb1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ twice xh0
+xh2 top2 offb2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ four times xh0
+xrt0 top0 bias0 VSSA sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 9 ua per off unit
+xrb0 bias0 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=100 $ matches xrt0
+xrt1 top1 bias1 VSSA sky130_fd_pr__res_high_po w=0.35 l=50 $ half of bit 0, two units
+xrb1 bias1 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=50 $ matches xrt1
+xrt2 top2 bias2 VSSA sky130_fd_pr__res_high_po w=0.35 l=25 $ quarter of bit 0, four units
+xrb2 bias2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=25 $ matches xrt2
+
+* bit 0, one unit
+xc0p TANKP b0p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc0n TANKN b0n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+cb0p b0p VSSA 5.4f $ estimated bottom-plate load, 2% of the unit
+cb0n b0n VSSA 5.4f $ estimated bottom-plate load, 2% of the unit
+xs0 b0p on0 b0n VSSA sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=211.6 ps=211.6 $ unit q above 40 at ss and 85 c, off cap leaves 0.07 pf
+xg0p b0p on0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ holds the plate at ground, a fifth of xs0
+xg0n b0n on0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ holds the plate at ground, a fifth of xs0
+xr0p bias0 b0p VSSA sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, costs little q when off
+xr0n bias0 b0n VSSA sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, costs little q when off
+
+* bit 1, two units
+xc1p1 TANKP b1p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc1p2 TANKP b1p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc1n1 TANKN b1n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc1n2 TANKN b1n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+cb1p b1p VSSA 10.7f $ estimated bottom-plate load, 2% of two units
+cb1n b1n VSSA 10.7f $ estimated bottom-plate load, 2% of two units
+xs1 b1p on1 b1n VSSA sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ twice xs0
+xg1p b1p on1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ twice xg0p
+xg1n b1n on1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ twice xg0n
+xr1p bias1 b1p VSSA sky130_fd_pr__res_high_po w=0.35 l=15 $ half of xr0p
+xr1n bias1 b1n VSSA sky130_fd_pr__res_high_po w=0.35 l=15 $ half of xr0n
+
+* bit 2, four units
+xc2p1 TANKP b2p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc2p2 TANKP b2p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc2p3 TANKP b2p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc2p4 TANKP b2p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc2n1 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc2n2 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc2n3 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+xc2n4 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
+cb2p b2p VSSA 21.5f $ estimated bottom-plate load, 2% of four units
+cb2n b2n VSSA 21.5f $ estimated bottom-plate load, 2% of four units
+xs2 b2p on2 b2n VSSA sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4 $ four times xs0
+xg2p b2p on2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ four times xg0p
+xg2n b2n on2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ four times xg0n
+xr2p bias2 b2p VSSA sky130_fd_pr__res_high_po w=0.35 l=7.5 $ quarter of xr0p
+xr2n bias2 b2n VSSA sky130_fd_pr__res_high_po w=0.35 l=7.5 $ quarter of xr0n
+
+.ends kinvo_bank
