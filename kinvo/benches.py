@@ -2,6 +2,8 @@
 
 import os
 
+import numpy as np
+
 from kinvo import measure
 
 
@@ -28,3 +30,121 @@ def tune(folder):
 
 
 POSTS["tune"] = tune
+
+
+def amp(folder, enable=1e-9, coil=2e-9):
+    cases = []
+    for bit in (0, 1):
+        for vtune in ("0.2", "1.6"):
+            data = _read(folder, f"amp_b{bit}_v{vtune}.dat")
+            time = data["time"]
+            tankp, tankn = data["v(tankp)"], data["v(tankn)"]
+            diff = tankp - tankn
+            end = time[-1]
+            final = time >= end - 20e-9
+            freq = measure.frequency(time, diff, end - 20e-9)
+            started, _ = measure.start_time(time, diff, enable, 1 / freq)
+            supply = data["isupply"]
+            biased = measure.edge(time, supply, 0.9 * supply[final].mean(), enable)
+            before = (time >= biased - 1e-9) & (time < biased)
+            gate, tail = data["v(xdut.xcore.xpair.gatep)"], data["v(xdut.xcore.tail)"]
+            vargate = data["v(xdut.xcore.xvar.gatep)"]
+            plate_p, plate_n = data["v(xdut.xcore.xbank.b0p)"], data["v(xdut.xcore.xbank.b0n)"]
+            peak = np.argmax(np.where(final, gate, -np.inf))
+            cases.append({
+                "amp_v": measure.amplitude(time, tankp, end - 20e-9, end),
+                "t_start_ns": started * 1e9,
+                "t_bias_ns": (biased - enable) * 1e9,
+                "tank_pf": 2 / ((2 * np.pi * freq) ** 2 * coil) * 1e12,
+                "tail_start_v": tail[before].mean(),
+                "pair_vds_at_gate_peak_v": tankp[peak] - tail[peak],
+                "pair_vgs_at_gate_peak_v": gate[peak] - tail[peak],
+                "pair_vdg_max_v": np.max((tankp - gate)[final]),
+                "pair_vds_max_v": np.max((tankp - tail)[final]),
+                "var_vg_max_v": np.max(vargate[final]),
+                "var_vgs_max_v": np.max((vargate - data["v(vtune)"])[final]),
+                "switch_vd_max_v": np.max(np.maximum(plate_p, plate_n)[final]),
+                "switch_vds_max_v": np.max(np.abs(plate_p - plate_n)[final]),
+            })
+    worst = {"amp_v": min, "tank_pf": min, "tail_start_v": min, "pair_vds_at_gate_peak_v": min}
+    return {name: worst.get(name, max)(case[name] for case in cases) for name in cases[0]}
+
+
+POSTS["amp"] = amp
+
+
+def pd(folder):
+    data = _read(folder, "pd.dat")
+    time = data["time"]
+    idle = time >= time[-1] - 50e-9
+    return {"ipd_ua": np.trapezoid(data["ileak"][idle], time[idle]) / (time[-1] - time[idle][0]) * 1e6}
+
+
+def rewake(folder, cut=200e-9, again=260.1e-9, threshold=0.28):
+    data = _read(folder, "rewake.dat")
+    time, ready, det = data["time"], data["v(ready)"], data["v(xdut.det)"]
+    half = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+    t_ready = measure.edge(time, ready, half, again)
+    t_swing = measure.edge(time, np.abs(data["vdiff"]), 2 * threshold, again)
+    early = time < cut
+    return {
+        "det_at_cut_v": det[early][-1],
+        "ready_at_cut_v": ready[early][-1],
+        "t_rewake_ns": (t_ready - again) * 1e9,
+        "ready_after_swing_ns": (t_ready - t_swing) * 1e9,
+    }
+
+
+POSTS["pd"] = pd
+POSTS["rewake"] = rewake
+
+
+def classc(folder):
+    found = {}
+    for case in ("with", "without"):
+        data = _read(folder, f"classc_{case}.dat")
+        time = data["time"]
+        end = time[-1]
+        window = time >= end - 20e-9
+        found[case] = (
+            measure.amplitude(time, data["vdiff"], end - 20e-9, end),
+            data["i(vmeas_vdda)"][window].mean(),
+        )
+    (with_amp, with_current), (without_amp, without_current) = found["with"], found["without"]
+    return {
+        "gain_db": 20 * np.log10(with_amp / without_amp),
+        "amp_diff_with_v": with_amp,
+        "amp_diff_without_v": without_amp,
+        "current_ratio": with_current / without_current,
+    }
+
+
+POSTS["classc"] = classc
+
+
+def pn(folder, offset=1e6, coil=2e-9, isf_rms_squared=0.5):
+    """Hajimiri-Lee estimate with the stationary noise of the operating point.
+
+    The equivalent tank noise current comes from .noise at the small-signal
+    resonance, the charge swing from the transient amplitude.
+    """
+    impedance = _read(folder, "pn_ac.dat")
+    noise = _read(folder, "pn_noise.dat")
+    tran = _read(folder, "pn_tran.dat")
+    time, diff = tran["time"], tran["vdiff"]
+    end = time[-1]
+    freq = measure.frequency(time, diff, end - 20e-9)
+    amp = measure.amplitude(time, diff, end - 20e-9, end)
+    resonance = impedance["frequency"][np.argmax(impedance["zdiff"])]
+    density = np.interp(resonance, noise["frequency"], noise["inoise_spectrum"]) ** 2
+    charge = amp / ((2 * np.pi * freq) ** 2 * coil)
+    phase = isf_rms_squared * density / (2 * charge ** 2 * (2 * np.pi * offset) ** 2)
+    return {
+        "pn_1mhz_dbc": 10 * np.log10(phase),
+        "noise_pa_rthz": np.sqrt(density) * 1e12,
+        "amp_diff_v": amp,
+        "freq_mhz": freq * 1e-6,
+    }
+
+
+POSTS["pn"] = pn

@@ -28,6 +28,10 @@ class Corner:
         except (KeyError, ValueError) as error:
             raise MeasureError(f"not run by signoff: {error}") from error
         self.seed = environ.get("SIGNOFF_SEED", "")
+        try:
+            self.mismatch = "MC_MM_SWITCH=1" in Path(self.header).read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read the header: {error}") from error
 
     @property
     def kelvin(self):

@@ -18,7 +18,7 @@ TARGET = 2.44e9
 VTUNE = 0.9
 STEP = 4e-12
 NOISE_STEP = 40e-12
-RP_DIFF = 250.0
+RP_BOUND = 500.0
 CODES = range(8)
 
 
@@ -33,7 +33,7 @@ def analog(corner):
 
 
 def seed(corner):
-    sigma = tank_noise(corner, RP_DIFF, NOISE_STEP)
+    sigma = tank_noise(corner, RP_BOUND, NOISE_STEP)
     return f"inoise tankp tankn dc 0 trrandom(2 {NOISE_STEP} 0 {sigma:.4g} 0)"
 
 
@@ -94,9 +94,16 @@ def searched(corner, transient):
 
 # wake
 
-def wake(corner, tail=150e-9, limit=700e-9):
+def wake(corner, short_tail=150e-9, long_tail=2e-6, limit=700e-9):
+    """Enable to READY on the whole macro.
+
+    The nominal run of each corner goes on 2 us past READY and takes its
+    final frequency there, so that a slow settling of the frequency is seen.
+    Mismatch samples stop 150 ns past READY.
+    """
     half = corner.vdd / 2
     t_enable = 10e-9
+    tail = short_tail if corner.mismatch else long_tail
 
     def transient(code):
         body = "\n".join([
@@ -135,6 +142,9 @@ wrdata wake_code{code}.dat v(ckp) v(en) v(ready) v(timeout) i(vmeas_vdda) i(vmea
         current = data["i(vmeas_vdda)"] + data["i(vmeas_ibias)"]
         figures["idd_ma"] = np.trapezoid(current[window], time[window]) / (time[-1] - t_ready) * 1e3
         figures["timeout"] = float(np.max(data["v(timeout)"]) > half)
+        if not corner.mismatch:
+            f_short = measure.frequency_before(time, data["v(ckp)"] - half, t_ready + short_tail)
+            figures["f_err_short_pct"] = abs(figures["f_ready_mhz"] * 1e6 - f_short) / f_short * 100
         return figures, figures["fout_mhz"] * 1e6
 
     return searched(corner, transient)

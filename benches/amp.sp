@@ -1,0 +1,34 @@
+kinvo amp, codes 0 and 7 (all bits 0 or 1) at both ends of the tuning range
+.param vtune=0.2 ton=1n tpush=1 dpush=0 b0=0 b1=0 b2=0
+.include $ROOT/spice/ibias_src.sp
+.include $ROOT/spice/kinvo_core.sp
+.include $ROOT/spice/kinvo_analog.sp
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/analog_on.sp
+
+* tank noise seed, 4kT/Rp in 40 ps samples, which still cover the band and keep the solver off a
+* 4 ps breakpoint grid. It is taken at -40 C and Rp = 500 ohm, above any loaded tank here, because
+* ngspice gives a deck no temperature to compute with, so the seed stays under thermal noise.
+inoise tankp tankn dc 0 trrandom(2 40p 0 {sqrt(4 * 1.380649e-23 * 233.15 / 500 / 80p)} 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(tankp) v(tankn) v(xdut.xcore.xpair.gatep) v(xdut.xcore.tail) v(xdut.xcore.xvar.gatep) v(vtune)
++ v(xdut.xcore.xbank.b0p) v(xdut.xcore.xbank.b0n) i(vmeas_vdda) i(vmeas_ibias)
+foreach vt 0.2 1.6
+  foreach bit 0 1
+    alterparam vtune = $vt
+    alterparam b0 = $bit
+    alterparam b1 = $bit
+    alterparam b2 = $bit
+    reset
+    tran 1p 150n 0 4p
+    let isupply = i(vmeas_vdda) + i(vmeas_ibias)
+    wrdata amp_b{$bit}_v{$vt}.dat v(tankp) v(tankn) v(xdut.xcore.xpair.gatep) v(xdut.xcore.tail)
+    + v(xdut.xcore.xvar.gatep) v(vtune) v(xdut.xcore.xbank.b0p) v(xdut.xcore.xbank.b0n) isupply
+  end
+end
+.endc
+.end
