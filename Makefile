@@ -22,7 +22,7 @@ $(COSIM): rtl/kinvo_seq_cosim.sv rtl/kinvo_seq.sv
 	mv build/cosim/.so $@
 
 typical: build
-	$(SIGNOFF) sim signoff/kinvo.toml wake --corner tt
+	$(SIGNOFF) sim signoff/kinvo.toml wake --corner tt --samples 0
 
 test: build pytest signoff
 

@@ -13,6 +13,9 @@ def _read(folder, name):
 
 POSTS = {}
 
+# the decks' noise seed is 4kT/Rp at this temperature with Rp = 500 ohm, above any loaded tank
+SEED_KELVIN = 233.15
+
 
 def tune(folder):
     low, high = [], []
@@ -46,7 +49,8 @@ def amp(folder, enable=1e-9, coil=2e-9):
             started, _ = measure.start_time(time, diff, enable, 1 / freq)
             supply = data["isupply"]
             biased = measure.edge(time, supply, 0.9 * supply[final].mean(), enable)
-            before = (time >= biased - 1e-9) & (time < biased)
+            growing = measure.edge(time, np.abs(diff), 0.01, enable)
+            before = (time >= growing - 1e-9) & (time < growing)
             gate, tail = data["v(xdut.xcore.xpair.gatep)"], data["v(xdut.xcore.tail)"]
             vargate = data["v(xdut.xcore.xvar.gatep)"]
             plate_p, plate_n = data["v(xdut.xcore.xbank.b0p)"], data["v(xdut.xcore.xbank.b0n)"]
@@ -67,7 +71,10 @@ def amp(folder, enable=1e-9, coil=2e-9):
                 "switch_vds_max_v": np.max(np.abs(plate_p - plate_n)[final]),
             })
     worst = {"amp_v": min, "tank_pf": min, "tail_start_v": min, "pair_vds_at_gate_peak_v": min}
-    return {name: worst.get(name, max)(case[name] for case in cases) for name in cases[0]}
+    figures = {name: worst.get(name, max)(case[name] for case in cases) for name in cases[0]}
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    figures["seed_thermal_ratio"] = SEED_KELVIN / kelvin
+    return figures
 
 
 POSTS["amp"] = amp

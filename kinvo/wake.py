@@ -21,6 +21,10 @@ NOISE_STEP = 40e-12
 RP_BOUND = 500.0
 CODES = range(8)
 
+# large-signal frequency over the small-signal resonance, 1.017 to 1.021 in the first runs at the
+# four corners; a good first guess saves a second transient
+FIRST_RATIO = 1.019
+
 
 def params(code=4, vtune=VTUNE, ton=1e-9, tpush=1.0, dpush=0.0):
     bits = " ".join(f"b{bit}={code >> bit & 1}" for bit in range(3))
@@ -79,7 +83,7 @@ def nearest(resonance, ratio):
 def searched(corner, transient):
     """Run transient(code) at the code nearest the target; it returns (figures, frequency in Hz)."""
     resonance = resonances(corner)
-    code = nearest(resonance, 1.0)
+    code = nearest(resonance, FIRST_RATIO)
     tried = {}
     while code not in tried:
         tried[code] = transient(code)
@@ -123,7 +127,8 @@ set wr_singlescale
 set wr_vecnames
 save v(ckp) v(en) v(ready) v(timeout) i(vmeas_vdda) i(vmeas_ibias)
 stop when v(ready) > {half}
-tran 1p {limit} 0 {STEP}
+stop when time > {limit}
+tran 1p {limit + tail} 0 {STEP}
 let tready = time[length(time) - 1]
 if tready < {limit * 0.999}
   delete all

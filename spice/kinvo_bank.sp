@@ -6,10 +6,10 @@
 
 * fixed centring caps
 * bottom plates sit on vssa, so they need no bottom-plate load
-xfp1 TANKP VSSA sky130_fd_pr__cap_mim_m3_1 w=21.02 l=21.02 $ half of the 1.80 pf centring cap
-xfp2 TANKP VSSA sky130_fd_pr__cap_mim_m3_1 w=21.02 l=21.02 $ half of the 1.80 pf centring cap
-xfn1 TANKN VSSA sky130_fd_pr__cap_mim_m3_1 w=21.02 l=21.02 $ half of the 1.80 pf centring cap
-xfn2 TANKN VSSA sky130_fd_pr__cap_mim_m3_1 w=21.02 l=21.02 $ half of the 1.80 pf centring cap
+xfp1 TANKP VSSA sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76 $ half of the 1.93 pf centring cap, sized so ss_cold reaches below 2.38 ghz
+xfp2 TANKP VSSA sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76 $ half of the 1.93 pf centring cap, sized so ss_cold reaches below 2.38 ghz
+xfn1 TANKN VSSA sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76 $ half of the 1.93 pf centring cap, sized so ss_cold reaches below 2.38 ghz
+xfn2 TANKN VSSA sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76 $ half of the 1.93 pf centring cap, sized so ss_cold reaches below 2.38 ghz
 
 * code drivers
 xna0 CODE0 EN VSSA VSSA VDDA VDDA onb0 sky130_fd_sc_hd__nand2_1

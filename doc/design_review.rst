@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by reading and hand
+calculation. A second reading of the plan added S1 and S2. The table keeps each fault found, what
+was done about it and the run that covers it. Bench names are those of ``signoff/kinvo.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The bank step was budgeted as the MIM value. Off units keep about 0.07 pF, so the real
+       step was 0.074 pF and the band missed both ends.
+     - breaks tune rows
+     - Step budgeted as C_on - C_off: 0.268 pF unit, 0.068 pF off, 0.200 pF step; fixed MIM
+       1.80 pF per side.
+     - tune at every corner; tankc prints cunit_on_pf, cunit_off_pf, step_pf and the bank per code
+   * - R2
+     - The span relied on the small-signal varactor swing and an 11% MIM corner without its edge
+       term. ss_cold then bottomed at 2.385 GHz and an overlap fell to 24 MHz.
+     - breaks tune_low, erodes overlap
+     - Code 4 centred near 2.42 GHz, varactor swing of at least 0.40 pF per side after
+       large-signal averaging, MIM corners taken from the kit with their edge term.
+     - tune at every corner; tankc prints cvar_02_pf, cvar_09_pf, cvar_16_pf and cvar_swing_pf
+   * - R3
+     - A seed at EN decays with the 1 ns tank time constant before the pair has gain, and
+       start-up is then set by solver residue.
+     - risks wake rows
+     - Every transient start-up is seeded by a trrandom tank noise current running from time
+       zero, with the density 4kT/Rp taken at -40 C and Rp = 500 ohm, so it stays under the
+       thermal noise of any tank here.
+     - amp, tune, wake, push; amp prints seed_thermal_ratio
+   * - R4
+     - A seed written as .ic is held through the operating point and stores about 30 kT in the
+       coil.
+     - breaks the seeding rule
+     - No .ic anywhere. Start-up grows from the noise seed of R3.
+     - amp (t_start_ns from enable)
+   * - R5
+     - Power-down clamped the bias pins: the IBIAS diode sank the bench source's 100 uA and
+       clamped varactor gates drew VVARB/Rv.
+     - breaks powerdown_current
+     - IBIAS opened by a series nfet, varactor gates left on VVARB, the bench source is a pfet
+       mirror on VDDA.
+     - pd at every corner (row at ff_hot), summing VDDA, IBIAS, VVARB, VTUNE and CODE currents
+   * - R6
+     - No fixed VGB met both the 0.3 V tail headroom at start-up and the triode limit at the
+       gate peak. In triode the amplitude follows VDDA and pushing rises.
+     - risks pushing at ss_cold
+     - VGB from a replica of one pair finger at the pair's current density, lifted by 0.3 V.
+     - amp prints tail_start_v, pair_vds_at_gate_peak_v and pair_vgs_at_gate_peak_v; push at
+       every corner
+   * - R7
+     - The push step at ss_cold left the supply range.
+     - invalid measurement
+     - A 100 mV step that stays inside 1.62 to 1.98 V (up at 1.62 and 1.8 V, down at 1.98 V).
+     - push (prints vdda_after_v)
+   * - R8
+     - VVARB = 1.2 V put the varactor midpoint near VTUNE 0.5 V.
+     - degrades margin
+     - VVARB is 1.65 V from the bench. Varactor gate stress is reported.
+     - tankc; amp prints var_vg_max_v and var_vgs_max_v
+   * - R9
+     - A DET left set by an earlier enable starts the hold at once, so READY rises whether or
+       not the tank restarted.
+     - false READY
+     - Reset-dominant SR latch cleared while the comparator clock is disabled; DET
+       synchronisers reset with the state machine; hold restarts when DET falls.
+     - rewake (first enable cut with DET set, prints det_at_cut_v, t_rewake_ns and
+       ready_after_swing_ns); det prints det_clear_ok. The sequencer bench case is not built yet
+       and stands in signoff/pending.
+   * - R10
+     - Off bank switches with bottom plates at VDDA see 2.3 to 2.6 V at ff_hot.
+     - reliability margin
+     - Off plates biased near VDDA/2 from dividers that are off when the unit is on and in
+       power-down.
+     - amp prints switch_vd_max_v and switch_vds_max_v (code 0 at VTUNE 1.6 V among its cases)
+   * - R11
+     - With EN high and no CLK_REF the bias runs and neither READY nor TIMEOUT rises; EN high
+       while VDDD ramps starts the state machine anywhere.
+     - usage hazard, no row
+     - None in hardware. The datasheet requires CLK_REF running while EN is high and EN low
+       during power-up.
+     - sequencer bench cases, not built yet (signoff/pending)
+   * - R12
+     - The wake runs alone approached the CPU time of a 30 minute CI.
+     - breaks CI time
+     - Maximum step 4 ps, noise seed sampled every 40 ps, mismatch wake runs end 150 ns after
+       READY, planted faults aim at short benches.
+     - CI wall time in README.md
+   * - S1
+     - The wake bench took its final frequency 150 ns after READY, so a drift with a 300 ns
+       time constant would pass the 0.1% row.
+     - hides wake_freq misses
+     - The nominal wake run at each corner goes on 2 us past READY and takes its final frequency
+       there. Mismatch samples stop 150 ns after READY; the nominal run prints f_err_short_pct,
+       the error that a 150 ns end would have reported, as the bound on what they miss.
+     - wake at every corner
+   * - S2
+     - A DET that rises once and then drops, or toggles, gives neither READY nor TIMEOUT.
+     - MCU waits forever
+     - TIMEOUT is READY not asserted within 64 reference cycles of reset release; DET neither
+       stops nor clears that count.
+     - rtl/kinvo_seq.sv; intermittent and single-pulse DET cases belong to the sequencer bench,
+       not built yet (signoff/pending)
+
+Checked with no fault found: amplitude at the lowest frequency, supply current against 14 mA,
+leakage of the devices in power-down, detector threshold against mismatch, pushing through
+junction capacitance alone, and the triode limit with body effect.
