@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/kinvo_seq.so
 
-.PHONY: all build cosim typical test pytest signoff clean
+.PHONY: all build cosim typical test pytest signoff review clean
 
 all: typical
 
@@ -24,7 +24,7 @@ $(COSIM): rtl/kinvo_seq_cosim.sv rtl/kinvo_seq.sv
 typical: build
 	$(SIGNOFF) sim signoff/kinvo.toml wake --corner tt --samples 0
 
-test: build pytest signoff
+test: build pytest signoff review
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +34,15 @@ signoff: build
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# block benches that no locked row runs, for the design review's cases; they run side by side
+REVIEW := tankc det rewake osc
+
+review: build
+	@status=0; pids=""; for bench in $(REVIEW); do \
+	  $(SIGNOFF) sim signoff/kinvo.toml $$bench --corner tt > build/review.$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(REVIEW); do cat build/review.$$bench.log; done; exit $$status
 
 clean:
 	rm -rf build

@@ -44,6 +44,12 @@ Varactor too large at 0.9 V
    With the estimated bottom-plate load the varactor read 0.80 pF per side. It was cut to
    W = 420 um with a 30 um coupling MIM.
 
+Band too high at ss_cold
+   With 1.80 pF of fixed MIM per side the lowest frequency at ss_cold (cap low, -40 C) was
+   2386.4 MHz against the 2380 MHz of tune_low, while the top of the band had 195 MHz to spare at
+   ss_hot. The fixed MIM is 1.93 pF per side, which brought ss_cold to 2356.5 MHz and ss_hot's top
+   to 2695.6 MHz.
+
 Detector and buffer
 -------------------
 

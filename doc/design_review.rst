@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification before design work, by reading and hand
 calculation. A second reading of the plan added S1 and S2. The table keeps each fault found, what
-was done about it and the run that covers it. Bench names are those of ``signoff/kinvo.toml``.
+was done about it and the run that covers it. Bench names are those of ``signoff/kinvo.toml``. The benches tankc, det, rewake and osc carry no
+locked row, so ``signoff run`` does not run them. ``make review``, part of ``make test`` and so of
+CI, runs each of them at tt and prints its figures.
 
 .. list-table::
    :header-rows: 1
@@ -19,15 +21,17 @@ was done about it and the run that covers it. Bench names are those of ``signoff
        step was 0.074 pF and the band missed both ends.
      - breaks tune rows
      - Step budgeted as C_on - C_off: 0.268 pF unit, 0.068 pF off, 0.200 pF step; fixed MIM
-       1.80 pF per side.
-     - tune at every corner; tankc prints cunit_on_pf, cunit_off_pf, step_pf and the bank per code
+       1.93 pF per side.
+     - tune at every corner; tankc (``make review``, tt) prints cunit_on_pf, cunit_off_pf, step_pf
+       and the bank per code
    * - R2
      - The span relied on the small-signal varactor swing and an 11% MIM corner without its edge
        term. ss_cold then bottomed at 2.385 GHz and an overlap fell to 24 MHz.
      - breaks tune_low, erodes overlap
      - Code 4 centred near 2.42 GHz, varactor swing of at least 0.40 pF per side after
        large-signal averaging, MIM corners taken from the kit with their edge term.
-     - tune at every corner; tankc prints cvar_02_pf, cvar_09_pf, cvar_16_pf and cvar_swing_pf
+     - tune at every corner; tankc (``make review``, tt) prints cvar_02_pf, cvar_09_pf, cvar_16_pf
+       and cvar_swing_pf
    * - R3
      - A seed at EN decays with the 1 ns tank time constant before the pair has gain, and
        start-up is then set by solver residue.
@@ -65,16 +69,16 @@ was done about it and the run that covers it. Bench names are those of ``signoff
      - VVARB = 1.2 V put the varactor midpoint near VTUNE 0.5 V.
      - degrades margin
      - VVARB is 1.65 V from the bench. Varactor gate stress is reported.
-     - tankc; amp prints var_vg_max_v and var_vgs_max_v
+     - tankc (``make review``, tt); amp prints var_vg_max_v and var_vgs_max_v
    * - R9
      - A DET left set by an earlier enable starts the hold at once, so READY rises whether or
        not the tank restarted.
      - false READY
      - Reset-dominant SR latch cleared while the comparator clock is disabled; DET
        synchronisers reset with the state machine; hold restarts when DET falls.
-     - rewake (first enable cut with DET set, prints det_at_cut_v, t_rewake_ns and
-       ready_after_swing_ns); det prints det_clear_ok. The sequencer bench case is not built yet
-       and stands in signoff/pending.
+     - rewake (``make review``, tt): the first enable is cut with DET set, and it prints
+       det_at_cut_v, t_rewake_ns and ready_after_swing_ns; det (``make review``, tt) prints
+       det_clear_ok. The sequencer bench case is not built yet and stands in signoff/pending.
    * - R10
      - Off bank switches with bottom plates at VDDA see 2.3 to 2.6 V at ff_hot.
      - reliability margin
