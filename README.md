@@ -68,7 +68,9 @@ make         # builds the sequencer for d_cosim and runs the whole macro at typi
 make test    # pytest on the measurements, then signoff run on each configuration in signoff/
 ```
 
-`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). CI_TIME
+`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). Its last
+wall time was 1536 s, for `.ci/run` on a clean clone with an empty HOME on an 8-core machine.
+The verdict of that run was `SIGNOFF OPEN`, with every failure on the pending list.
 
 ## Datasheet
 
