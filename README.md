@@ -57,6 +57,13 @@ and the sequencer through d_cosim. The nominal wake run of each corner goes on 2
 The phase noise figure is an estimate from the stationary noise of the operating point (.noise)
 with the transient amplitude, not a periodic noise analysis.
 
+Outside CI, the short block benches osc, bufloop, det and tankc were run once at the crossing of
+fast devices, 85 C and 1.62 V (`signoff sim signoff/kinvo.toml BENCH --corner ff_hot --at
+vdd=1.62`, schematic). All worked: single-ended amplitude 0.515 V in the osc bench, buffer loop
+phase margin 91 degrees, detector threshold 0.272 V, varactor swing 0.578 pF per side. Slow and
+cold is the ss_cold corner. Passives against transistors (res and cap corners opposite to the
+device corner) were not run.
+
 ## Build and test
 
 The project needs `signoff`, the sign-off tool of this workplace, with ngspice 45, Verilator and
