@@ -37,8 +37,9 @@ CI, runs each of them at tt and prints its figures.
        start-up is then set by solver residue.
      - risks wake rows
      - Every transient start-up is seeded by a trrandom tank noise current running from time
-       zero, with the density 4kT/Rp taken at -40 C and Rp = 500 ohm, so it stays under the
-       thermal noise of any tank here.
+       zero, with the density 4kT/Rp taken at Rp = 500 ohm and at -40 C in the decks (the
+       corner's temperature in the wake and push commands), so it stays under the thermal noise
+       of any tank here.
      - amp, tune, wake, push; amp prints seed_thermal_ratio
    * - R4
      - A seed written as .ic is held through the operating point and stores about 30 kT in the

@@ -27,7 +27,6 @@ class Corner:
             self.folder = Path(environ["SIGNOFF_DIR"])
         except (KeyError, ValueError) as error:
             raise MeasureError(f"not run by signoff: {error}") from error
-        self.seed = environ.get("SIGNOFF_SEED", "")
         try:
             self.mismatch = "MC_MM_SWITCH=1" in Path(self.header).read_text()
         except OSError as error:
