@@ -6,8 +6,7 @@ kinvo classc, amplitude with and without the tail capacitor at equal tail curren
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/analog_on.sp
 
-* tank noise seed as in the tune bench
-inoise tankp tankn dc 0 trrandom(2 40p 0 {sqrt(4 * 1.380649e-23 * 233.15 / 500 / 80p)} 0)
+.include $ROOT/benches/seed.sp
 
 .control
 set num_threads=1

@@ -6,9 +6,9 @@ kinvo pn, phase noise estimate from .noise with the measured amplitude
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/analog_on.sp
 
-* differential probe current for the small-signal runs, tank noise seed for the transient
+* differential probe current for the small-signal runs
 iac tankp tankn dc 0 ac 1
-inoise tankp tankn dc 0 trrandom(2 40p 0 {sqrt(4 * 1.380649e-23 * 233.15 / 500 / 80p)} 0)
+.include $ROOT/benches/seed.sp
 
 .control
 set num_threads=1

@@ -16,8 +16,7 @@ cready ready 0 10f
 ctimeout timeout 0 10f
 xdut vdda 0 vddd en clk_ref ibias vvarb vtune code0 code1 code2 tankp tankn ckp ckn ready timeout kinvo
 
-* tank noise seed as in the tune bench
-inoise tankp tankn dc 0 trrandom(2 40p 0 {sqrt(4 * 1.380649e-23 * 233.15 / 500 / 80p)} 0)
+.include $ROOT/benches/seed.sp
 
 .control
 set num_threads=1

@@ -90,7 +90,7 @@ def pd(folder):
 def rewake(folder, cut=200e-9, again=260.1e-9, threshold=0.28):
     data = _read(folder, "rewake.dat")
     time, ready, det = data["time"], data["v(ready)"], data["v(xdut.det)"]
-    half = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+    half = float(os.environ["SIGNOFF_VDD"]) / 2
     t_ready = measure.edge(time, ready, half, again)
     t_swing = measure.edge(time, np.abs(data["vdiff"]), 2 * threshold, again)
     early = time < cut

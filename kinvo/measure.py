@@ -210,6 +210,9 @@ def main(argv):
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1
+    except KeyError as error:
+        print(f"measure error: {error} is not set; the posts run under signoff", file=sys.stderr)
+        return 1
     return 0
 
 
