@@ -5,7 +5,9 @@ The plan was reviewed against the specification before design work, by reading a
 calculation. A second reading of the plan added S1 and S2. The table keeps each fault found, what
 was done about it and the run that covers it. Bench names are those of ``signoff/kinvo.toml``. The benches tankc, det, rewake and osc carry no
 locked row, so ``signoff run`` does not run them. ``make review``, part of ``make test`` and so of
-CI, runs each of them at tt and prints its figures.
+CI, runs each of them at tt and prints its figures. Capacitances in the fix column are from the
+tankc bench at tt on the schematic (``signoff sim signoff/kinvo.toml tankc --corner tt``); the
+failing cases keep the figures of the review's hand calculation.
 
 .. list-table::
    :header-rows: 1

@@ -127,7 +127,8 @@ one code.
 ### Device stress
 
 Peak voltages across devices above the 1.8 V rating are reported here and not hidden. They come
-from the amp bench (codes 0 and 7 at VTUNE 0.2 and 1.6 V, schematic).
+from the amp bench (codes 0 and 7 at VTUNE 0.2 and 1.6 V) of the same `signoff run`, on the
+schematic.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
