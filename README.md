@@ -76,7 +76,7 @@ make test    # pytest on the measurements, then signoff run on each configuratio
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). Its last
-wall time was 1536 s, for `.ci/run` on a clean clone with an empty HOME on an 8-core machine.
+wall time was 1525 s, for `.ci/run` on a clean clone with an empty HOME on an 8-core machine.
 The verdict of that run was `SIGNOFF OPEN`, with every failure on the pending list.
 
 ## Datasheet
