@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/kinvo_seq.so
 
-.PHONY: all build cosim typical test pytest signoff review clean
+.PHONY: all build cosim typical supply-schematic test pytest signoff review crossings clean
 
 all: typical
 
@@ -24,6 +24,10 @@ $(COSIM): rtl/kinvo_seq_cosim.sv rtl/kinvo_seq.sv
 typical: build
 	$(SIGNOFF) sim signoff/kinvo.toml wake --corner tt --samples 0
 
+# the supply current row is judged on the schematic too
+supply-schematic: build
+	$(SIGNOFF) sim signoff/kinvo.toml wake --corner tt --samples 0 --schematic
+
 test: build pytest signoff review
 
 pytest:
@@ -36,13 +40,34 @@ signoff: build
 	done; exit $$status
 
 # block benches that no locked row runs, for the design review's cases; they run side by side
-REVIEW := tankc det rewake osc
+REVIEW := tankc rewake osc
 
 review: build
 	@status=0; pids=""; for bench in $(REVIEW); do \
 	  $(SIGNOFF) sim signoff/kinvo.toml $$bench --corner tt > build/review.$$bench.log 2>&1 & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || status=1; done; \
 	for bench in $(REVIEW); do cat build/review.$$bench.log; done; exit $$status
+
+# crossings outside CI: every short block bench at every crossing corner, three at a time
+CROSSING_BENCHES := osc tankc det bufloop tune pd
+CROSSING_CORNERS := ff_hot_low ss_low_cold ss_low_hot ff_high_cold ff_high_hot
+
+crossings: build
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "$$bench $$corner"; done; done | xargs -P 3 -n 2 sh -c \
+	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 > build/crossings/$$0.$$1.log 2>&1 || echo "failed: $$0 $$1"'
+	@grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
+
+PYTHON_EXE ?= $(shell echo $$PYTHON_EXE)
+LAYOUT := build/layout/kinvo_core.gds
+
+.PHONY: layout
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/kinvo_core.py
+	$(PYTHON_EXE) layout/kinvo_core.py
 
 clean:
 	rm -rf build

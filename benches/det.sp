@@ -69,7 +69,7 @@ repeat 5
   set middle = "$&middle"
   alterparam amp = $middle
   reset
-  tran 4p 160n
+  tran 4p 110n
   let det_max = -1
   meas tran det_max max v(det) from=2n to=110n
   if det_max lt -0.5

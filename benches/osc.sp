@@ -24,6 +24,8 @@ ren enable_drive en 1k
 renb enableb_drive enb 1k
 
 * core
+.include $ROOT/spice/kinvo_pair.sp
+.include $ROOT/spice/kinvo_tail.sp
 xcoil tankp tankn vdda coil
 xpair tankp tankn vgb tail 0 kinvo_pair
 xtail vdda 0 ibias en enb tail vgb vbn kinvo_tail
@@ -130,17 +132,26 @@ if vdgmax > 0
 else
   echo "vstress_v = failed"
 end
-echo "i_before_seed_ma = $&ion"
+let ionma = ion * 1e3
+echo "i_before_seed_ma = $&ionma"
 
 * power-down
 alterparam enable=0
 reset
 tran 0.1n 20n
-let ipd = -1
-let ileak = abs(i(vdda)) + abs(i(vsource)) + abs(i(ven)) + abs(i(venb))
-meas tran ipd avg ileak from=10n to=20n
+* each pin's signed mean, magnitudes summed
+* a failed measure keeps its 1 A start value and fails the figure
+let ivdda = 1
+let isource = 1
+let ien = 1
+let ienb = 1
+meas tran ivdda avg i(vdda) from=10n to=20n
+meas tran isource avg i(vsource) from=10n to=20n
+meas tran ien avg i(ven) from=10n to=20n
+meas tran ienb avg i(venb) from=10n to=20n
+let ipd = abs(ivdda) + abs(isource) + abs(ien) + abs(ienb)
 let ipdua = ipd * 1e6
-if ipd > 0
+if ipd < 0.5
   echo "ipd_ua = $&ipdua"
 else
   echo "ipd_ua = failed"

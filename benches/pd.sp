@@ -1,7 +1,6 @@
 kinvo pd, idle current with EN low
 .param vtune=0.9 tpush=1 dpush=0 b0=0 b1=0 b2=1
 .include $ROOT/spice/ibias_src.sp
-.include $ROOT/spice/kinvo_core.sp
 .include $ROOT/spice/kinvo_analog.sp
 .include $ROOT/spice/kinvo.sp
 .include $ROOT/benches/fixture.sp
@@ -19,11 +18,8 @@ xdut vdda 0 vddd en clk_ref ibias vvarb vtune code0 code1 code2 tankp tankn ckp 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vmeas_vdda) i(vmeas_ibias) i(vmeas_vvarb) i(vmeas_vtune)
-+ i(vcode0) i(vcode1) i(vcode2)
+save i(vmeas_vdda) i(vmeas_ibias) i(vmeas_vvarb) i(vmeas_vtune) i(vcode0) i(vcode1) i(vcode2)
 tran 10p 200n 0 100p
-let ileak = abs(i(vmeas_vdda)) + abs(i(vmeas_ibias)) + abs(i(vmeas_vvarb)) + abs(i(vmeas_vtune))
-+ abs(i(vcode0)) + abs(i(vcode1)) + abs(i(vcode2))
-wrdata pd.dat ileak
+wrdata pd.dat i(vmeas_vdda) i(vmeas_ibias) i(vmeas_vvarb) i(vmeas_vtune) i(vcode0) i(vcode1) i(vcode2)
 .endc
 .end

@@ -1,7 +1,6 @@
 kinvo rewake, a second enable after one cut short with DET set
 .param vtune=0.9 tpush=1 dpush=0 b0=0 b1=0 b2=1
 .include $ROOT/spice/ibias_src.sp
-.include $ROOT/spice/kinvo_core.sp
 .include $ROOT/spice/kinvo_analog.sp
 .include $ROOT/spice/kinvo.sp
 .include $ROOT/benches/fixture.sp

@@ -33,6 +33,8 @@ vc2 sc2 0 {code2*vdd}
 rc2 sc2 c2 1k
 
 * varactor pair
+.include $ROOT/spice/kinvo_var.sp
+.include $ROOT/spice/kinvo_bank.sp
 vp_var sp_var 0 dc {vdd} sin({vdd} {famp} {fosc})
 vn_var sn_var 0 dc {vdd} sin({vdd} {-famp} {fosc})
 rp_var sp_var tp_var 1
@@ -55,7 +57,7 @@ rn_unit sn_unit tn_unit 1
 vug sug 0 {unit_on*vdd}
 rug sug ugate 1k
 vub sub 0 {(1-unit_on)*vdd/2}
-rub sub ubias 50k
+rub sub ubias 10k
 xucp tp_unit ubp sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
 xucn tn_unit ubn sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
 cubp ubp vssa 5.4f

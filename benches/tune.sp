@@ -1,7 +1,6 @@
 kinvo tune, eight codes at both ends of the tuning range
 .param vtune=0.2 ton=1n tpush=1 dpush=0 b0=0 b1=0 b2=0
 .include $ROOT/spice/ibias_src.sp
-.include $ROOT/spice/kinvo_core.sp
 .include $ROOT/spice/kinvo_analog.sp
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/analog_on.sp

@@ -55,6 +55,8 @@ def amp(folder, enable=1e-9, coil=2e-9):
             vargate = data["v(xdut.xcore.xvar.gatep)"]
             plate_p, plate_n = data["v(xdut.xcore.xbank.b0p)"], data["v(xdut.xcore.xbank.b0n)"]
             peak = np.argmax(np.where(final, gate, -np.inf))
+            threshold = data["v(vth_probe)"][peak]
+            woken = time >= enable
             cases.append({
                 "amp_v": measure.amplitude(time, tankp, end - 20e-9, end),
                 "t_start_ns": started * 1e9,
@@ -63,14 +65,18 @@ def amp(folder, enable=1e-9, coil=2e-9):
                 "tail_start_v": tail[before].mean(),
                 "pair_vds_at_gate_peak_v": tankp[peak] - tail[peak],
                 "pair_vgs_at_gate_peak_v": gate[peak] - tail[peak],
-                "pair_vdg_max_v": np.max((tankp - gate)[final]),
-                "pair_vds_max_v": np.max((tankp - tail)[final]),
-                "var_vg_max_v": np.max(vargate[final]),
-                "var_vgs_max_v": np.max((vargate - data["v(vtune)"])[final]),
-                "switch_vd_max_v": np.max(np.maximum(plate_p, plate_n)[final]),
-                "switch_vds_max_v": np.max(np.abs(plate_p - plate_n)[final]),
+                "pair_sat_margin_v": tankp[peak] - gate[peak] + threshold,
+                "pair_vdg_max_v": np.max((tankp - gate)[woken]),
+                "pair_vds_max_v": np.max((tankp - tail)[woken]),
+                "tank_max_v": np.max(tankp[woken]),
+                "var_vg_max_v": np.max(vargate[woken]),
+                "var_vgs_max_v": np.max((vargate - data["v(vtune)"])[woken]),
+                "switch_vd_max_v": np.max(np.maximum(plate_p, plate_n)[woken]),
+                "switch_vds_max_v": np.max(np.abs(plate_p - plate_n)[woken]),
+                "switch_plate_min_v": np.min(np.minimum(plate_p, plate_n)[woken]),
             })
-    worst = {"amp_v": min, "tank_pf": min, "tail_start_v": min, "pair_vds_at_gate_peak_v": min}
+    worst = {"amp_v": min, "tank_pf": min, "tail_start_v": min, "pair_vds_at_gate_peak_v": min,
+             "pair_sat_margin_v": min, "switch_plate_min_v": min}
     figures = {name: worst.get(name, max)(case[name] for case in cases) for name in cases[0]}
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     figures["seed_thermal_ratio"] = SEED_KELVIN / kelvin
@@ -80,11 +86,22 @@ def amp(folder, enable=1e-9, coil=2e-9):
 POSTS["amp"] = amp
 
 
-def pd(folder):
+PD_PINS = ("vmeas_vdda", "vmeas_ibias", "vmeas_vvarb", "vmeas_vtune", "vcode0", "vcode1", "vcode2")
+
+
+def pd(folder, period=31.25e-9, periods=4):
+    """Idle current: each pin's signed mean over whole reference periods, magnitudes summed.
+
+    Averaging abs() of the samples would count the integrator's ringing after
+    every CLK_REF edge as current.
+    """
     data = _read(folder, "pd.dat")
     time = data["time"]
-    idle = time >= time[-1] - 50e-9
-    return {"ipd_ua": np.trapezoid(data["ileak"][idle], time[idle]) / (time[-1] - time[idle][0]) * 1e6}
+    means = {pin: measure.mean_over(time, data[f"i({pin})"], time[-1] - periods * period, time[-1])
+             for pin in PD_PINS}
+    figures = {"ipd_ua": sum(abs(mean) for mean in means.values()) * 1e6}
+    figures.update({f"ipd_{pin.removeprefix('vmeas_')}_na": mean * 1e9 for pin, mean in means.items()})
+    return figures
 
 
 def rewake(folder, cut=200e-9, again=260.1e-9, threshold=0.28):
@@ -125,8 +142,6 @@ def classc(folder):
         "current_ratio": with_current / without_current,
     }
 
-
-POSTS["classc"] = classc
 
 
 def pn(folder, offset=1e6, coil=2e-9, isf_rms_squared=0.5):

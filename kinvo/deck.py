@@ -9,7 +9,8 @@ from pathlib import Path
 from kinvo.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("spice/kinvo_core.sp", "spice/kinvo_analog.sp", "spice/kinvo.sp")
+# kinvo_core comes from signoff as a cell, extracted or schematic; a copy pasted here would replace it
+LEVELS = ("spice/kinvo_analog.sp", "spice/kinvo.sp")
 BENCH_PARTS = ("spice/ibias_src.sp",)
 BOLTZMANN = 1.380649e-23
 

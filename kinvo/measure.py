@@ -111,6 +111,19 @@ def amplitude(time, value, start, stop):
     return 0.5 * (part.max() - part.min())
 
 
+def mean_over(time, value, start, stop):
+    """Time average of value between start and stop, by the trapezoidal rule."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"averaging window {start * 1e9:.2f} to {stop * 1e9:.2f} ns is outside the record")
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, value)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([edges[0]], value[inside], [edges[1]]))
+    return np.trapezoid(v, t) / (stop - start)
+
+
 def envelope(time, value, period):
     """Per-period peak amplitude, as (centre time, amplitude) arrays."""
     time = np.asarray(time)

@@ -157,13 +157,19 @@ wrdata wake_code{code}.dat v(ckp) v(en) v(ready) v(timeout) i(vmeas_vdda) i(vmea
 
 # push
 
-def push(corner, settle=60e-9, start=150e-9):
+def push(corner, settle=300e-9, start=600e-9):
+    """Pushing between two settled states of one run.
+
+    The supply steps once the bias and the off-plate dividers have settled,
+    and the second frequency is read well after the step. The drift over the
+    same interval before the step is printed beside it.
+    """
     step = 0.1 if corner.vdd + 0.1 <= 1.98 + 1e-9 else -0.1
     after = corner.vdd + step
     t_step = start
 
     def transient(code):
-        stop = t_step + settle + 10e-9
+        stop = t_step + settle
         body = "\n".join([params(code, tpush=t_step, dpush=step), analog(corner)])
         control = f"""
 set wr_singlescale
@@ -176,12 +182,14 @@ wrdata push_code{code}.dat vdiff
         folder = run(corner, f"push_code{code}", body, control)
         data = measure.load(folder / f"push_code{code}.dat")
         time, diff = data["time"], data["vdiff"]
+        f_early = measure.frequency_before(time, diff, t_step - settle)
         f_before = measure.frequency_before(time, diff, t_step)
         f_after = measure.frequency_before(time, diff, stop)
         figures = {
             "push_mhz_v": measure.pushing(f_before, f_after, corner.vdd, after),
             "f_before_mhz": f_before * 1e-6,
             "f_after_mhz": f_after * 1e-6,
+            "drift_before_step_mhz": (f_before - f_early) * 1e-6,
             "vdda_after_v": after,
         }
         return figures, f_before

@@ -27,17 +27,18 @@ cw2 on2 VSSA 20f $ wire-load estimate, gate line along the bit
 
 * off-plate bias dividers
 * each divider runs only while its bit is off and the bank is enabled, and holds vdda/2
-* its resistance and the plate resistors settle the plates with a time constant near 50 ns
+* the plates must reach their bias before the swing grows at enable, or the tank pulls them below
+* ground and forward-biases the off switches, so the dividers are stiff (about 17 ns with the plate resistors)
 * headers use l=0.35 because l=0.15 pfets leak about 50 na/um when off at ff and 85 c
-xh0 top0 offb0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1% of the divider
-xh1 top1 offb1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ twice xh0
-xh2 top2 offb2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ four times xh0
-xrt0 top0 bias0 VSSA sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, 9 ua per off unit
-xrb0 bias0 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=100 $ matches xrt0
-xrt1 top1 bias1 VSSA sky130_fd_pr__res_high_po w=0.35 l=50 $ half of bit 0, two units
-xrb1 bias1 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=50 $ matches xrt1
-xrt2 top2 bias2 VSSA sky130_fd_pr__res_high_po w=0.35 l=25 $ quarter of bit 0, four units
-xrb2 bias2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=25 $ matches xrt2
+xh0 top0 offb0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ about 1% of the divider
+xh1 top1 offb1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ twice xh0
+xh2 top2 offb2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ four times xh0
+xrt0 top0 bias0 VSSA sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm, 45 ua per off unit
+xrb0 bias0 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=20 $ matches xrt0
+xrt1 top1 bias1 VSSA sky130_fd_pr__res_high_po w=0.35 l=10 $ half of bit 0, two units
+xrb1 bias1 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=10 $ matches xrt1
+xrt2 top2 bias2 VSSA sky130_fd_pr__res_high_po w=0.35 l=5 $ quarter of bit 0, four units
+xrb2 bias2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=5 $ matches xrt2
 
 * bit 0, one unit
 xc0p TANKP b0p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim

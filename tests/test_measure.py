@@ -165,3 +165,30 @@ def test_load_empty(tmp_path):
     path.write_text("")
     with pytest.raises(measure.MeasureError):
         measure.load(path)
+
+
+# idle current
+
+def test_mean_over_ignores_symmetric_ringing():
+    time = np.linspace(0, 125e-9, 125001)
+    ringing = 20e-6 * np.exp(-(time % 31.25e-9) / 1e-9) * np.sin(2 * np.pi * 3e9 * time)
+    value = -50e-9 + ringing
+    mean = measure.mean_over(time, value, 0, 125e-9)
+    assert mean == pytest.approx(-50e-9, abs=3e-9)
+    assert np.mean(np.abs(value)) > 5 * abs(mean)
+
+
+def test_mean_over_unequal_halves():
+    time = np.linspace(0, 2, 2001)
+    value = np.where(time < 1, 1.0, 3.0)
+    assert measure.mean_over(time, value, 0, 1) == pytest.approx(1.0, abs=2e-3)
+    assert measure.mean_over(time, value, 1, 2) == pytest.approx(3.0, abs=2e-3)
+    assert measure.mean_over(time, value, 0.5, 1.5) == pytest.approx(2.0, abs=2e-3)
+
+
+def test_mean_over_window_outside_record_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, time, -0.5, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, time, 0.5, 0.5)
