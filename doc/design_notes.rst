@@ -23,8 +23,9 @@ Oscillation at 2.67 GHz
    was resized for 2.42 GHz.
 
 Slow gate bias
-   With Rb = 30 kOhm the pair gates were still 110 mV below VGB 50 ns after enable. Rb is now
-   15 kOhm, about 7 ns with the coupling capacitor.
+   With Rb = 30 kOhm the pair gates were still 110 mV below VGB 50 ns after enable. Rb was cut to
+   15 kOhm, about 7 ns with the coupling capacitor, and later to 5 kOhm for the bias order at
+   enable (see Class-C operating point).
 
 Tail ratio 68 instead of 70
    The output drain sits lower than the input's. The output has 72 unit fingers.
@@ -95,3 +96,183 @@ Power-down current read during discharge
 vlnggen output name
    ``ngspice vlnggen`` names its library after the first ``.v`` source, so SystemVerilog sources
    give a file named ``.so``. The Makefile renames it.
+
+Class-C operating point
+-----------------------
+
+The pair conducts only while its gate, at VGB + nA cos(theta), is more than V_on above the
+common source, which the tail capacitor holds at V_S through the cycle. Above about 60 uA/um an
+nfet_01v8 of L = 0.15 um is nearly linear in overdrive (about 0.43 mS per um), so with a slope G
+each device conducts over a half-angle phi set by
+
+.. code-block:: text
+
+   cos(phi) = (V_S + V_on - VGB) / (n A)
+   I_T / 2  = G n A (sin(phi) - phi cos(phi)) / pi
+
+The fundamental of such a pulse train over its mean is (phi - sin(phi) cos(phi)) /
+(sin(phi) - phi cos(phi)), against 4/pi for a pair that switches the whole tail current. The
+class-C gain over an ideal class-B pair is therefore 1.8 dB at phi = 90 degrees, 2.0 dB at 85
+degrees and 3.0 dB at 60 degrees, and never more than 3.9 dB. In the first cut at tt the gate
+swung 0.47 V against 0.74 V on the tank (n = 0.64) with V_S = 0.49 V and VGB = 1.18 V, which
+puts the conduction onset at the mean gate voltage and phi near 90 degrees. These figures are
+from a shortened copy of the classc deck at tt that also saves the gate and the tail (schematic).
+
+A narrower pulse needs a larger gate swing or a larger G against I_T, and two limits bound the
+bias. At the current peak the pair must stay out of deep triode, A (1 + n) <= VDDA - VGB + V_th.
+At start-up the source, VGB - V_GS, must leave 0.3 V for the cascoded tail mirror, which is why
+VGB is a replica of pair fingers lifted by 0.3 V. Together they give
+
+.. code-block:: text
+
+   A (1 + n) <= VDDA - 0.3 V - V_ov0
+
+where V_ov0 is the pair's overdrive at its start-up density. DC sweeps of one pair finger in
+ngspice (source at 0.4 V, the kit's models at each corner) give V_ov0 between 0.22 V (ss_cold,
+0.98 V at 29 uA/um against a V_on of 0.77 V at 0.67 uA/um) and 0.28 V (ss_hot). With n = 0.74
+the bound on the single-ended amplitude is then 0.63 V at ss_cold, 0.60 V at ss_hot, 0.72 V at tt
+and 0.81 V at ff_hot. The classc point (code 4, VTUNE 0.9 V) swings 0.84, 0.67, 0.77 and 0.69 V
+at those corners. Only ff_hot is clear of the bound, and it has the largest gain. Elsewhere the
+amplitude is set by the supply and a narrower pulse adds little. Halving the current density
+(W = 240 um) lowers V_ov0 by only 0.06 V, while the coupling MIM must double to hold n and the
+pair's source capacitance doubles. A lower tail current gives up amplitude at ss_hot, where the
+first cut had 0.532 V against the 0.46 V that a 15% margin needs.
+
+The classc row cuts the two tail MIMs but keeps the tail mirror, whose 720 um cascode drain and
+the pair's sources still hold the common source at twice the tank frequency, so its class-B
+reference is itself partly class-C. With the mirror output replaced by an ideal 7 mA source, the
+row reads 1.73 dB for the first cut and 2.03 dB for the kept design at tt, against 0.90 and
+1.12 dB with the mirror. The reference amplitude falls from 1.355 V to 1.212 V differential
+(``signoff sim signoff/kinvo.toml classc --corner tt`` on copies of the netlists, schematic). A
+narrower cascode lowers that capacitance, but at the same cascode gate its source drops and the
+output device leaves saturation. With the tail held at 0.3 V, the operating point of kinvo_tail
+gives 6.85 mA at tt with 720 um and 6.17 mA with 360 um, and 5.73 mA at ss_hot.
+
+Three variants were run at the four corners. The tail current is 7.0 mA in each, because the
+mirror ratio is unchanged. The classc figures of the first cut and of attempts 1 and 2 are from
+``signoff sim signoff/kinvo.toml classc --corner C`` with the deck ``benches/classc.sp`` that
+the command bench ``python3 -m kinvo.classc`` later replaced (both cut the same two MIMs, and
+attempt 3 reads the same to 0.001 dB under either). The amplitude and margin columns are from
+``signoff sim signoff/kinvo.toml amp --corner C``. All are from the schematic, worst over the
+corners, with the corner in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 8 8 8 14 14
+
+   * - netlist
+     - tt (dB)
+     - ss_cold (dB)
+     - ss_hot (dB)
+     - ff_hot (dB)
+     - amp_v (V)
+     - pair_sat_margin_v (V)
+   * - first cut: W = 120 um in 35 fingers, Cc 12 um square (n near 0.64), Rb 15 kOhm, Ctail
+       3.6 pF, replica lift 0.3 V
+     - 0.90
+     - 0.73
+     - 0.78
+     - 0.99
+     - 0.532 (ss_hot)
+     - -0.504 (ss_cold)
+   * - attempt 1: 36 fingers, Cc 18 um square (n near 0.81), tail output gate through 6 kOhm
+     - 1.07
+     - 0.67
+     - 0.90
+     - 1.22
+     - 0.569 (ss_hot)
+     - -0.666 (ss_cold)
+   * - attempt 2: attempt 1 with Rb 5 kOhm, VGB sourced at 200 uA, Ctail 7.1 pF
+     - 1.17
+     - 0.75
+     - 0.97
+     - 1.27
+     - 0.569 (ss_hot)
+     - -0.663 (ss_cold)
+   * - attempt 3, kept: attempt 2 with Cc 15 um square (n near 0.74)
+     - 1.12
+     - 0.81
+     - 0.93
+     - 1.21
+     - 0.557 (ss_hot)
+     - -0.604 (ss_cold)
+
+Attempt 3 is kept because it has the best worst corner and keeps more saturation margin and less
+drain-gate stress than attempt 2. Its analog supply in the classc run at tt is 8.54 mA (first
+cut 8.42 mA), the extra 0.1 mA being the VGB branch. Against the mirror reference, 2 dB is out
+of reach at 1.62 V with a current-source tail. The best worst-corner figure is 0.81 dB, at
+ss_cold, and the best figure at any corner 1.27 dB (attempt 2 at ff_hot). The larger n lowers pair_sat_margin_v on the large-swing codes (tt -0.36 to
+-0.46 V, ff_hot -0.13 to -0.25 V) and raises the settled drain-gate voltage there (ff_hot, code 0
+at VTUNE 1.6 V, 2.42 to 2.54 V), although the figure taken from enable falls (below). The pair's
+added capacitance lowers the band by about 0.1%, so the fixed MIMs are unchanged. Tune reads
+f_low_mhz = 2353.4 at ss_cold and f_high_mhz = 2695.3 at ss_hot, with overlaps of 98.4 and
+75.1 MHz (``signoff sim signoff/kinvo.toml tune --corner C``, schematic).
+
+Bias order at enable
+~~~~~~~~~~~~~~~~~~~~
+
+VGB comes from the pmos reference branch, which conducts only once the mirror input has pulled
+its gate down (about 12 ns at ss_cold), and it then charges both pair gates through Rb. In the
+first cut the tail mirror came up first, so the tail sat near 0.1 V while the swing grew, the
+source then had to follow the gates up by charging the tail capacitor through the pair, and the
+swing overshot. At ff_hot the drain-gate voltage reached 3.06 V and TANKP 3.20 V about 22 ns
+after enable, against 2.42 V and 2.83 V once settled.
+
+The gate of the tail output device is now fed from the mirror through about 6 kOhm (xrtail), so
+the tail current rises after the pair gates. VGB is sourced with 200 uA (xmpr doubled, two
+replica fingers and half the lift resistor, so VGB itself is unchanged), and Rb is 5 kOhm so
+that the gates follow VGB within a few nanoseconds. A clamp (xofft) holds the output gate low in
+power-down, so that a quick re-enable starts in the same order. The figures below are the worst
+of the four amp cases, taken from enable (``signoff sim signoff/kinvo.toml amp --corner C``,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - corner
+     - tail_start_v (V)
+     - pair_vdg_max_v (V)
+     - tank_max_v (V)
+     - t_start_ns
+     - t_bias_ns
+   * - tt
+     - 0.092 / 0.349
+     - 2.703 / 2.314
+     - 2.983 / 2.703
+     - 26.1 / 58.0
+     - 19.2 / 34.3
+   * - ss_cold
+     - 0.071 / 0.260
+     - 2.273 / 2.031
+     - 2.694 / 2.557
+     - 29.8 / 52.3
+     - 25.0 / 34.0
+   * - ss_hot
+     - 0.104 / 0.365
+     - 2.207 / 1.886
+     - 2.613 / 2.428
+     - 35.2 / 62.3
+     - 24.9 / 40.9
+   * - ff_hot
+     - 0.105 / 0.346
+     - 3.059 / 2.543
+     - 3.202 / 2.839
+     - 24.3 / 50.3
+     - 15.2 / 31.3
+
+Each cell gives the first cut, then the kept design. The overshoot is gone, and every worst
+figure of the kept design is that of its settled swing. The swing now starts later, and the
+worst start-up is 62.3 ns at ss_hot against the 500 ns of the startup row.
+
+At ss_cold the tail is at 0.26 V when the swing grows, short of the 0.3 V the mirror wants,
+because the slow pmos reference branch delays VGB there. In a trial at ss_cold (code 0, VTUNE
+0.2 V, schematic) a 9 kOhm resistor raised it to 0.36 V, but the supply current was still 12%
+short 80 ns after enable. A tail current that is still settling during the READY hold moves the
+frequency, so the shorter delay is kept. Even so the swing settles more slowly than in the first
+cut, because the output gate approaches the mirror voltage exponentially. At ss_hot the swing of
+code 7 at VTUNE 1.6 V still grows by 0.2% between the last two 20 ns windows of the amp run,
+where the first cut is flat. The wake rows are not moved by this. The nominal wake run
+(``signoff sim signoff/kinvo.toml wake --corner C --samples 0``, schematic) reads t_ready_ns of
+243.2, 243.3 and 243.3 and f_err_pct of 0.0007, 0.0001 and 0.0010 at tt, ss_cold and ss_hot, and
+idd_ma of 8.65 at tt (8.42 in the first cut).

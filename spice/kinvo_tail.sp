@@ -13,7 +13,10 @@ xmin inputmid mirror VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 
 
 * tail output, 72 unit fingers
 xmcout TAIL cascode outputmid VSSA sky130_fd_pr__nfet_01v8_lvt w=720 l=0.15 nf=72 ad=208.8 as=208.8 pd=1481.8 ps=1481.8
-xmout outputmid mirror VSSA VSSA sky130_fd_pr__nfet_01v8 w=1008 l=0.25 nf=72 ad=292.3 as=292.3 pd=2057.8 ps=2057.8 $ two spare fingers make up for the lower drain voltage
+xmout outputmid tailgate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1008 l=0.25 nf=72 ad=292.3 as=292.3 pd=2057.8 ps=2057.8 $ two spare fingers make up for the lower drain voltage
+* the output gate is fed through a resistor so that the tail current rises after the pair gates at enable
+* a tail current ahead of the gates holds the source near 0.1 V while the swing grows, and the swing then overshoots
+xrtail mirror tailgate VSSA sky130_fd_pr__res_high_po w=0.35 l=6 $ about 6 kohm against the output gate
 
 * pmos reference branch
 xmcaux pgate cascode auxmid VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -21,9 +24,11 @@ xmaux auxmid mirror VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 a
 xmpd pgate pgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ low density, the replica leaves it 0.3 V at ss_cold
 
 * gate bias replica
-xmpr VGB pgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6
-xmrep VGB VGB replica VSSA sky130_fd_pr__nfet_01v8 w=3.43 l=0.15 nf=1 ad=0.99 as=0.99 pd=7.44 ps=7.44 $ one pair finger at 100 uA
-xrrep replica VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=5.25 $ 3 kohm lifts vgb by the 0.3 V tail headroom
+xmpr VGB pgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2 $ 200 uA, twice the reference, to charge the pair gates quickly
+* two single-finger instances, because the kit's nf=2 device at this width reads about 0.13 V higher than one finger
+xmrep1 VGB VGB replica VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246 $ two pair fingers at 100 uA each
+xmrep2 VGB VGB replica VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246
+xrrep replica VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=5.36 $ 1.5 kohm lifts vgb by the 0.3 V tail headroom
 cwirevgb VGB VSSA 10f $ wire-load estimate
 
 * detector bias
@@ -34,6 +39,7 @@ cwirevbn VBN VSSA 20f $ wire-load estimate
 * power-down clamps
 xoffc cascode ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffm mirror ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xofft tailgate ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffp pgate EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffg VGB ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffv VBN ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
