@@ -4,11 +4,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/kinvo_seq.so
 
-.PHONY: all build cosim typical supply-schematic test pytest signoff review crossings clean
+.PHONY: all build cosim layout typical supply-schematic test pytest signoff review crossings clean
 
 all: typical
 
-build: cosim
+build: cosim layout
 
 cosim: $(COSIM)
 
@@ -59,15 +59,14 @@ crossings: build
 	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 > build/crossings/$$0.$$1.log 2>&1 || echo "failed: $$0 $$1"'
 	@grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
 
-PYTHON_EXE ?= $(shell echo $$PYTHON_EXE)
+# klayout.db comes from the machine's $PYTHON_EXE, or from pip where that is unset
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 LAYOUT := build/layout/kinvo_core.gds
-
-.PHONY: layout
 
 layout: $(LAYOUT)
 
 $(LAYOUT): layout/kinvo_core.py
-	$(PYTHON_EXE) layout/kinvo_core.py
+	$(LAYOUT_PYTHON) layout/kinvo_core.py
 
 clean:
 	rm -rf build
