@@ -16,8 +16,9 @@ ivth 0 vth_probe dc 2u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tankp) v(tankn) v(xdut.xcore.xpair.gatep) v(xdut.xcore.tail) v(xdut.xcore.xvar.gatep) v(vtune)
-+ v(xdut.xcore.xbank.b0p) v(xdut.xcore.xbank.b0n) i(vmeas_vdda) i(vmeas_ibias) v(vth_probe)
+* inner nets of the extracted core by their flat names (xpair/gatep becomes xpair_gatep)
+save v(tankp) v(tankn) v(xdut.xcore.xpair_gatep) v(xdut.xcore.tail) v(xdut.xcore.xvar_gatep) v(vtune)
++ v(xdut.xcore.xbank_b0p) v(xdut.xcore.xbank_b0n) i(vmeas_vdda) i(vmeas_ibias) v(vth_probe)
 foreach vt 0.2 1.6
   foreach bit 0 1
     alterparam vtune = $vt
@@ -27,8 +28,8 @@ foreach vt 0.2 1.6
     reset
     tran 1p 150n 0 4p
     let isupply = i(vmeas_vdda) + i(vmeas_ibias)
-    wrdata amp_b{$bit}_v{$vt}.dat v(tankp) v(tankn) v(xdut.xcore.xpair.gatep) v(xdut.xcore.tail)
-    + v(xdut.xcore.xvar.gatep) v(vtune) v(xdut.xcore.xbank.b0p) v(xdut.xcore.xbank.b0n) isupply v(vth_probe)
+    wrdata amp_b{$bit}_v{$vt}.dat v(tankp) v(tankn) v(xdut.xcore.xpair_gatep) v(xdut.xcore.tail)
+    + v(xdut.xcore.xvar_gatep) v(vtune) v(xdut.xcore.xbank_b0p) v(xdut.xcore.xbank_b0n) isupply v(vth_probe)
   end
 end
 .endc

@@ -1,5 +1,5 @@
 kinvo core, oscillation with the lumped coil at the bottom of the band
-.param vtune=0.2 ton=1n tpush=1 dpush=0 b0=0 b1=0 b2=0
+.param vtune=0.2 ton=1n tpush=1 dpush=0 b0=1 b1=1 b2=1
 .include $ROOT/spice/coil.sp
 .include $ROOT/spice/psc_in.sp
 .include $ROOT/spice/ibias_src.sp
@@ -16,7 +16,7 @@ set num_threads=1
 save v(tankp) v(tankn)
 tran 1p 120n 0 4p
 
-* code 0 at VTUNE 0.2 V has the lowest frequency and so the least tank resistance
+* code 7 at VTUNE 0.2 V has the lowest frequency and so the least tank resistance
 let vdiff = v(tankp) - v(tankn)
 let vtop = -1
 let vbottom = 99

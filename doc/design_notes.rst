@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that stands
-in the sources now. Figures are from schematic runs of ``signoff sim`` at the corner named.
+Each entry is a failure met while the macro was built, with its cause and the fix that stands in
+the sources now. Figures are from runs of ``signoff sim`` at the corner named, on the schematic
+unless the entry says that the core was extracted.
 
 Bias and pair
 -------------
@@ -51,6 +52,16 @@ Band too high at ss_cold
    ss_hot. The fixed MIM is 1.93 pF per side, which brought ss_cold to 2356.5 MHz and ss_hot's top
    to 2695.6 MHz.
 
+Off plates forward-biased at enable
+   The amp bench, read from enable, showed the bottom plates of the off bank units at -0.35 V at
+   ff_hot (code 0). The plates start from ground in power-down, and their dividers (100 kOhm per
+   side for the LSB) charged them with a time constant near 50 ns while the swing had already
+   grown, so the tank pulled them below ground through the unit MIMs. The dividers are now five
+   times stiffer (20 kOhm per side for the LSB, headers five times wider), for a time constant near
+   17 ns at a cost of 45 uA per off unit while enabled. That alone left -0.35 V at ff_hot, because
+   the swing overshot to 1.2 V in the first 25 ns. The overshoot went with the bias order of the
+   pair (see Class-C operating point).
+
 Detector and buffer
 -------------------
 
@@ -92,6 +103,23 @@ Power-down current read during discharge
    the bank's bottom plates discharging through their bias dividers (time constant about 40 ns)
    and pulling tank charge through the coil. The pd bench now holds EN low from time zero and
    reads the idle current at 150 to 200 ns. The enable sequence moved to the rewake bench.
+
+Class-C reference altered by instance name
+   The classc deck cut the tail capacitors with ``alter`` on their schematic names. The extracted
+   core is flat and its devices are renumbered, so the same deck would have failed on the layout.
+   classc is now a command bench (``python3 -m kinvo.classc``) that finds every MIM between the
+   core's TAIL and VSSA in the netlist that signoff hands it and cuts those.
+
+Inner probes of the extracted core
+   signoff does not rename probes of inner nets, so ``v(xdut.xcore.xpair.gatep)`` is missing once
+   the core is extracted and the amp run fails. The extraction keeps the schematic's net names
+   flattened with underscores, and the amp deck now probes ``xpair_gatep``, ``tail``,
+   ``xvar_gatep`` and ``xbank_b0p``.
+
+Core bench at the top of the band
+   The first core bench ran code 0 at VTUNE 0.2 V, taken for the bottom of the band, and read
+   2573 MHz at tt. Code 0 has the least bank capacitance. The bottom of the band, and so the least
+   tank resistance, is code 7 at VTUNE 0.2 V, which the bench now runs.
 
 vlnggen output name
    ``ngspice vlnggen`` names its library after the first ``.v`` source, so SystemVerilog sources
@@ -276,3 +304,23 @@ where the first cut is flat. The wake rows are not moved by this. The nominal wa
 (``signoff sim signoff/kinvo.toml wake --corner C --samples 0``, schematic) reads t_ready_ns of
 243.2, 243.3 and 243.3 and f_err_pct of 0.0007, 0.0001 and 0.0010 at tt, ss_cold and ss_hot, and
 idd_ma of 8.65 at tt (8.42 in the first cut).
+
+Layout and extraction
+---------------------
+
+Wiring capacitance over the estimate
+   The schematic carried about 147 fF per tank node of estimated wiring and bottom-plate load. The
+   extraction of the drawn core gives 287 fF on TANKP and 289 fF on TANKN, 317 fF on TAIL and
+   58 fF on VGB (``signoff run signoff/core.toml``, extracted). Most of it is met4 over met3 inside
+   the MIMs, which Magic counts as wiring in parallel with each MIM, and the combs of the fixed
+   MIMs. The MIM top plates are drawn as combs to reduce it. The band moves down with it, which
+   the tune rows on the extracted core take into account.
+
+Latch-up spacing in the tail
+   A trial with larger tail fingers broke Magic's LU.2 rule (n diffusion more than 15 um from a
+   p tap). A substrate tie now runs between the tail rows.
+
+Replica of two fingers
+   The kit's nfet_01v8 with nf = 2 reads about 0.13 V more gate voltage than a single finger at
+   the same current density, so the VGB replica of two pair fingers is two single-finger
+   instances, drawn as one island with a shared drain.

@@ -51,9 +51,9 @@ def amp(folder, enable=1e-9, coil=2e-9):
             biased = measure.edge(time, supply, 0.9 * supply[final].mean(), enable)
             growing = measure.edge(time, np.abs(diff), 0.01, enable)
             before = (time >= growing - 1e-9) & (time < growing)
-            gate, tail = data["v(xdut.xcore.xpair.gatep)"], data["v(xdut.xcore.tail)"]
-            vargate = data["v(xdut.xcore.xvar.gatep)"]
-            plate_p, plate_n = data["v(xdut.xcore.xbank.b0p)"], data["v(xdut.xcore.xbank.b0n)"]
+            gate, tail = data["v(xdut.xcore.xpair_gatep)"], data["v(xdut.xcore.tail)"]
+            vargate = data["v(xdut.xcore.xvar_gatep)"]
+            plate_p, plate_n = data["v(xdut.xcore.xbank_b0p)"], data["v(xdut.xcore.xbank_b0n)"]
             peak = np.argmax(np.where(final, gate, -np.inf))
             threshold = data["v(vth_probe)"][peak]
             woken = time >= enable

@@ -21,9 +21,6 @@ xin2 onb2 VSSA VSSA VDDA VDDA on2 sky130_fd_sc_hd__inv_4
 xor0 CODE0 ENB VSSA VSSA VDDA VDDA offb0 sky130_fd_sc_hd__or2_1
 xor1 CODE1 ENB VSSA VSSA VDDA VDDA offb1 sky130_fd_sc_hd__or2_1
 xor2 CODE2 ENB VSSA VSSA VDDA VDDA offb2 sky130_fd_sc_hd__or2_1
-cw0 on0 VSSA 5f $ wire-load estimate, gate line along the bit
-cw1 on1 VSSA 10f $ wire-load estimate, gate line along the bit
-cw2 on2 VSSA 20f $ wire-load estimate, gate line along the bit
 
 * off-plate bias dividers
 * each divider runs only while its bit is off and the bank is enabled, and holds vdda/2
@@ -43,8 +40,6 @@ xrb2 bias2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=5 $ matches xrt2
 * bit 0, one unit
 xc0p TANKP b0p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc0n TANKN b0n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
-cb0p b0p VSSA 5.4f $ estimated bottom-plate load, 2% of the unit
-cb0n b0n VSSA 5.4f $ estimated bottom-plate load, 2% of the unit
 xs0 b0p on0 b0n VSSA sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=211.6 ps=211.6 $ unit q above 40 at ss and 85 c, off cap leaves 0.07 pf
 xg0p b0p on0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ holds the plate at ground, a fifth of xs0
 xg0n b0n on0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ holds the plate at ground, a fifth of xs0
@@ -56,8 +51,6 @@ xc1p1 TANKP b1p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc1p2 TANKP b1p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc1n1 TANKN b1n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc1n2 TANKN b1n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
-cb1p b1p VSSA 10.7f $ estimated bottom-plate load, 2% of two units
-cb1n b1n VSSA 10.7f $ estimated bottom-plate load, 2% of two units
 xs1 b1p on1 b1n VSSA sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ twice xs0
 xg1p b1p on1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ twice xg0p
 xg1n b1n on1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ twice xg0n
@@ -73,8 +66,6 @@ xc2n1 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc2n2 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc2n3 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc2n4 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
-cb2p b2p VSSA 21.5f $ estimated bottom-plate load, 2% of four units
-cb2n b2n VSSA 21.5f $ estimated bottom-plate load, 2% of four units
 xs2 b2p on2 b2n VSSA sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4 $ four times xs0
 xg2p b2p on2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ four times xg0p
 xg2n b2n on2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ four times xg0n

@@ -3,10 +3,4 @@ xpair TANKP TANKN VGB TAIL VSSA kinvo_pair
 xtail VDDA VSSA IBIAS EN ENB TAIL VGB VBN kinvo_tail
 xvar TANKP TANKN VTUNE VVARB VSSA kinvo_var
 xbank TANKP TANKN CODE0 CODE1 CODE2 EN ENB VDDA VSSA kinvo_bank
-
-* wire load estimates until the core is extracted
-cwtankp TANKP VSSA 100f
-cwtankn TANKN VSSA 100f
-cwtail TAIL VSSA 20f
-cwvgb VGB VSSA 10f
 .ends kinvo_core

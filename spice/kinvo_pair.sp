@@ -8,8 +8,6 @@ xm2 TANKN gaten TAIL VSSA sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=36 ad=34.8 as=
 * gate coupling
 xccp gatep TANKN sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ n near 0.74, the wider gate swing narrows the conduction angle
 xccn gaten TANKP sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-cbottomp TANKN VSSA 10.6f $ estimated bottom-plate load
-cbottomn TANKP VSSA 10.6f $ estimated bottom-plate load
 
 * gate bias
 xrbp VGB gatep VSSA sky130_fd_pr__res_high_po w=0.35 l=4.7 $ 5 kohm, the gates must be up before the tail current arrives

@@ -29,12 +29,10 @@ xmpr VGB pgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=46.4 as=46.4
 xmrep1 VGB VGB replica VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246 $ two pair fingers at 100 uA each
 xmrep2 VGB VGB replica VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246
 xrrep replica VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=5.36 $ 1.5 kohm lifts vgb by the 0.3 V tail headroom
-cwirevgb VGB VSSA 10f $ wire-load estimate
 
 * detector bias
 xmpv VBN pgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 10 uA
 xmvbn VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwirevbn VBN VSSA 20f $ wire-load estimate
 
 * power-down clamps
 xoffc cascode ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

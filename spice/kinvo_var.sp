@@ -7,8 +7,6 @@
 * the top plate faces the gate to keep substrate noise off the high-impedance bias node
 xcp gatep TANKP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, sets the tuning ratio with the varactor
 xcn gaten TANKN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, sets the tuning ratio with the varactor
-cbp TANKP VSSA 36f $ estimated bottom-plate load, 2% of xcp
-cbn TANKN VSSA 36f $ estimated bottom-plate load, 2% of xcn
 
 * gate bias
 xrp VVARB gatep VSSA sky130_fd_pr__res_high_po w=0.69 l=8 $ 4.3 kohm, 13 ns against the gate node and still light on the tank
@@ -18,6 +16,5 @@ xrn VVARB gaten VSSA sky130_fd_pr__res_high_po w=0.69 l=8 $ 4.3 kohm, 13 ns agai
 xmp VTUNE gatep VTUNE VSSA sky130_fd_pr__nfet_01v8 w=420 l=0.5 nf=84 ad=121.8 as=121.8 pd=888.72 ps=888.72 $ 0.74 pf per side at 0.9 v, l=0.5 keeps the channel loss low
 xmn VTUNE gaten VTUNE VSSA sky130_fd_pr__nfet_01v8 w=420 l=0.5 nf=84 ad=121.8 as=121.8 pd=888.72 ps=888.72 $ 0.74 pf per side at 0.9 v, l=0.5 keeps the channel loss low
 
-cwt VTUNE VSSA 20f $ wire-load estimate, vtune strap across both devices
 
 .ends kinvo_var
