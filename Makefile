@@ -4,11 +4,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/kinvo_seq.so
 
-.PHONY: all build cosim layout typical supply-schematic test pytest signoff review crossings clean
+.PHONY: all build cosim layout extracted typical supply-schematic test pytest signoff review crossings clean
 
 all: typical
 
-build: cosim layout
+build: cosim layout extracted
 
 cosim: $(COSIM)
 
@@ -48,16 +48,17 @@ review: build
 	done; for pid in $$pids; do wait $$pid || status=1; done; \
 	for bench in $(REVIEW); do cat build/review.$$bench.log; done; exit $$status
 
-# crossings outside CI: every short block bench at every crossing corner, three at a time
+# crossings outside CI: every short block bench at every crossing corner
 CROSSING_BENCHES := osc tankc det bufloop tune pd
-CROSSING_CORNERS := ff_hot_low ss_low_cold ss_low_hot ff_high_cold ff_high_hot
+CROSSING_CORNERS := ff_hot_low,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
 
 crossings: build
 	mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	  echo "$$bench $$corner"; done; done | xargs -P 3 -n 2 sh -c \
-	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 > build/crossings/$$0.$$1.log 2>&1 || echo "failed: $$0 $$1"'
-	@grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
+	    --out build/signoff/crossings.$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	  grep "^$$bench " build/crossings/$$bench.log; \
+	done; exit $$status
 
 # klayout.db comes from the machine's $PYTHON_EXE, or from pip where that is unset
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
@@ -67,6 +68,15 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/kinvo_core.py
 	$(LAYOUT_PYTHON) layout/kinvo_core.py
+
+# Magic's extraction with its parallel fingers merged, the netlist that the benches simulate
+EXTRACTED := build/extracted/kinvo_core_merged.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) layout/merge_fingers.py spice/kinvo_core.sp spice/kinvo_pair.sp spice/kinvo_tail.sp spice/kinvo_var.sp spice/kinvo_bank.sp
+	$(SIGNOFF) extract signoff/core.toml kinvo_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/kinvo_core.spice $@
 
 clean:
 	rm -rf build
