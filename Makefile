@@ -69,6 +69,10 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/kinvo_core.py
 	$(LAYOUT_PYTHON) layout/kinvo_core.py
 
+# committed picture of the drawn core, remade by hand after a layout change
+doc/kinvo_core.png: $(LAYOUT) layout/plot_core.py
+	$(LAYOUT_PYTHON) layout/plot_core.py
+
 # Magic's extraction with its parallel fingers merged, the netlist that the benches simulate
 EXTRACTED := build/extracted/kinvo_core_merged.spice
 
