@@ -324,3 +324,20 @@ Replica of two fingers
    The kit's nfet_01v8 with nf = 2 reads about 0.13 V more gate voltage than a single finger at
    the same current density, so the VGB replica of two pair fingers is two single-finger
    instances, drawn as one island with a shared drain.
+
+Extraction six times slower to simulate
+   Magic extracts every finger as its own transistor: 821 devices in kinvo_core against about 120
+   instances in the schematic. The amp bench at tt took about seven times its schematic CPU time,
+   and the nominal wake run would have passed CI's limit. ``layout/merge_fingers.py`` now merges
+   the fingers of one width that share every terminal into one instance with m = N and the kit's
+   mult = N, which scales its mismatch as for N fingers. Merging into one wider device with nf = N
+   was tried first and dropped: the kit's nfet_01v8 of w = 6.67 um and nf = 2 carries 78 uA at
+   Vgs = Vds = 0.9 V where two single fingers of 3.33 um carry 297 uA (tt, ngspice operating
+   point), because the width moves the device to another bin. The core configuration checks the
+   merged netlist against the schematic, and the core bench ran in 53 s instead of 574 s.
+
+Schematic fingers against drawn fingers
+   The schematic gives the pair as one instance of w = 120 um and nf = 36. At Vgs = Vds = 0.9 V the
+   kit's model gives it 8% more current per finger than 36 single fingers of 3.33 um, which is
+   what the layout draws and the extraction simulates. The extracted figures therefore differ from
+   the schematic's by more than the wiring alone.

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed against the specification before design work, by reading and hand
 calculation. A second reading of the plan added S1 and S2. The table keeps each fault found, what
-was done about it and the run that covers it. Bench names are those of ``signoff/kinvo.toml``. The benches tankc, det, rewake and osc carry no
-locked row, so ``signoff run`` does not run them. ``make review``, part of ``make test`` and so of
-CI, runs each of them at tt and prints its figures. Capacitances in the fix column are from the
+was done about it and the run that covers it. Bench names are those of ``signoff/kinvo.toml``.
+The benches tankc, rewake and osc carry no row, so ``signoff run`` does not run them.
+``make review``, part of ``make test`` and so of CI, runs each of them at tt and prints its
+figures. det carries the project's own mismatch row and runs in ``signoff run``. Capacitances in the fix column are from the
 tankc bench at tt on the schematic (``signoff sim signoff/kinvo.toml tankc --corner tt``); the
 failing cases keep the figures of the review's hand calculation.
 
@@ -60,7 +61,7 @@ failing cases keep the figures of the review's hand calculation.
      - No fixed VGB met both the 0.3 V tail headroom at start-up and the triode limit at the
        gate peak. In triode the amplitude follows VDDA and pushing rises.
      - risks pushing at ss_cold
-     - VGB from a replica of one pair finger at the pair's current density, lifted by 0.3 V.
+     - VGB from a replica of two pair fingers at the pair's current density, lifted by 0.3 V.
      - amp prints tail_start_v, pair_vds_at_gate_peak_v and pair_vgs_at_gate_peak_v; push at
        every corner
    * - R7
@@ -80,8 +81,8 @@ failing cases keep the figures of the review's hand calculation.
      - Reset-dominant SR latch cleared while the comparator clock is disabled; DET
        synchronisers reset with the state machine; hold restarts when DET falls.
      - rewake (``make review``, tt): the first enable is cut with DET set, and it prints
-       det_at_cut_v, t_rewake_ns and ready_after_swing_ns; det (``make review``, tt) prints
-       det_clear_ok. The sequencer bench case is not built yet and stands in signoff/pending.
+       det_at_cut_v, t_rewake_ns and ready_after_swing_ns; det (``signoff run``, tt, 30
+       mismatch samples) prints det_clear_ok. The sequencer bench case is not built yet and stands in signoff/pending.
    * - R10
      - Off bank switches with bottom plates at VDDA see 2.3 to 2.6 V at ff_hot.
      - reliability margin
@@ -120,3 +121,78 @@ failing cases keep the figures of the review's hand calculation.
 Checked with no fault found: amplitude at the lowest frequency, supply current against 14 mA,
 leakage of the devices in power-down, detector threshold against mismatch, pushing through
 junction capacitance alone, and the triode limit with body effect.
+
+First cut
+---------
+
+The first cut was read as netlists and waveforms, with its block benches rerun at corner
+crossings. C1 to C4 are mended in the sources. C5 to C7 belong to the sequencer and its benches
+and are still open. Unless a row says otherwise, the figures in the test column are from
+``signoff run signoff/kinvo.toml`` on the schematic with estimated wire loads (worst of tt,
+ss_cold, ss_hot and ff_hot), made just before the core was extracted. The README gives the same
+rows on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - The pair was deep in triode at its current peak (tt, code 0, VTUNE 0.2 V: gate 1.70 V,
+       drain 0.83 V, tail 0.52 V) and the tail capacitor added only 0.73 to 0.98 dB.
+     - the technique delivers little
+     - One pass over the operating point, three recorded attempts (doc/design_notes.rst,
+       Class-C operating point). Kept: 36 fingers, n near 0.74, Rb 5 kOhm, 7 pF tail MIM, VGB
+       sourced at 200 uA. Triode limit and tail headroom cap the swing at 1.62 V, so 2 dB is out
+       of reach with a current-source tail.
+     - classc at every corner: 1.12, 0.81, 0.93 and 1.21 dB (tt, ss_cold, ss_hot, ff_hot; first
+       cut 0.90, 0.73, 0.78, 0.99). amp prints pair_sat_margin_v, the margin to saturation at the
+       gate peak (worst -0.60 V at ss_cold, still in triode on the large-swing codes)
+   * - C2
+     - Stress was read in the last 20 ns. From enable the pair's drain to gate reached 3.06 V at
+       ff_hot, TANKP 3.20 V, and the off bank plates swung to -0.35 V.
+     - reliability, hidden
+     - Every stress figure is taken from enable. The tail output gate is fed through 6 kOhm so the
+       tail current follows VGB, and the off-plate dividers are five times stiffer (about 17 ns).
+     - amp from enable at ff_hot: pair_vdg_max_v 2.54 V, tank_max_v 2.84 V (the settled swing),
+       switch_plate_min_v -0.02 V at every corner, tail_start_v at least 0.26 V (ss_cold)
+   * - C3
+     - Pushing was read 60 ns after the step while the bias still moved.
+     - hides part of a row
+     - The step comes 600 ns after enable and the second frequency is read 300 ns later. The drift
+       over the 300 ns before the step is printed.
+     - push at every corner: worst 22.0 MHz/V at ss_hot, drift_before_step_mhz at most 0.002 MHz
+   * - C4
+     - The pd figure averaged abs() of each pin's current, so integrator ringing after every
+       CLK_REF edge read as 0.87 uA. A broken continuation line dropped the CODE currents.
+     - false miss and false figure
+     - Each pin's signed mean over four whole reference periods, magnitudes summed, every current
+       on one wrdata line and summed in the post (kinvo.measure.mean_over, with its tests).
+     - pd at ff_hot: 0.041 uA (VDDA 32 nA, IBIAS 7.9 nA, VTUNE 0.75 nA, CODE and VVARB under 1 pA)
+   * - C5
+     - In power-down CLK_REF still clocks the sequencer.
+     - product claim
+     - Open. A kit clock-gate cell ahead of the sequencer belongs to the sequencer work.
+     - listed in signoff/pending with the sequencer bench
+   * - C6
+     - VVARB is ideal in every bench, yet moves the frequency about -114 MHz/V.
+     - integration requirement missing
+     - Open. The port table states the requirement; the push case with a tracking VVARB belongs to
+       the sequencer and model work.
+     - none yet
+   * - C7
+     - Every wake run raises EN 8 ns after a reference edge.
+     - hides a worst case (small)
+     - Open, with the sequencer work.
+     - none yet
+   * - D1
+     - The detector threshold is untrimmed and had not been run under mismatch.
+     - risks wake rows
+     - None needed. The threshold rises about 0.04 V from tt to ss_hot, so the project's own row
+       det_threshold_mismatch holds the worst of 30 samples at tt under 0.36 V.
+     - det, 30 mismatch samples: worst 0.309 V at tt; the same 30 samples at ss_hot give 0.347 V
+       against a smallest amplitude of 0.557 V at ss_hot (amp)
