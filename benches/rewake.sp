@@ -22,7 +22,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tankp) v(tankn) v(en) v(ready) v(xdut.det)
-tran 1p 620n 0 4p
+* a 4 ps step stopped at 34 ns with a timestep too small on the extracted core
+tran 1p 620n 0 3p
 let vdiff = v(tankp) - v(tankn)
 wrdata rewake.dat vdiff v(en) v(ready) v(xdut.det)
 .endc

@@ -121,6 +121,12 @@ Core bench at the top of the band
    2573 MHz at tt. Code 0 has the least bank capacitance. The bottom of the band, and so the least
    tank resistance, is code 7 at VTUNE 0.2 V, which the bench now runs.
 
+Rewake run stopped on the extracted core
+   With the extracted core the rewake deck stopped 34 ns into its transient with a timestep too
+   small at the CLK_REF source, at tt, with a 4 ps maximum step. Gear integration and a tighter
+   reltol stopped at the same point. A 3 ps maximum step runs through (t_rewake_ns 243.1,
+   ``signoff sim`` at tt, extracted), and the deck now uses it.
+
 vlnggen output name
    ``ngspice vlnggen`` names its library after the first ``.v`` source, so SystemVerilog sources
    give a file named ``.so``. The Makefile renames it.
@@ -313,8 +319,9 @@ Wiring capacitance over the estimate
    extraction of the drawn core gives 287 fF on TANKP and 289 fF on TANKN, 317 fF on TAIL and
    58 fF on VGB (``signoff run signoff/core.toml``, extracted). Most of it is met4 over met3 inside
    the MIMs, which Magic counts as wiring in parallel with each MIM, and the combs of the fixed
-   MIMs. The MIM top plates are drawn as combs to reduce it. The band moves down with it, which
-   the tune rows on the extracted core take into account.
+   MIMs. The MIM top plates are drawn as combs to reduce it. The band moved down by about 1 to 2%
+   (tune_low at ss_cold 2353.4 to 2326.7 MHz, tune_high at ss_hot 2695.3 to 2637.6 MHz, schematic
+   against extracted, CI run of 2026-12-23), and every tune row still holds.
 
 Latch-up spacing in the tail
    A trial with larger tail fingers broke Magic's LU.2 rule (n diffusion more than 15 um from a
@@ -341,3 +348,95 @@ Schematic fingers against drawn fingers
    kit's model gives it 8% more current per finger than 36 single fingers of 3.33 um, which is
    what the layout draws and the extraction simulates. The extracted figures therefore differ from
    the schematic's by more than the wiring alone.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's
+ranges allow beyond the four sign-off corners, with ``make crossings`` (``signoff sim
+benches/crossings.toml BENCH --corner ff_hot_low,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
+--samples 0``). Slow and cold is the sign-off corner ss_cold. osc, tankc, det and bufloop simulate
+their blocks' schematics; tune and pd simulate the extracted core (merged fingers) inside the
+schematic macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 15 15 15 15 15
+
+   * - figure
+     - ff_hot_low (ff, 1.62 V, 85 C, res low, cap high)
+     - ss_low_cold (ss, 1.62 V, -40 C, res and cap low)
+     - ss_low_hot (ss, 1.62 V, 85 C, res and cap low)
+     - ff_high_cold (ff, 1.98 V, -40 C, res and cap high)
+     - ff_high_hot (ff, 1.98 V, 85 C, res and cap high)
+   * - osc amp_v (V)
+     - 0.546
+     - 0.691
+     - 0.645
+     - 0.594
+     - 0.578
+   * - osc t_start_ns
+     - 12.1
+     - 7.2
+     - 10.8
+     - 32.1
+     - 35.3
+   * - osc vstress_v (V)
+     - 1.70
+     - 1.81
+     - 1.80
+     - 1.97
+     - 1.95
+   * - tankc cvar_swing_pf
+     - 0.578
+     - 0.509
+     - 0.497
+     - 0.595
+     - 0.578
+   * - tankc step_pf
+     - 0.238
+     - 0.166
+     - 0.164
+     - 0.240
+     - 0.239
+   * - det det_thr_v (V)
+     - 0.272
+     - 0.234
+     - 0.272
+     - 0.291
+     - 0.328
+   * - bufloop pm_deg
+     - 91.3
+     - 70.2
+     - 80.7
+     - 94.0
+     - 94.0
+   * - tune f_low_mhz (at most 2380)
+     - 2092.8
+     - 2328.1
+     - 2320.9
+     - 2099.4
+     - 2093.4
+   * - tune f_high_mhz (at least 2500)
+     - 2650.4
+     - 2876.5
+     - 2857.9
+     - 2672.6
+     - 2655.4
+   * - tune overlap_mhz (at least 20)
+     - 70.1
+     - 93.8
+     - 89.8
+     - 73.1
+     - 69.8
+   * - pd ipd_ua (at most 2)
+     - 0.036
+     - 0.001
+     - 0.005
+     - 0.001
+     - 0.041
+
+Every block worked at every crossing and no row was missed, so no crossing was added as a row.
+The tightest figures are the buffer loop's phase margin at ss_low_cold (70.2 degrees against 60)
+and the detector threshold at ff_high_hot (0.328 V, under the 0.36 V that the mismatch row allows
+at tt). Push and wake were not run at the crossings.

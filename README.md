@@ -24,45 +24,83 @@ READY after a hold of four reference cycles.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the run
-`signoff run signoff/kinvo.toml` of 2026-12-22 on this machine, worst over the corners tt,
-ss_cold, ss_hot and ff_hot (and 8 mismatch samples at tt where the row has them). The corner of
-the worst value is given.
+The extracted column comes from the CI run of `.ci/run` on a clean clone on 2026-12-23
+(`signoff run signoff/kinvo.toml`). In it kinvo_core is simulated from its layout, extracted by
+Magic with capacitance only and with its parallel fingers merged, while the detector, the
+buffers, the sequencer and the bench parts stay schematic. signoff labels such rows "on the
+schematic" because some of their cells are. The schematic column comes from `signoff run
+signoff/kinvo.toml` of the same day on the design just before the core was extracted, with the
+estimated wire loads of the drawn blocks. Each entry is the worst over tt, ss_cold, ss_hot and
+ff_hot (and 8 or 30 mismatch samples at tt where the row has them), with its corner.
 
-| row | limit | worst | corner | status |
+| row | limit | extracted core | schematic | status |
 |---|---|---|---|---|
-| tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2356.5 MHz | ss_cold | met on the schematic |
-| tune_high, highest frequency | at least 2500 MHz | 2695.6 MHz | ss_hot | met on the schematic |
-| tune_overlap, adjacent codes | at least 20 MHz | 72.9 MHz | ff_hot | met on the schematic |
-| amplitude, single-ended peak | at least 0.4 V | 0.532 V | ss_hot | met on the schematic |
-| startup, enable to 90% amplitude | at most 500 ns | 35.2 ns | ss_hot | met on the schematic |
-| wake_time, enable to READY | at most 500 ns | 243.3 ns | ss_cold | met on the schematic |
-| wake_freq, frequency at READY against final | at most 0.1% | 0.013% | ss_hot | met on the schematic |
-| wake_time_mismatch | at most 500 ns | 243.2 ns | tt, 8 samples | met on the schematic |
-| wake_freq_mismatch | at most 0.1% | 0.0027% | tt, 8 samples | met on the schematic |
-| function_tt, CKP frequency | 2380 to 2500 MHz | 2424.9 MHz | tt | met on the schematic |
-| function, CKP frequency | 2380 to 2500 MHz | 2421.6 to 2452.6 MHz | all | met on the schematic |
-| supply_current | at most 14 mA | 8.42 mA | tt | met on the schematic |
-| powerdown_current | at most 2 uA | 0.87 uA | ff_hot | met on the schematic |
-| pushing | at most 40 MHz/V | 24.1 MHz/V | ss_hot | met on the schematic |
-| buffer_loop, phase margin | at least 60 deg | 71.3 deg | ss_cold | met on the schematic |
+| tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2326.7 MHz, ss_cold | 2353.4 MHz, ss_cold | met |
+| tune_high, highest frequency | at least 2500 MHz | 2637.6 MHz, ss_hot | 2695.3 MHz, ss_hot | met |
+| tune_overlap, adjacent codes | at least 20 MHz | 69.8 MHz, ff_hot | 71.7 MHz, ff_hot | met |
+| amplitude, single-ended peak | at least 0.4 V | 0.535 V, ss_hot | 0.557 V, ss_hot | met |
+| startup, seed to 90% amplitude | at most 500 ns | 65.7 ns, ss_hot | 62.3 ns, ss_hot | met |
+| wake_time, enable to READY | at most 500 ns | 243.3 ns, ss_cold | 243.3 ns, ss_cold | met |
+| wake_freq, frequency at READY against final | at most 0.1% | 0.0014%, ss_cold | 0.0010%, ss_hot | met |
+| wake_time_mismatch | at most 500 ns | 243.2 ns, tt | 243.2 ns, tt | met |
+| wake_freq_mismatch | at most 0.1% | 0.00075%, tt | 0.00089%, tt | met |
+| function_tt, CKP frequency | 2380 to 2500 MHz | 2439.9 MHz | 2421.6 MHz | met |
+| function, CKP frequency | 2380 to 2500 MHz | 2439.9 to 2462.6 MHz | 2417.7 to 2448.2 MHz | met |
+| supply_current | at most 14 mA | 8.66 mA, tt | 8.65 mA, tt | met |
+| powerdown_current | at most 2 uA | 0.041 uA, ff_hot | 0.041 uA, ff_hot | met |
+| pushing | at most 40 MHz/V | 24.1 MHz/V, ss_hot | 22.0 MHz/V, ss_hot | met |
+| buffer_loop, phase margin | at least 60 deg | 71.3 deg, ss_cold | 71.3 deg, ss_cold | met |
+| det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.309 V, tt | 0.309 V, tt | met |
+| core_amplitude (signoff/core.toml), Magic's extraction | at least 0.4 V | 0.532 V, ss_hot | | met |
 | model_freq | at most 1% | | | not built (signoff/pending) |
 | logic_bench, logic_reset, flow_* | | | | not built (signoff/pending) |
-| phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.0 dBc/Hz | tt | met on the schematic, estimate |
-| classc_gain (stretch) | at least 2 dB | 0.73 dB | ss_cold | missed on the schematic |
+| phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.3 dBc/Hz, tt | -125.3 dBc/Hz, tt | met, estimate |
+| classc_gain (stretch) | at least 2 dB | 0.83 dB, ss_cold | 0.81 dB, ss_cold | missed |
 
-The rows that the specification judges on the extracted core (tune, amplitude, startup, pushing)
-are met on the schematic only. The wake rows come from the whole macro: transistors, kit cells
-and the sequencer through d_cosim. The nominal wake run of each corner goes on 2 us past READY.
+The buffer loop and detector rows simulate blocks that are not drawn, so both columns give the
+same figure. The supply current is also judged on the schematic core by `make
+supply-schematic`, which runs the wake bench at tt with `--schematic`. That netlist has no wire
+loads on the drawn blocks, because they were removed when the core was extracted. It gave
+8.67 mA (run of 2026-12-23 on this machine).
+
+The class-C gain is 1.04, 0.83, 0.88 and 1.13 dB at tt, ss_cold, ss_hot and ff_hot on the
+extracted core. The row is a stretch row and stays missed: the triode limit at the current peak
+and the tail headroom at start-up cap the swing at 1.62 V, and the tail mirror's cascode holds
+the common source even without the tail MIMs, so the reference is itself partly class-C. Three
+recorded attempts and the analysis are in doc/design_notes.rst, section Class-C operating point.
 The phase noise figure is an estimate from the stationary noise of the operating point (.noise)
 with the transient amplitude, not a periodic noise analysis.
 
-Outside CI, the short block benches osc, bufloop, det and tankc were run once at the crossing of
-fast devices, 85 C and 1.62 V (`signoff sim signoff/kinvo.toml BENCH --corner ff_hot --at
-vdd=1.62`, schematic). All worked: single-ended amplitude 0.515 V in the osc bench, buffer loop
-phase margin 91 degrees, detector threshold 0.272 V, varactor swing 0.578 pF per side. Slow and
-cold is the ss_cold corner. Passives against transistors (res and cap corners opposite to the
-device corner) were not run.
+Outside CI, each block's shortest bench was run once at five corner crossings (fast and hot at
+low supply, and slow or fast devices against the opposite res and cap corners at both temperature
+ends) with `make crossings`. Every block worked and no row was missed there. The table is in
+doc/design_notes.rst, section Corner crossings.
+
+## Layout
+
+kinvo_core (pair, tail, varactor and bank) is drawn by one klayout.db script,
+`layout/kinvo_core.py`, which writes `build/layout/kinvo_core.gds`. The tank axis is the cell's
+line of symmetry, with TANKP and TANKN as a pair of met5 buses from the coil ports at the top
+edge. The pair is one A B B A row of 18 fingers per island inside a substrate guard ring, the
+tail mirror is placed below it, and the varactor and bank halves are mirrored about the axis with
+their MIM units in arrays. The bank's kit cells are placed from the kit's GDS between tap cells.
+Dummy gates are not drawn yet (signoff/pending).
+
+![kinvo_core](doc/kinvo_core.png)
+
+`signoff run signoff/core.toml` checks it: zero errors in the kit's KLayout deck and in Magic's
+full rules, an LVS match with netgen against `spice/kinvo_core.sp`, a capacitance-only
+extraction, and the row core_amplitude (the extracted core with the lumped coil, code 7 at VTUNE
+0.2 V, at least 0.4 V single-ended at every corner). The cell is 141.2 um by 278.8 um
+(39,374 um2) with 2,332 fF of extracted wiring capacitance. Of that, 287 and 289 fF sit on TANKP
+and TANKN, mostly met4 over met3 inside the MIMs and the combs of the fixed MIMs, against about
+147 fF per side of estimated load in the schematic.
+
+Magic extracts every finger as its own transistor, 821 in the core, which made the extracted
+benches about seven times slower than the schematic. `layout/merge_fingers.py` merges the
+fingers that share every terminal into one instance with m = N (and the kit's mult = N for its
+mismatch), and `signoff/kinvo.toml` simulates that netlist as `extracted`. signoff checks that it
+matches the schematic. The core configuration judges its row on Magic's netlist as extracted.
 
 ## Build and test
 
@@ -71,8 +109,10 @@ the sky130A PDK in `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of a `signoff 
 off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 
 ```
-make         # builds the sequencer for d_cosim and runs the whole macro at typical
-make test    # pytest on the measurements, then signoff run on each configuration in signoff/
+make                   # builds the sequencer, the core's GDS and its extraction, runs the macro at tt
+make test              # pytest, then signoff run on each configuration in signoff/, then make review
+make supply-schematic  # supply current at tt with the schematic core, judged beside the extracted one
+make crossings         # short block benches at the corner crossings, outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). Its last
@@ -118,7 +158,8 @@ otherwise released from an unknown state.
 Enable to READY is set by the reference clock: two cycles to release the state machine, the
 comparator decision and two resynchronising flops, then the four-cycle hold. With EN at a fixed
 phase of CLK_REF it came out at 243 ns at every corner, because the tank had passed the detector
-threshold before the comparator clock started (start-up takes at most 35 ns).
+threshold before the comparator clock started (start-up takes at most 66 ns on the extracted
+core).
 
 The code nearest 2.44 GHz at VTUNE 0.9 V is chosen by the benches as the PLL would: the AC
 resonance of every code is scaled by the ratio of the large-signal frequency to that resonance at
@@ -127,23 +168,29 @@ one code.
 ### Device stress
 
 Peak voltages across devices above the 1.8 V rating are reported here and not hidden. They come
-from the amp bench (codes 0 and 7 at VTUNE 0.2 and 1.6 V) of the same `signoff run`, on the
-schematic.
+from the amp bench (codes 0 and 7 at VTUNE 0.2 and 1.6 V) of the CI run named under Results, on
+the extracted core, and each is the peak from enable to the end of the run.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| pair drain to gate, peak (V) | 2.21 | 1.95 | 1.81 | 2.42 |
-| pair drain to source, peak (V) | 2.15 | 2.05 | 1.90 | 2.27 |
-| varactor gate to body, peak (V) | 2.36 | 2.39 | 2.30 | 2.33 |
-| varactor gate to source and drain, peak (V) | 1.88 | 1.87 | 1.86 | 1.87 |
-| off bank switch drain to body, peak (V) | 1.53 | 1.44 | 1.34 | 1.61 |
-| off bank switch drain to source, peak (V) | 1.45 | 1.38 | 1.28 | 1.46 |
-| pair drain to source at the gate peak (V) | 0.21 | 0.08 | 0.19 | 0.42 |
-| tail node when the swing passes 10 mV (V) | 0.09 | 0.07 | 0.10 | 0.10 |
+| pair drain to gate, peak (V) | 2.32 | 2.05 | 1.89 | 2.53 |
+| pair drain to source, peak (V) | 2.11 | 2.04 | 1.88 | 2.22 |
+| tank node, peak (V) | 2.71 | 2.58 | 2.43 | 2.83 |
+| varactor gate to body, peak (V) | 2.35 | 2.38 | 2.30 | 2.31 |
+| varactor gate to source and drain, peak (V) | 1.86 | 1.86 | 1.85 | 1.86 |
+| off bank switch drain to body, peak (V) | 1.51 | 1.43 | 1.37 | 1.59 |
+| off bank switch drain to source, peak (V) | 1.36 | 1.29 | 1.22 | 1.37 |
+| off bank plate, lowest (V) | -0.023 | -0.025 | -0.025 | -0.023 |
+| pair drain to source at the gate peak (V) | 0.14 | 0.03 | 0.13 | 0.34 |
+| pair saturation margin at the gate peak (V) | -0.47 | -0.63 | -0.55 | -0.23 |
+| tail node when the swing passes 10 mV (V) | 0.34 | 0.22 | 0.35 | 0.34 |
 
-The pair is deep in triode at the gate peak at ss_cold (0.08 V across it against a gate drive of
-1.28 V), and the tail node sits near 0.1 V while the swing grows because the oscillation starts
-before VGB has settled. Pushing stays at 7.6 MHz/V at ss_cold all the same. Pair and varactor
+The saturation margin is Vds - (Vgs - Vth) at the gate peak, with Vth read from a grounded-source
+probe, so it is pessimistic by the tail's body effect. The pair is in triode at its current peak
+on the large-swing codes at every corner, most at ss_cold, where the amplitude follows the supply.
+The tail current now rises after VGB, so the start-up overshoot of the first cut (3.06 V drain to
+gate at ff_hot) is gone and every peak is that of the settled swing. The off bank plates stay
+within 25 mV of ground at enable, so their junctions are not forward-biased. Pair and varactor
 stress exceed the 1.8 V rating at every corner.
 
 ## Files
@@ -156,10 +203,13 @@ stress exceed the 1.8 V rating at every corner.
 | spice/kinvo_bank.sp | fixed MIMs, 3-bit bank, bottom-plate bias, code drivers |
 | spice/kinvo_det.sp | rectifier, StrongARM comparator, reset-dominant SR latch |
 | spice/kinvo_buf.sp | AC-coupled self-biased inverter and squaring inverter |
-| spice/kinvo_core.sp, kinvo_analog.sp, kinvo.sp | levels above the blocks, with wire-load estimates |
+| spice/kinvo_core.sp | drawn core: pair, tail, varactor and bank |
+| spice/kinvo_analog.sp, kinvo.sp | levels above the core, with wire-load estimates for the undrawn blocks |
+| layout/kinvo_core.py, merge_fingers.py, plot_core.py | core layout, finger merge of its extraction, its picture |
 | spice/coil.sp, psc_in.sp, ibias_src.sp | bench parts: coil, TSPC prescaler input, bias source |
 | rtl/kinvo_seq.sv, kinvo_seq_cosim.sv | sequencer and its one-vector wrapper for d_cosim |
 | benches/ | ngspice decks and their shared fixture |
 | kinvo/ | measurements (product code) and the command benches wake and push |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (kinvo.toml, core.toml), the locked limits and the pending list |
+| benches/crossings.toml | crossing corners for `make crossings`, outside CI |
 | doc/design_review.rst, doc/design_notes.rst | review table and design failures with their fixes |
