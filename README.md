@@ -116,8 +116,11 @@ make crossings         # short block benches at the corner crossings, outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). Its last
-wall time was 1525 s, for `.ci/run` on a clean clone with an empty HOME on an 8-core machine.
-The verdict of that run was `SIGNOFF OPEN`, with every failure on the pending list.
+wall time was 2482 s, for `.ci/run` on a clean clone with an empty HOME on an 8-core machine, with
+the core extracted. That is over the 30 minutes that CI aims at. The nominal wake run of each
+corner, which goes on 2 us past READY, sets most of it. The verdict of that run was
+`SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF OPEN` for `signoff/kinvo.toml`, with every
+failure on the pending list.
 
 ## Datasheet
 
