@@ -143,7 +143,6 @@ def classc(folder):
     }
 
 
-
 def pn(folder, offset=1e6, coil=2e-9, isf_rms_squared=0.5):
     """Hajimiri-Lee estimate with the stationary noise of the operating point.
 
