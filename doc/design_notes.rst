@@ -343,6 +343,17 @@ Extraction six times slower to simulate
    point), because the width moves the device to another bin. The core configuration checks the
    merged netlist against the schematic, and the core bench ran in 53 s instead of 574 s.
 
+Dummy gates against the reference devices
+   The first layout of the dummies closed both ends of every diffusion, including the inner ends
+   of the tail halves, which face the mirror and cascode reference devices across 7 um. Those
+   inner dummies broke the lvtn and nsdm spacing to the references and were left unconnected on
+   the cascode row (LVS found two extra nets). The tail halves now carry a dummy at their outer
+   ends only, and the single-finger references between the halves see the halves' end fingers.
+   The pair islands were moved 0.3 um apart so that each island has a dummy at both ends. The
+   dummy poly is tied to the substrate tap below its row on li, and a dummy pad's contact must
+   sit 0.235 um from the p tap (licon.9 with psdm.5a), so the substrate tie under the cascode row
+   was lowered by 0.1 um.
+
 Schematic fingers against drawn fingers
    The schematic gives the pair as one instance of w = 120 um and nf = 36. At Vgs = Vds = 0.9 V the
    kit's model gives it 8% more current per finger than 36 single fingers of 3.33 um, which is

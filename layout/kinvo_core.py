@@ -102,11 +102,14 @@ def stack(cell, x1, y1, x2, y2, low, high, space=None):
         cut_array(cell, name, size, space or gap, x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)
 
 
-def mos(cell, x0, y0, w, l, nf, kind="n", strap=0.23, split=None):
+def mos(cell, x0, y0, w, l, nf, kind="n", strap=0.23, split=None, dummy=None, ends=(-1, 1)):
     """Fingers along x from x0, diffusion from y0 up, gates joined by a poly bar above.
 
     With split = (low band, high band), sources keep met1 only under the low band and
     drains only under the high one, which leaves li to carry the rest of each finger.
+    With dummy = y, a dummy gate closes each end of the diffusion named in ends (-1 left,
+    1 right), its poly tied down on li to a substrate tap whose top edge is at y, and its
+    outer strip on the source band.
     Returns the x of every source and drain strip (even: source), and the gate strap box on met1.
     """
     finger = w / nf
@@ -114,7 +117,26 @@ def mos(cell, x0, y0, w, l, nf, kind="n", strap=0.23, split=None):
     pitch = l + contact
     xs = [x0 + i * pitch for i in range(nf + 1)]
     y1 = y0 + finger
-    rect(cell, "diff", x0 - contact / 2, y0, xs[-1] + contact / 2, y1)
+    outer = [x0 - pitch if end < 0 else xs[-1] + pitch for end in ends] if dummy is not None else []
+    rect(cell, "diff", min([x0] + outer) - contact / 2, y0, max(xs + outer) + contact / 2, y1)
+
+    # dummy gates
+    for x in outer:
+        gx = min(x, x0) + contact / 2 if x < x0 else xs[-1] + contact / 2
+        rect(cell, "poly", gx, dummy + 0.16, gx + l, y1 + 0.13)
+        pad = (gx + l / 2 - 0.165, dummy + 0.16, gx + l / 2 + 0.165, dummy + 0.49)
+        rect(cell, "poly", *pad)
+        rect(cell, "npc", pad[0] - 0.1, pad[1] - 0.1, pad[2] + 0.1, pad[3] + 0.1)
+        cut_array(cell, "licon", 0.17, 0.17, pad[0] + 0.08, pad[1] + 0.08, pad[2] - 0.08, pad[3] - 0.08)
+        rect(cell, "li", gx + l / 2 - 0.085, dummy - 0.1, gx + l / 2 + 0.085, pad[3])
+    if dummy is not None and split:
+        for x in outer:
+            cut_array(cell, "licon", 0.17, 0.17, x - 0.085, y0 + 0.08, x + 0.085, y1 - 0.08)
+            rect(cell, "li", x - 0.085, y0, x + 0.085, y1)
+            low, high = max(y0 + 0.04, split[0][0] - 0.1), min(y1 - 0.04, split[0][1] + 0.1)
+            cut_array(cell, "mcon", 0.17, 0.19, x - 0.085, low + 0.06, x + 0.085, high - 0.06)
+            rect(cell, "m1", x - 0.13, low, x + 0.13, high)
+            via1_column(cell, x, *split[0])
 
     # source and drain strips
     for index, x in enumerate(xs):
@@ -131,7 +153,9 @@ def mos(cell, x0, y0, w, l, nf, kind="n", strap=0.23, split=None):
     bar = y1 + 0.16
     for x in xs[:-1]:
         rect(cell, "poly", x + contact / 2, y0 - 0.13, x + contact / 2 + l, bar)
-    left, right = x0, xs[-1]
+    # with dummies the bar stops at the outer gates, clear of the dummy poly
+    left = x0 + contact / 2 if dummy is not None and -1 in ends else x0
+    right = xs[-1] - contact / 2 if dummy is not None and 1 in ends else xs[-1]
     rect(cell, "poly", left, bar, right, bar + 0.33)
     cut_array(cell, "licon", 0.17, 0.17, left + 0.08, bar + 0.08, right - 0.08, bar + 0.25)
     rect(cell, "npc", left - 0.1, bar - 0.02, right + 0.1, bar + 0.35)
@@ -142,9 +166,10 @@ def mos(cell, x0, y0, w, l, nf, kind="n", strap=0.23, split=None):
 
     # implants
     implant = "psdm" if kind == "p" else "nsdm"
-    rect(cell, implant, x0 - contact / 2 - 0.125, y0 - 0.125, xs[-1] + contact / 2 + 0.125, y1 + 0.125)
+    first, last = min([x0] + outer), max(xs + outer)
+    rect(cell, implant, first - contact / 2 - 0.125, y0 - 0.125, last + contact / 2 + 0.125, y1 + 0.125)
     if kind == "nlvt":
-        rect(cell, "lvtn", x0 - contact / 2 - 0.18, y0 - 0.18, xs[-1] + contact / 2 + 0.18, y1 + 0.18)
+        rect(cell, "lvtn", first - contact / 2 - 0.18, y0 - 0.18, last + contact / 2 + 0.18, y1 + 0.18)
     return xs, gate
 
 
@@ -784,7 +809,8 @@ def kinvo_tail():
     rect(cell, "m1", gate[0], gate[1], x0 + 1.7, gate[3])
     term(x0 + 1.4, (gate[1] + gate[3]) / 2, "EN")
 
-    # output mirror under its cascode, the reference devices in the middle of both rows
+    # output mirror under its cascode, the reference devices in the middle of both rows,
+    # a dummy gate at the outer end of each half
     w, l, nf = TAIL_MIROUT
     mirror_finger = w / nf
     wc, lc, nfc = TAIL_CASOUT
@@ -808,9 +834,10 @@ def kinvo_tail():
         count_c = nfc // 2 if side < 0 else nfc - nfc // 2
         xm = -3.5 - count_m * pitch_m if side < 0 else 3.5
         xc = -3.5 - count_c * pitch_c if side < 0 else 3.5
-        strips_m, gate_m = mos(cell, xm, ym, mirror_finger * count_m, l, count_m, strap=0.5, split=(m_low, m_high))
+        strips_m, gate_m = mos(cell, xm, ym, mirror_finger * count_m, l, count_m, strap=0.5, split=(m_low, m_high),
+                               dummy=bottom + 0.4, ends=(side,))
         strips_c, gate_c = mos(cell, xc, yc, cascode_finger * count_c, lc, count_c, kind="nlvt", strap=0.5,
-                               split=(c_low, c_high))
+                               split=(c_low, c_high), dummy=yc - 0.7, ends=(side,))
         gates_m.append(gate_m)
         gates_c.append(gate_c)
         bands(strips_m, m_low, m_high)
@@ -868,7 +895,7 @@ def kinvo_tail():
     rect(cell, "m1", -width, floor - 0.4, -width + 0.4, bottom + 0.4)
 
     # substrate tie under the cascode row, so no output finger lies far from a tap
-    tie = (yc - 1.0, yc - 0.6)
+    tie = (yc - 1.1, yc - 0.7)
     rect(cell, "tap", -width + 0.4, tie[0], width - 0.4, tie[1])
     rect(cell, "psdm", -width + 0.275, tie[0] - 0.125, width - 0.275, tie[1] + 0.125)
     rect(cell, "li", -width + 0.4, tie[0], width - 0.4, tie[1])
@@ -899,14 +926,14 @@ def kinvo_pair():
     low, high = (y0 + 0.3, y0 + 1.55), (y0 + 1.9, y0 + finger - 0.3)
     bus_left, bus_right = -TANK_X - TANK_W / 2, -TANK_X + TANK_W / 2
 
-    # one row, A B B A, A on tankp and gatep
-    b1 = -0.8 - small * pitch
-    a1 = b1 - 1.6 - big * pitch
-    b2 = 0.8
-    a2 = b2 + big * pitch + 1.6
+    # one row, A B B A, A on tankp and gatep, a dummy gate at each island end
+    b1 = -1.1 - small * pitch
+    a1 = b1 - 2.2 - big * pitch
+    b2 = 1.1
+    a2 = b2 + big * pitch + 2.2
     islands = {}
     for name, x0, count in (("a1", a1, big), ("b1", b1, small), ("b2", b2, big), ("a2", a2, small)):
-        strips, gate = mos(cell, x0, y0, finger * count, PAIR_L, count, strap=0.5, split=(low, high))
+        strips, gate = mos(cell, x0, y0, finger * count, PAIR_L, count, strap=0.5, split=(low, high), dummy=2.4)
         for index, x in enumerate(strips):
             via1_column(cell, x, *(high if index % 2 else low))
         islands[name] = (strips, gate)

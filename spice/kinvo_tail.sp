@@ -14,6 +14,13 @@ xmin inputmid mirror VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 
 * tail output, 72 unit fingers
 xmcout TAIL cascode outputmid VSSA sky130_fd_pr__nfet_01v8_lvt w=720 l=0.15 nf=72 ad=208.8 as=208.8 pd=1481.8 ps=1481.8
 xmout outputmid tailgate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1008 l=0.25 nf=72 ad=292.3 as=292.3 pd=2057.8 ps=2057.8 $ two spare fingers make up for the lower drain voltage
+
+* dummy gates closing the outer end of each output half
+xdummyc1 outputmid VSSA outputmid VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummyc2 outputmid VSSA outputmid VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummym1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdummym2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
 * the output gate is fed through a resistor so that the tail current rises after the pair gates at enable
 * a tail current ahead of the gates holds the source near 0.1 V while the swing grows, and the swing then overshoots
 xrtail mirror tailgate VSSA sky130_fd_pr__res_high_po w=0.35 l=6 $ about 6 kohm against the output gate

@@ -81,10 +81,12 @@ doc/design_notes.rst, section Corner crossings.
 kinvo_core (pair, tail, varactor and bank) is drawn by one klayout.db script,
 `layout/kinvo_core.py`, which writes `build/layout/kinvo_core.gds`. The tank axis is the cell's
 line of symmetry, with TANKP and TANKN as a pair of met5 buses from the coil ports at the top
-edge. The pair is one A B B A row of 18 fingers per island inside a substrate guard ring, the
-tail mirror is placed below it, and the varactor and bank halves are mirrored about the axis with
-their MIM units in arrays. The bank's kit cells are placed from the kit's GDS between tap cells.
-Dummy gates are not drawn yet (signoff/pending).
+edge. The pair is one A B B A row of 18 fingers per island inside a substrate guard ring, with a
+dummy gate at both ends of every island. The tail mirror is placed below it, its output and
+cascode rows split in two halves about the reference devices, each half closed by a dummy gate at
+its outer end. The varactor and bank halves are mirrored about the axis with their MIM units in
+arrays. The bank's kit cells are placed from the kit's GDS between tap cells. The pair is
+common-centroid along its one row, not in two dimensions.
 
 ![kinvo_core](doc/kinvo_core.png)
 
