@@ -40,7 +40,7 @@ signoff: build
 	done; exit $$status
 
 # block benches that no locked row runs, for the design review's cases; they run side by side
-REVIEW := tankc rewake osc
+REVIEW := tankc rewake osc wakephase
 
 review: build
 	@status=0; pids=""; for bench in $(REVIEW); do \

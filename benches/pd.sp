@@ -18,8 +18,8 @@ xdut vdda 0 vddd en clk_ref ibias vvarb vtune code0 code1 code2 tankp tankn ckp 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vmeas_vdda) i(vmeas_ibias) i(vmeas_vvarb) i(vmeas_vtune) i(vcode0) i(vcode1) i(vcode2)
+save i(vmeas_vdda) i(vmeas_ibias) i(vmeas_vvarb) i(vmeas_vtune) i(vcode0) i(vcode1) i(vcode2) i(vddd)
 tran 10p 200n 0 100p
-wrdata pd.dat i(vmeas_vdda) i(vmeas_ibias) i(vmeas_vvarb) i(vmeas_vtune) i(vcode0) i(vcode1) i(vcode2)
+wrdata pd.dat i(vmeas_vdda) i(vmeas_ibias) i(vmeas_vvarb) i(vmeas_vtune) i(vcode0) i(vcode1) i(vcode2) i(vddd)
 .endc
 .end

@@ -1,6 +1,7 @@
 """Post-processing of each bench's wrdata output, one function a bench."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -101,6 +102,10 @@ def pd(folder, period=31.25e-9, periods=4):
              for pin in PD_PINS}
     figures = {"ipd_ua": sum(abs(mean) for mean in means.values()) * 1e6}
     figures.update({f"ipd_{pin.removeprefix('vmeas_')}_na": mean * 1e9 for pin, mean in means.items()})
+
+    # the sequencer and its buffers, outside the row
+    sequencer = measure.mean_over(time, data["i(vddd)"], time[-1] - periods * period, time[-1])
+    figures["ipd_vddd_ua"] = abs(sequencer) * 1e6
     return figures
 
 
@@ -169,3 +174,23 @@ def pn(folder, offset=1e6, coil=2e-9, isf_rms_squared=0.5):
 
 
 POSTS["pn"] = pn
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: python3 -m kinvo.benches {{{'|'.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        measure.print_figures(POSTS[argv[1]](folder))
+    except measure.MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"measure error: {error} is not set; the posts run under signoff", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

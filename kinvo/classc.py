@@ -9,8 +9,8 @@ import sys
 
 from kinvo import measure
 from kinvo.benches import classc
-from kinvo.deck import Corner, run
-from kinvo.wake import analog, params
+from kinvo.deck import command_main, run
+from kinvo.search import analog, params
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -90,17 +90,7 @@ wrdata classc_without.dat vdiff i(vmeas_vdda)
     return figures
 
 
-def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m kinvo.classc", file=sys.stderr)
-        return 2
-    try:
-        measure.print_figures(run_classc(Corner()))
-    except measure.MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
+BENCHES = {"classc": run_classc}
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(command_main(BENCHES, sys.argv))

@@ -4,9 +4,10 @@ levels above the leaf blocks, the bench circuit and its control section."""
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
-from kinvo.measure import MeasureError
+from kinvo.measure import MeasureError, print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 # kinvo_core comes from signoff as a cell, extracted or schematic; a copy pasted here would replace it
@@ -77,3 +78,17 @@ def run(corner, name, body, control):
     if result.returncode != 0 or fatal:
         raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(fatal[:3])}")
     return corner.folder
+
+
+def command_main(benches, argv):
+    """Entry of a command bench: run benches[argv[1]] at signoff's corner and print its figures."""
+    names = "|".join(benches)
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m kinvo.{Path(argv[0]).stem} {{{names}}}", file=sys.stderr)
+        return 2
+    try:
+        print_figures(benches[argv[1]](Corner()))
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    return 0

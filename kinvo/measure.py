@@ -6,8 +6,6 @@ bench never reports a number it could not measure.
 """
 
 import math
-import os
-import sys
 
 import numpy as np
 
@@ -209,25 +207,3 @@ def print_figures(figures):
         if not math.isfinite(number):
             raise MeasureError(f"{name} is not finite")
         print(f"{name} = {number:.6g}")
-
-
-def main(argv):
-    from kinvo import benches
-
-    if len(argv) != 2 or argv[1] not in benches.POSTS:
-        print(f"usage: python3 -m kinvo.measure {{{'|'.join(benches.POSTS)}}}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        print_figures(benches.POSTS[argv[1]](folder))
-    except MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        return 1
-    except KeyError as error:
-        print(f"measure error: {error} is not set; the posts run under signoff", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -3,8 +3,12 @@ xanalog TANKP TANKN VDDA VSSA IBIAS BIAS_EN BIAS_ENB VTUNE VVARB CODE0 CODE1 COD
 
 * input buffers
 xbuf_en EN VSSA VSSA VDDD VDDD en_d sky130_fd_sc_hd__buf_1
-xbuf_clk CLK_REF VSSA VSSA VDDD VDDD clk_d sky130_fd_sc_hd__buf_1
-xbuf_clkdet CLK_REF VSSA VSSA VDDD VDDD DET_CLK sky130_fd_sc_hd__buf_2
+xbuf_clk clk_gated VSSA VSSA VDDD VDDD clk_d sky130_fd_sc_hd__buf_1
+xbuf_clkdet clk_gated VSSA VSSA VDDD VDDD DET_CLK sky130_fd_sc_hd__buf_2
+
+* reference clock gated by EN, so nothing behind the gate toggles in power-down
+* the latch is transparent while CLK_REF is low, so an EN edge never cuts a clock pulse short
+xgate_clk CLK_REF en_d VSSA VSSA VDDD VDDD clk_gated sky130_fd_sc_hd__dlclkp_1
 xbuf_det DET VSSA VSSA VDDD VDDD det_d sky130_fd_sc_hd__buf_1
 
 * sequencer

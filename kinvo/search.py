@@ -1,0 +1,94 @@
+"""The code nearest 2.44 GHz at VTUNE 0.9 V, for the wake and push benches.
+
+The code is searched in two steps. The small-signal resonance of the analog
+macro is found for every code from an AC run at its operating point, and the
+transient run at the best code gives the ratio of the large-signal frequency
+to that resonance. The code is chosen again with the ratio applied, and the
+transient is repeated only when the choice moves.
+"""
+
+import numpy as np
+
+from kinvo import measure
+from kinvo.deck import ROOT, run, tank_noise
+
+TARGET = 2.44e9
+VTUNE = 0.9
+STEP = 4e-12
+NOISE_STEP = 40e-12
+RP_BOUND = 500.0
+CODES = range(8)
+
+# large-signal frequency over the small-signal resonance, 1.017 to 1.021 in the first runs at the
+# four corners; a good first guess saves a second transient
+FIRST_RATIO = 1.019
+
+
+def params(code=4, vtune=VTUNE, ton=1e-9, tpush=1.0, dpush=0.0):
+    bits = " ".join(f"b{bit}={code >> bit & 1}" for bit in range(3))
+    return (f".param vtune={vtune} ton={ton} tpush={tpush} dpush={dpush} {bits}\n"
+            f".include {ROOT}/benches/fixture.sp")
+
+
+def analog(corner):
+    return f"{seed(corner)}\n.include {ROOT}/benches/analog_on.sp"
+
+
+def seed(corner):
+    sigma = tank_noise(corner, RP_BOUND, NOISE_STEP)
+    return f"inoise tankp tankn dc 0 trrandom(2 {NOISE_STEP} 0 {sigma:.4g} 0)"
+
+
+def resonances(corner):
+    """Small-signal differential resonance of the analog macro for every code."""
+    body = "\n".join([
+        params(),
+        f".include {ROOT}/benches/analog_on.sp",
+        "iac tankp tankn dc 0 ac 1",
+    ])
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for code in CODES:
+        control += [
+            f"alterparam b0={code & 1}",
+            f"alterparam b1={code >> 1 & 1}",
+            f"alterparam b2={code >> 2 & 1}",
+            "reset",
+            "ac lin 1401 1.8g 3.2g",
+            "let zdiff = mag(v(tankp) - v(tankn))",
+            f"wrdata ac_code{code}.dat zdiff",
+        ]
+    folder = run(corner, "search", body, "\n".join(control))
+    found = []
+    for code in CODES:
+        data = measure.load(folder / f"ac_code{code}.dat")
+        found.append(peak(data["frequency"], data["zdiff"]))
+    return np.array(found)
+
+
+def peak(freq, mag):
+    index = int(np.argmax(mag))
+    if index in (0, len(mag) - 1):
+        raise measure.MeasureError("no resonance inside the AC sweep")
+    left, middle, right = mag[index - 1:index + 2]
+    offset = 0.5 * (left - right) / (left - 2 * middle + right)
+    return freq[index] + offset * (freq[index + 1] - freq[index])
+
+
+def nearest(resonance, ratio):
+    return int(np.argmin(np.abs(resonance * ratio - TARGET)))
+
+
+def searched(corner, transient):
+    """Run transient(code) at the code nearest the target; it returns (figures, frequency in Hz)."""
+    resonance = resonances(corner)
+    code = nearest(resonance, FIRST_RATIO)
+    tried = {}
+    while code not in tried:
+        tried[code] = transient(code)
+        ratio = tried[code][1] / resonance[code]
+        code = nearest(resonance, ratio)
+    figures = dict(tried[code][0])
+    figures["code"] = code
+    figures["f_ac_mhz"] = resonance[code] * 1e-6
+    figures["f_ratio"] = tried[code][1] / resonance[code]
+    return figures
