@@ -131,6 +131,12 @@ vlnggen output name
    ``ngspice vlnggen`` names its library after the first ``.v`` source, so SystemVerilog sources
    give a file named ``.so``. The Makefile renames it.
 
+$isunknown of a concatenation in Icarus
+   Icarus 13 returns 1 for ``$isunknown`` of a concatenation whatever its bits hold, while a
+   single vector is read correctly, so the first logic bench reported an unknown output in every
+   case. The sequencer bench and its reset test now compare each output bit with 0 and 1 on its
+   own.
+
 Class-C operating point
 -----------------------
 

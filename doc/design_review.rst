@@ -82,7 +82,9 @@ failing cases keep the figures of the review's hand calculation.
        synchronisers reset with the state machine; hold restarts when DET falls.
      - rewake (``make review``, tt): the first enable is cut with DET set, and it prints
        det_at_cut_v, t_rewake_ns and ready_after_swing_ns; det (``signoff run``, tt, 30
-       mismatch samples) prints det_clear_ok. The sequencer bench case is not built yet and stands in signoff/pending.
+       mismatch samples) prints det_clear_ok. seq (logic bench) cuts an enable mid-hold with DET
+       left set and expects TIMEOUT from a silent tank, and READY on the normal edge from one that
+       restarts.
    * - R10
      - Off bank switches with bottom plates at VDDA see 2.3 to 2.6 V at ff_hot.
      - reliability margin
@@ -95,7 +97,8 @@ failing cases keep the figures of the review's hand calculation.
      - usage hazard, no row
      - None in hardware. The datasheet requires CLK_REF running while EN is high and EN low
        during power-up.
-     - sequencer bench cases, not built yet (signoff/pending)
+     - seq (logic bench): EN without CLK_REF for 10 us, and EN high while VDDD ramps, each with
+       its observed behaviour as the expectation
    * - R12
      - The wake runs alone approached the CPU time of a 30 minute CI.
      - breaks CI time
@@ -115,8 +118,8 @@ failing cases keep the figures of the review's hand calculation.
      - MCU waits forever
      - TIMEOUT is READY not asserted within 64 reference cycles of reset release; DET neither
        stops nor clears that count.
-     - rtl/kinvo_seq.sv; intermittent and single-pulse DET cases belong to the sequencer bench,
-       not built yet (signoff/pending)
+     - seq (logic bench): DET low for one decision in the hold, DET low at every fourth
+       decision, a single DET pulse and DET never, with TIMEOUT on the 64th edge after release
 
 Checked with no fault found: amplitude at the lowest frequency, supply current against 14 mA,
 leakage of the devices in power-down, detector threshold against mismatch, pushing through
@@ -187,8 +190,8 @@ rows on the extracted core.
    * - C7
      - Every wake run raises EN 8 ns after a reference edge.
      - hides a worst case (small)
-     - Open, with the sequencer work.
-     - none yet
+     - Open for the transistor benches. The logic bench raises EN at five phases of CLK_REF.
+     - seq (logic bench): READY on the eighth edge at every phase
    * - D1
      - The detector threshold is untrimmed and had not been run under mismatch.
      - risks wake rows

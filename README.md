@@ -53,7 +53,9 @@ ff_hot (and 8 or 30 mismatch samples at tt where the row has them), with its cor
 | det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.309 V, tt | 0.309 V, tt | met |
 | core_amplitude (signoff/core.toml), Magic's extraction | at least 0.4 V | 0.532 V, ss_hot | | met |
 | model_freq | at most 1% | | | not built (signoff/pending) |
-| logic_bench, logic_reset, flow_* | | | | not built (signoff/pending) |
+| logic_bench, failed checks of the sequencer bench (RTL) | at most 0 | | | 0 in `signoff sim`, not yet in a CI run |
+| logic_reset, unknown outputs after reset (RTL) | at most 0 | | | 0 in `signoff sim`, not yet in a CI run |
+| flow_* | | | | not built (signoff/pending) |
 | phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.3 dBc/Hz, tt | -125.3 dBc/Hz, tt | met, estimate |
 | classc_gain (stretch) | at least 2 dB | 0.83 dB, ss_cold | 0.81 dB, ss_cold | missed |
 
@@ -104,9 +106,10 @@ matches the schematic. The core configuration judges its row on Magic's netlist 
 
 ## Build and test
 
-The project needs `signoff`, the sign-off tool of this workplace, with ngspice 45, Verilator and
-the sky130A PDK in `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of a `signoff run` is signed
-off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
+The project needs `signoff`, the sign-off tool of this workplace, with ngspice 45, Verilator,
+Icarus Verilog and the sky130A PDK in `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of a
+`signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the list in
+`signoff/pending`.
 
 ```
 make                   # builds the sequencer, the core's GDS and its extraction, runs the macro at tt
@@ -121,6 +124,43 @@ the core extracted. That is over the 30 minutes that CI aims at. The nominal wak
 corner, which goes on 2 us past READY, sets most of it. The verdict of that run was
 `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF OPEN` for `signoff/kinvo.toml`, with every
 failure on the pending list.
+
+### Sequencer bench
+
+The command bench `seq` (`python3 -m kinvo.seq`, no corner) compiles the sequencer RTL with Icarus
+(`iverilog -g2012`) twice. The logic bench, `tb/kinvo_seq_tb.sv`, drives it with
+`tb/kinvo_analog_model.sv`, a model of the macro in which the tank swings a set time after
+BIAS_EN and the comparator reports it 2 ns after each rising edge of its gated clock (CLK_REF and
+DET_CLK_EN), through a latch held clear while DET_CLK_EN is low. Each failed check prints a line
+starting with `FAIL` and its case, and the bench ends with the line `logic bench: N failures in M
+checks`. The reset test, `tb/kinvo_seq_reset.sv`, judges every output bit after EN falls and ends with `reset test:
+N unknown outputs in M samples`. The bench prints the two counts as `failures` and
+`reset_unknowns`, and exits non-zero if a compile or a run fails or a summary is missing or does
+not match the lines above it.
+
+Edges are counted from the first CLK_REF rise after EN. Release takes two, the DET synchroniser
+two more and the hold four, so a tank already swinging gives READY on edge 8, and TIMEOUT comes
+on edge 66, 64 cycles after release.
+
+| case | expected |
+|---|---|
+| normal wake, EN at five phases of CLK_REF | READY on edge 8, within eight periods of EN |
+| normal wake, tank swinging 100 ns after EN | READY on edge 10 |
+| DET left high from an enable cut mid-hold | TIMEOUT on edge 66 from a silent tank, READY on edge 8 or 10 from a restart, as without the stale DET |
+| EN without CLK_REF for 10 us | BIAS_EN high with no DET_CLK_EN, READY or TIMEOUT, then a normal wake once the clock starts |
+| EN high while VDDD ramps | READY and TIMEOUT unknown with the clock running, and a sample state with READY set gives READY with no DET until EN falls |
+| DET low for one decision after three high | the hold restarts, READY on edge 12 |
+| DET low at every fourth decision | TIMEOUT on edge 66, no READY |
+| a single DET pulse | TIMEOUT on edge 66, no READY |
+| DET never | TIMEOUT on edge 66, no READY |
+| EN low for 10 ns two counts into the hold | all outputs low at once, READY on edge 8 of the next enable |
+| READY or TIMEOUT, then DET changes | held until EN falls, and cleared by EN with CLK_REF stopped |
+
+Every case also checks that BIAS_EN follows EN, that DET_CLK_EN is high from release until READY
+or TIMEOUT only, that READY and TIMEOUT are never high together, and that no output is unknown.
+The two cases that break the datasheet's rules (no CLK_REF, EN high at power-up) expect what the
+RTL does, and the rules stand for that reason. The planted fault `seq_hold_short`
+(`tests/faults/seq_hold_short.patch`) compares the hold one count short and gives 20 failures.
 
 ## Datasheet
 
@@ -212,7 +252,8 @@ stress exceed the 1.8 V rating at every corner.
 | spice/coil.sp, psc_in.sp, ibias_src.sp | bench parts: coil, TSPC prescaler input, bias source |
 | rtl/kinvo_seq.sv, kinvo_seq_cosim.sv | sequencer and its one-vector wrapper for d_cosim |
 | benches/ | ngspice decks and their shared fixture |
-| kinvo/ | measurements (product code) and the command benches wake and push |
+| kinvo/ | measurements (product code) and the command benches wake, push and seq |
+| tb/ | sequencer logic bench, its model of the macro, and the Icarus reset test |
 | signoff/ | sign-off configurations (kinvo.toml, core.toml), the locked limits and the pending list |
 | benches/crossings.toml | crossing corners for `make crossings`, outside CI |
 | doc/design_review.rst, doc/design_notes.rst | review table and design failures with their fixes |
