@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+WORK = ROOT / "build" / "flow"
+STAGE = "sky130hd/kinvo_seq/base"
+CORNERS = ("slow", "fast")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise FlowError(f"cannot read {path}: {error}") from error
+
+
+def metric(metrics, name):
+    value = metrics.get(name)
+    if not isinstance(value, int) or value < 0:
+        raise FlowError(f"metric {name} missing or not a count: {value!r}")
+    return value
+
+
+def route_violations(metrics_path, drc_path):
+    """Routing DRC markers plus antenna nets after detailed routing."""
+    try:
+        metrics = json.loads(read_text(metrics_path))
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{metrics_path}: {error}") from error
+    if not isinstance(metrics, dict):
+        raise FlowError(f"{metrics_path}: no metrics")
+    drc = metric(metrics, "detailedroute__route__drc_errors")
+    antenna = metric(metrics, "detailedroute__antenna__violating__nets")
+
+    # the router writes an empty marker file when it ends clean
+    lines = read_text(drc_path).splitlines()
+    markers = sum(line.lstrip().startswith("violation type:") for line in lines)
+    if markers != drc:
+        raise FlowError(f"{drc_path} lists {markers} violations, the metrics {drc}")
+    return drc + antenna
+
+
+def corner_slack(path, corners=CORNERS):
+    """Worst setup and hold slack in ns over the corners of corner_slack.tcl's report."""
+    found = {}
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3 or words[1] not in ("setup", "hold"):
+            raise FlowError(f"{path}:{number}: unreadable line {line!r}")
+        try:
+            value = float(words[2])
+        except ValueError as error:
+            raise FlowError(f"{path}:{number}: unreadable slack {words[2]!r}") from error
+        # an unconstrained corner reports an infinite slack
+        if not math.isfinite(value) or abs(value) > 1e6:
+            raise FlowError(f"{path}:{number}: no constrained path ({value})")
+        found[(words[0], words[1])] = value
+
+    slack = {}
+    for check in ("setup", "hold"):
+        missing = [corner for corner in corners if (corner, check) not in found]
+        if missing:
+            raise FlowError(f"{path}: no {check} slack for {', '.join(missing)}")
+        slack[check] = min(found[(corner, check)] for corner in corners)
+    return slack
+
+
+def run_flow(work=WORK):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold the OpenROAD flow")
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set")
+
+    # every run starts from the RTL
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+
+    # The run ends at finish, before the flow's own lvs target, which fails
+    # as installed. No LVS of the sequencer is made here.
+    print("note: the flow's make lvs is skipped, it fails as installed", file=sys.stderr)
+    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
+               f"WORK_HOME={work}", "finish"]
+    with open(work / "flow.log", "w") as log:
+        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode:
+        raise FlowError(f"the flow failed (exit {result.returncode}), see {work / 'flow.log'}")
+
+
+def figures(work=WORK):
+    reports = work / "reports" / STAGE
+    logs = work / "logs" / STAGE
+    slack = corner_slack(reports / "6_corner_slack.rpt")
+    return {
+        "violations": route_violations(logs / "5_2_route.json", reports / "5_route_drc.rpt"),
+        "setup_slack_ns": slack["setup"],
+        "hold_slack_ns": slack["hold"],
+    }
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 flow/run.py", file=sys.stderr)
+        return 2
+    try:
+        run_flow()
+        result = figures()
+    except FlowError as error:
+        print(f"flow error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

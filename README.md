@@ -53,7 +53,8 @@ ff_hot (and 8 or 30 mismatch samples at tt where the row has them), with its cor
 | det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.309 V, tt | 0.309 V, tt | met |
 | core_amplitude (signoff/core.toml), Magic's extraction | at least 0.4 V | 0.532 V, ss_hot | | met |
 | model_freq | at most 1% | | | not built (signoff/pending) |
-| logic_bench, logic_reset, flow_* | | | | not built (signoff/pending) |
+| logic_bench, logic_reset | | | | not built (signoff/pending) |
+| flow_violations, flow_setup, flow_hold | at most 0, at least 0 ns, at least 0 ns | | | met, see Layout, Sequencer |
 | phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.3 dBc/Hz, tt | -125.3 dBc/Hz, tt | met, estimate |
 | classc_gain (stretch) | at least 2 dB | 0.83 dB, ss_cold | 0.81 dB, ss_cold | missed |
 
@@ -101,6 +102,43 @@ benches about seven times slower than the schematic. `layout/merge_fingers.py` m
 fingers that share every terminal into one instance with m = N (and the kit's mult = N for its
 mismatch), and `signoff/kinvo.toml` simulates that netlist as `extracted`. signoff checks that it
 matches the schematic. The core configuration judges its row on Magic's netlist as extracted.
+
+### Sequencer
+
+The sequencer (`rtl/kinvo_seq.sv`, 16 flops) is placed and routed from its RTL by the stock
+OpenROAD flow on sky130hd. `flow/run.py` runs the flow under `build/flow` with `flow/config.mk`
+and the constraints in `flow/kinvo_seq.sdc`, and the command bench `flow` prints its figures. The
+flow repairs timing at a slow and a fast corner together, with a 5% derate on cells and nets,
+early and late, and a hold margin of 0.1 ns. A figure that is missing from the flow's reports or
+cannot be read fails the bench.
+
+| corner | Liberty | reason |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | slower than the hot library at 1.60 V |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | fastest library at the top of the supply range |
+
+| port | constraint |
+|---|---|
+| CLK_REF | 31.25 ns (32 MHz), uncertainty 0.25 ns for setup and 0.05 ns for hold |
+| EN, DET | asynchronous, at most 5 ns from the port to the synchroniser or to BIAS_EN, hold and removal not timed |
+| DET_CLK_EN, READY, TIMEOUT | output delay of a third of the period (10.42 ns), 0 ns for hold |
+| every input | driven by sky130_fd_sc_hd__buf_1, as the macro's input buffers do |
+| every output | 10 fF load |
+
+The state machine's reset comes from the run_sync pair on CLK_REF, so its recovery and removal
+are timed as ordinary paths. The die is 55.9 um square with 2,191 um2 of core at 31% utilization
+after synthesis. One run of `signoff sim signoff/kinvo.toml flow` took 53 s on 2 threads.
+
+| row | limit | figure |
+|---|---|---|
+| flow_violations, routing and antenna violations after detailed routing | at most 0 | 0 |
+| flow_setup, worst setup slack | at least 0 ns | 4.414 ns, slow, DET to det_sync |
+| flow_hold, worst hold slack | at least 0 ns | 0.158 ns, fast, det_sync and run_sync second stages |
+
+The setup figure is set by the 5 ns bound on the asynchronous inputs. The paths clocked by
+CLK_REF have 16.8 ns to spare at the slow corner.
+
+No LVS of the sequencer is run, because the flow's `make lvs` fails as installed.
 
 ## Build and test
 
@@ -211,6 +249,7 @@ stress exceed the 1.8 V rating at every corner.
 | layout/kinvo_core.py, merge_fingers.py, plot_core.py | core layout, finger merge of its extraction, its picture |
 | spice/coil.sp, psc_in.sp, ibias_src.sp | bench parts: coil, TSPC prescaler input, bias source |
 | rtl/kinvo_seq.sv, kinvo_seq_cosim.sv | sequencer and its one-vector wrapper for d_cosim |
+| flow/ | OpenROAD flow configuration, constraints and bench script of the sequencer |
 | benches/ | ngspice decks and their shared fixture |
 | kinvo/ | measurements (product code) and the command benches wake and push |
 | signoff/ | sign-off configurations (kinvo.toml, core.toml), the locked limits and the pending list |
