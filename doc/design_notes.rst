@@ -77,6 +77,17 @@ Power-down leakage of detector and buffer
    squaring stage leaked 388 nA and 414 nA at ff_hot. They are L = 0.5 um, with a header pfet on
    the squaring stage, for 1.6 nA and 12 nA.
 
+Comparator clock enable changes while CLK_REF is high
+   DET_CLK_EN comes from flops on the rising edge of CLK_REF and meets CLK_REF in the detector's
+   NAND gate, so it changes a flop delay after the edge, while CLK_REF is high. The first
+   comparator pulse after release is therefore short by that delay (a few hundred ps of a 15.6 ns
+   high phase), and the enable's fall at READY or TIMEOUT lets a pulse of that delay through. Both
+   are left as they are. The short first pulse gives the decision that the DET synchroniser
+   samples at its first edge, and the last one comes when the SR latch is already held clear and
+   DET no longer counts. A latch-based gate here would move the first decision to the next edge
+   and lengthen every wake by a reference cycle. The sequencer's flow does not time this path as
+   a clock gate.
+
 Buffer current
    The buffer draws 0.51 mA at tt instead of the 1.2 mA budget. Reaching 1.2 mA needs an input
    stage about 2.5 times wider, and its input capacitance would then pass the 0.1 pF per side that
