@@ -73,6 +73,10 @@ $(LAYOUT): layout/kinvo_core.py
 doc/kinvo_core.png: $(LAYOUT) layout/plot_core.py
 	$(LAYOUT_PYTHON) layout/plot_core.py
 
+# committed wake-up waveform for the datasheet, from the wake bench's run at tt in the last signoff run
+doc/wake.png: doc/plot_wake.py
+	$(PYTHON) doc/plot_wake.py build/signoff/kinvo/spec/wake/tt $@
+
 # Magic's extraction with its parallel fingers merged, the netlist that the benches simulate
 EXTRACTED := build/extracted/kinvo_core_merged.spice
 

@@ -129,8 +129,7 @@ First cut
 ---------
 
 The first cut was read as netlists and waveforms, with its block benches rerun at corner
-crossings. C1 to C4 are mended in the sources. C5 to C7 belong to the sequencer and its benches
-and are still open. Unless a row says otherwise, the figures in the test column are from
+crossings. C1 to C7 are mended in the sources. Unless a row says otherwise, the figures in the test column are from
 ``signoff run signoff/kinvo.toml`` on the schematic with estimated wire loads (worst of tt,
 ss_cold, ss_hot and ff_hot), made just before the core was extracted. The README gives the same
 rows on the extracted core.
@@ -179,19 +178,29 @@ rows on the extracted core.
    * - C5
      - In power-down CLK_REF still clocks the sequencer.
      - product claim
-     - Open. A kit clock-gate cell ahead of the sequencer belongs to the sequencer work.
-     - listed in signoff/pending with the sequencer bench
+     - CLK_REF passes a kit clock-gate cell (sky130_fd_sc_hd__dlclkp_1) enabled by EN ahead of
+       the sequencer's input buffer and the comparator clock buffer. The pd bench prints the VDDD
+       current beside ipd_ua.
+     - pd at ff_hot (``signoff sim``, extracted core): VDDD 1.45 uA before the gate, 0.29 uA
+       after it, the rest being the gate cell's own clock input. ipd_ua 0.041 uA either way
    * - C6
      - VVARB is ideal in every bench, yet moves the frequency about -114 MHz/V.
      - integration requirement missing
-     - Open. The port table states the requirement; the push case with a tracking VVARB belongs to
-       the sequencer and model work.
-     - none yet
+     - The datasheet's port table asks of VVARB's source at most 0.2 V/V of VDDA and at most
+       7 nV/rtHz at 1 MHz. The bench pushvarb repeats the push run with VVARB following the supply
+       step by 0.2 V/V, under the project's own row pushing_vvarb_tracking (at most 40 MHz/V at
+       every corner).
+     - pushvarb at every corner; at tt (``signoff sim``, extracted core) 19.9 MHz/V against
+       10.1 MHz/V with an ideal VVARB
    * - C7
      - Every wake run raises EN 8 ns after a reference edge.
      - hides a worst case (small)
-     - Open for the transistor benches. The logic bench raises EN at five phases of CLK_REF.
-     - seq (logic bench): READY on the eighth edge at every phase
+     - The wake rows raise EN 0.2 ns after a rising edge of CLK_REF, so the gated clock's first
+       edge comes almost a whole period later. The bench wakephase (``make review``, tt) raises EN
+       1 ns before an edge, the quickest phase. The logic bench raises EN at five phases.
+     - wake at every corner and wakephase at tt. At tt (``signoff sim``, extracted core)
+       t_ready_ns is 251.1 ns after an edge and 221.0 ns before one (243.3 ns at the old
+       phase); seq (logic bench): READY on the eighth edge at every phase
    * - D1
      - The detector threshold is untrimmed and had not been run under mismatch.
      - risks wake rows
