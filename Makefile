@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -28,16 +29,19 @@ typical: build
 supply-schematic: build
 	$(SIGNOFF) sim signoff/kinvo.toml wake --corner tt --samples 0 --schematic
 
-test: build pytest signoff review
+# the configurations and the review benches run side by side, so the cores stay busy while the
+# longest runs finish
+test: build pytest
+	$(MAKE) --no-print-directory -j2 signoff review
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( set -o pipefail; $(SIGNOFF) run $$config 2>&1 | sed -u "s|^|$$name: |" ) & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # block benches that no locked row runs, for the design review's cases; they run side by side
 REVIEW := tankc rewake osc wakephase
