@@ -262,8 +262,7 @@ f_low_mhz = 2353.4 at ss_cold and f_high_mhz = 2695.3 at ss_hot, with overlaps o
 On the extracted core the row read 1.04, 0.83, 0.88 and 1.13 dB (tt, ss_cold, ss_hot, ff_hot).
 With the dummy gates drawn it reads 0.80, 0.60, 0.66 and 0.91 dB (``signoff run
 signoff/kinvo.toml --release`` of 2026-12-23). The amplitude row did not move (0.535 V at ss_hot
-before and after), so the change lies in the reference run without the tail MIMs, whose
-amplitude rose. Its cause was not traced further.
+before and after). The cause of the change was not traced.
 
 Bias order at enable
 ~~~~~~~~~~~~~~~~~~~~
