@@ -4,11 +4,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/kinvo_seq.so
 
-.PHONY: all build cosim layout extracted typical supply-schematic test pytest signoff review crossings clean
+.PHONY: all build cosim osdi curves layout extracted typical supply-schematic test pytest signoff review crossings clean
 
 all: typical
 
-build: cosim layout extracted
+build: cosim layout extracted osdi
 
 cosim: $(COSIM)
 
@@ -20,6 +20,21 @@ $(COSIM): rtl/kinvo_seq_cosim.sv rtl/kinvo_seq.sv
 	cd build/cosim && ngspice vlnggen kinvo_seq_cosim.sv kinvo_seq.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+OSDI := build/model/kinvo_vco.osdi
+
+osdi: $(OSDI)
+
+$(OSDI): model/kinvo_vco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# tuning curves of the fitted model at four corners, and the committed figure made from them
+CURVE_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+curves: build
+	$(SIGNOFF) sim signoff/kinvo.toml model --corner $(CURVE_CORNERS) --samples 0 -j 1 --out build/signoff/curves
+	$(PYTHON) doc/plot_tuning.py build/signoff/curves doc/tuning.png
 
 typical: build
 	$(SIGNOFF) sim signoff/kinvo.toml wake --corner tt --samples 0
