@@ -26,14 +26,12 @@ AC_SWEEP = "ac lin 29 1.8g 3.2g"
 PUSH_STEP = 0.1
 VDD_MAX = 1.98
 
-# a short transient stops this long after the differential swing first passes GROWN, judged on
-# the P side because a breakpoint takes no difference; the frequency is then within 0.02% of
-# its value at 100 ns (tt, code 4)
+# a transient stops this long after the differential swing first passes GROWN, judged on the
+# P side because a breakpoint takes no difference. The frequency drifts down by about 0.2% while
+# the bias settles after start-up (ss_cold), and is within 0.02% of its final value by then.
 GROWN = 0.5
-SHORT_TAIL = 22e-9
+SETTLE = 80e-9
 START_LIMIT = 400e-9
-# the runs that give amplitudes are as long as the amp bench's, whose swing is settled
-LONG_STOP = 150e-9
 AMP_WINDOW = 20e-9
 
 
@@ -294,38 +292,38 @@ def core_run(corner):
 
 # transistor transients
 
-def transient(corner, name, code, vdda, long):
+def transient(corner, name, code, vdda):
     """Differential frequency, swing and drift of the analog macro started from noise."""
     body = "\n".join([params(code), analog(corner)])
-    control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn)", f"alter vdda dc = {vdda}"]
-    if long:
-        control.append(f"tran 1p {LONG_STOP} 0 {STEP}")
-    else:
-        control += [
-            f"stop when v(tankp) > {vdda + GROWN / 2}",
-            f"stop when time > {START_LIMIT}",
-            f"tran 1p {START_LIMIT + SHORT_TAIL} 0 {STEP}",
-            "let tgrown = time[length(time) - 1]",
-            f"if tgrown < {START_LIMIT * 0.999}",
-            "  delete all",
-            f"  let tend = tgrown + {SHORT_TAIL}",
-            "  stop when time > $&tend",
-            "  resume",
-            "end",
-        ]
-    control += ["let vdiff = v(tankp) - v(tankn)", f"wrdata {name}.dat vdiff v(tankp)"]
-    folder = run(corner, name, body, "\n".join(control))
+    control = f"""
+set wr_singlescale
+set wr_vecnames
+save v(tankp) v(tankn)
+alter vdda dc = {vdda}
+stop when v(tankp) > {vdda + GROWN / 2}
+stop when time > {START_LIMIT}
+tran 1p {START_LIMIT + SETTLE} 0 {STEP}
+let tgrown = time[length(time) - 1]
+if tgrown < {START_LIMIT * 0.999}
+  delete all
+  let tend = tgrown + {SETTLE}
+  stop when time > $&tend
+  resume
+end
+let vdiff = v(tankp) - v(tankn)
+wrdata {name}.dat vdiff v(tankp)
+"""
+    folder = run(corner, name, body, control)
     data = measure.load(folder / f"{name}.dat")
     time, diff = data["time"], data["vdiff"]
     end = time[-1]
-    if not long and end >= START_LIMIT * 0.999:
+    if end >= START_LIMIT * 0.999:
         raise measure.MeasureError(f"{name}: no swing of {GROWN} V within {START_LIMIT * 1e9:.0f} ns")
     freq = measure.frequency_before(time, diff, end)
     earlier = measure.frequency_before(time, diff, end - measure.MIN_CYCLES / freq)
-    window = AMP_WINDOW if long else measure.MIN_CYCLES / freq
     return {
         "freq": freq,
-        "amp": measure.amplitude(time, data["v(tankp)"], end - window, end),
+        "amp": measure.amplitude(time, data["v(tankp)"], end - AMP_WINDOW, end),
         "drift_pct": abs(freq - earlier) / freq * 100,
         "stop_ns": end * 1e9,
     }
@@ -457,7 +455,7 @@ def fit(corner):
     supplies = [corner.vdd - PUSH_STEP, corner.vdd + push]
     if push < 0:
         supplies[0] -= PUSH_STEP
-    fitting = [transient(corner, f"fit{index}", code, vdda, long=True) for index, vdda in enumerate(supplies)]
+    fitting = [transient(corner, f"fit{index}", code, vdda) for index, vdda in enumerate(supplies)]
     ratios = [run["freq"] / model.tank(code, VTUNE, vdda) for run, vdda in zip(fitting, supplies)]
     model.ratio_slope = (ratios[1] - ratios[0]) / (supplies[1] - supplies[0])
     model.ratio = ratios[0] + model.ratio_slope * (corner.vdd - supplies[0])
@@ -471,6 +469,7 @@ def fit(corner):
         "r_coil_ohm": loss,
         "c_fixed_pf": model.c_fixed * 1e12,
         "c_load_pf": c_load * 1e12,
+        "c_pair_bias_pf": (on[0][0] - off[0][0]) * 1e12,
         "c_var_span_pf": varactor["span"] * 1e12,
         "c_var_09_pf": at_centre * 1e12,
         "v_var_v": varactor["centre"],
@@ -492,7 +491,7 @@ def bench(corner):
     model, code, push, fitting, figures = fit(corner)
     curves, waves, pushed = model_runs(corner, model, code, push)
     write_curves(corner.folder / f"tuning_{corner.name}.csv", corner.name, curves)
-    transistors = {c: transient(corner, f"tran_code{c}", c, corner.vdd, long=c == code) for c in CODES}
+    transistors = {c: transient(corner, f"tran_code{c}", c, corner.vdd) for c in CODES}
 
     # frequency at VTUNE 0.9 V
     f_model = [waves[c] for c in CODES]
