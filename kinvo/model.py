@@ -361,7 +361,7 @@ def model_runs(corner, model, push_code, push):
     control += [f"alter vcode{bit} dc = {(push_code >> bit & 1) * corner.vdd}" for bit in range(3)]
     control += [
         f"alter vvtune dc = {VTUNE}",
-        f"dc vvdda {corner.vdd} {corner.vdd + push} {push}",
+        f"dc vvdda {min(corner.vdd, corner.vdd + push)} {max(corner.vdd, corner.vdd + push)} {abs(push) * 0.999}",
         "wrdata push_model.dat v(fghz) v(amp)",
     ]
     folder = run(corner, "vco_model", body, "\n".join(control))
@@ -514,7 +514,7 @@ def bench(corner):
     figures["amp_model_v"] = float(np.interp(VTUNE, curves[code]["v-sweep"], curves[code]["v(amp)"]))
     figures["amp_tran_v"] = transistors[code]["amp"]
     after = corner.vdd + push
-    figures["push_model_mhz_v"] = measure.pushing(pushed["v(fghz)"][0] * 1e9, pushed["v(fghz)"][1] * 1e9, corner.vdd, after)
+    figures["push_model_mhz_v"] = measure.pushing(*(pushed["v(fghz)"] * 1e9), *pushed["v-sweep"])
     figures["push_tran_mhz_v"] = measure.pushing(transistors[code]["freq"], fitting["freq"], corner.vdd, after)
     figures["vdda_push_v"] = after
     return figures
