@@ -34,7 +34,7 @@ CURVE_CORNERS := tt,ss_cold,ss_hot,ff_hot
 
 curves: build
 	$(SIGNOFF) sim signoff/kinvo.toml model --corner $(CURVE_CORNERS) --samples 0 -j 1 --out build/signoff/curves
-	$(PYTHON) doc/plot_tuning.py build/signoff/curves doc/tuning.png
+	$(PYTHON) doc/plot_tuning.py doc/tuning.png build/signoff/curves
 
 typical: build
 	$(SIGNOFF) sim signoff/kinvo.toml wake --corner tt --samples 0

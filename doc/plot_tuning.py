@@ -1,7 +1,8 @@
-"""Generated doc/tuning.png from the model bench's tuning CSVs (make curves).
+"""This script generated doc/tuning.png, the model's tuning curves, from the CSVs of the model
+bench (make curves).
 
-usage: python3 doc/plot_tuning.py FOLDER [OUTPUT]
-FOLDER holds the signoff runs of the model bench at tt, ss_cold, ss_hot and ff_hot.
+usage: python3 doc/plot_tuning.py OUTPUT FOLDER...
+The folders hold the signoff runs of the model bench at tt, ss_cold, ss_hot and ff_hot.
 """
 
 import csv
@@ -18,12 +19,12 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BAND_MHZ = (2380, 2500)
 
 
-def read(folder):
+def read(folders):
     curves = {}
     for corner in CORNERS:
-        found = sorted(Path(folder).glob(f"**/tuning_{corner}.csv"))
-        if not found:
-            raise SystemExit(f"no tuning_{corner}.csv under {folder}")
+        found = sorted(path for folder in folders for path in Path(folder).glob(f"**/tuning_{corner}.csv"))
+        if len(found) != 1:
+            raise SystemExit(f"{len(found)} files tuning_{corner}.csv under {' '.join(folders)}, one needed")
         by_code = defaultdict(lambda: ([], []))
         with open(found[0], newline="") as handle:
             for row in csv.DictReader(handle):
@@ -46,8 +47,9 @@ def at(curve, vtune):
 
 def plot(curves, output):
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    axes.axhspan(*BAND_MHZ, color="0.9", zorder=0, label="2.38 to 2.50 GHz")
-    axes.axvspan(0.2, 1.6, color="0.96", zorder=0)
+    axes.axhspan(*BAND_MHZ, color="tab:orange", alpha=0.2, lw=0, zorder=0, label="2.38 to 2.50 GHz")
+    for edge in (0.2, 1.6):
+        axes.axvline(edge, color="0.5", lw=0.6, ls="--")
     for code, (vtune, freq) in sorted(curves["tt"].items()):
         axes.plot(vtune, freq, lw=1.2, label=f"code {code}" if code in (0, 7) else None,
                   color=plt.cm.viridis(code / 7))
@@ -69,11 +71,10 @@ def plot(curves, output):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
+    if len(argv) < 3:
         print(__doc__, file=sys.stderr)
         return 2
-    output = argv[2] if len(argv) == 3 else Path(__file__).parent / "tuning.png"
-    plot(read(argv[1]), output)
+    plot(read(argv[2:]), argv[1])
     return 0
 
 

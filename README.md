@@ -52,7 +52,7 @@ ff_hot (and 8 or 30 mismatch samples at tt where the row has them), with its cor
 | buffer_loop, phase margin | at least 60 deg | 71.3 deg, ss_cold | 71.3 deg, ss_cold | met |
 | det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.309 V, tt | 0.309 V, tt | met |
 | core_amplitude (signoff/core.toml), Magic's extraction | at least 0.4 V | 0.532 V, ss_hot | | met |
-| model_freq | at most 1% | | | not built (signoff/pending) |
+| model_freq | at most 1% | 0.358%, ss_hot (signoff sim, not yet in CI) | | met |
 | logic_bench, logic_reset, flow_* | | | | not built (signoff/pending) |
 | phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.3 dBc/Hz, tt | -125.3 dBc/Hz, tt | met, estimate |
 | classc_gain (stretch) | at least 2 dB | 0.83 dB, ss_cold | 0.81 dB, ss_cold | missed |
@@ -102,6 +102,76 @@ fingers that share every terminal into one instance with m = N (and the kit's mu
 mismatch), and `signoff/kinvo.toml` simulates that netlist as `extracted`. signoff checks that it
 matches the schematic. The core configuration judges its row on Magic's netlist as extracted.
 
+## Model
+
+`model/kinvo_vco.va` is the behavioural model of the oscillator for the synthesizer's
+simulations. OpenVAF compiles it to `build/model/kinvo_vco.osdi` (`make osdi`, part of `make
+build`), which ngspice loads with `pre_osdi`. The model bench fits its parameters at each corner
+and writes them as a model card, `kinvo_vco.mod`, in its run folder.
+
+| port | direction | function |
+|---|---|---|
+| OUTP, OUTN | output | tank voltages, VDDA plus and minus half the differential sinusoid |
+| VDDA, VSS | supply | supply and reference for every other port |
+| VTUNE | input | tuning voltage |
+| CODE0, CODE1, CODE2 | input | coarse code, a bit is set above VDDA/2 |
+| FGHZ | output | oscillation frequency in GHz, as a voltage |
+| AMP | output | single-ended peak amplitude in V, as a voltage |
+
+The tank capacitance per side is a fixed part, the load of the buffers and the detector, the bank
+capacitance of the code and the varactor's C(VTUNE), a falling tanh with its own centre and width.
+The frequency is that of the lumped coil (2 nH differential, 3.07 ohm series loss) with this
+capacitance, times a large-signal ratio that varies linearly with VDDA. The differential amplitude
+is k times the tail current times Rp, where Rp is the coil's parallel loss at the frequency in
+parallel with the loss of the rest of the tank, and the tail current also varies linearly with
+VDDA. The output phase is integrated with ddt on an internal node, which is held at zero at time
+zero, so a DC sweep gives FGHZ and AMP without a transient.
+
+The model bench (`python3 -m kinvo.model`, bench `model` in `signoff/kinvo.toml`) measures the
+parameters on the analog macro with the extracted core. AC runs at the operating point, with the
+coil's own AC response taken out of the differential admittance, give the capacitance of every
+code at VTUNE 0.9 V, of code 0 at VTUNE 0 to 1.8 V in 0.2 V steps and of every code at a supply
+0.1 V off nominal. The same runs with the bias source off give the tank loss without the pair's
+negative conductance, and a run of the core without the buffers and the detector gives their
+load. Two transients at the code nearest 2.44 GHz, at supplies 0.1 V either side of nominal (0.1
+and 0.2 V below it at ff_hot), give the ratio, its supply slope and k. The model is then held
+against transients of the analog macro at VTUNE 0.9 V and nominal supply for all eight codes. No
+fitted parameter comes from those runs. Every transient starts from the tank's thermal noise and
+ends 80 ns after the swing first reaches 0.5 V differential, and its frequency is taken from the
+interpolated zero crossings of the last 16 cycles.
+
+The bench prints f_err_pct (the row model_freq, worst of the eight codes), each code's model and
+transistor frequency, KVCO per code at 0.9 V, and the model's and the transistors' amplitude
+(amp_model_v, amp_tran_v) and pushing (push_model_mhz_v, push_tran_mhz_v) at the code nearest
+2.44 GHz. The transistor pushing is taken between the nominal run and the fitting run 0.1 V away.
+It also writes `tuning_CORNER.csv`, with every code's frequency, local KVCO and amplitude over
+VTUNE 0 to 1.8 V.
+
+Results of `signoff sim signoff/kinvo.toml model` on the extracted core, one corner a run on one
+core (the model row allows 1%):
+
+| corner | code nearest 2.44 GHz | f_err_pct, worst code | amplitude, model / transistors | pushing, model / transistors | run time |
+|---|---|---|---|---|---|
+| tt | 3 | 0.196%, code 0 | 0.785 / 0.786 V | 11.1 / 10.2 MHz/V | 7.5 min |
+| ss_cold | 6 | 0.262%, code 0 | 0.764 / 0.766 V | 12.8 / 10.1 MHz/V | 8.1 min |
+| ss_hot | 1 | 0.358%, code 7 | 0.759 / 0.762 V | 26.9 / 23.5 MHz/V | 7.6 min |
+| ff_hot | 2 | 0.304%, code 7 | 0.749 / 0.754 V | 11.3 / 10.5 MHz/V | 6.9 min |
+
+The error grows with the distance from the code nearest 2.44 GHz, where the large-signal ratio
+is fitted, because the transistors' ratio varies by up to 0.4% across the codes. KVCO at 0.9 V falls from 381 MHz/V (code 0)
+to 240 MHz/V (code 7) at tt.
+
+The varactor curve is the small-signal C(VTUNE) at the operating point, and the ratio is fitted at
+VTUNE 0.9 V, so the row judges the model there only. At the ends of the tuning range the model
+still agrees with the transistors' tune bench within 0.7%. Code 7 at 0.2 V gives 2326.7 MHz at
+ss_cold against 2326.7 MHz for tune_low, and code 0 at 1.6 V gives 2654.6 MHz at ss_hot against
+2637.6 MHz for tune_high.
+
+`make curves` runs the model bench at tt, ss_cold, ss_hot and ff_hot and draws
+`doc/tuning.png` with `doc/plot_tuning.py`.
+
+![tuning curves](doc/tuning.png)
+
 ## Build and test
 
 The project needs `signoff`, the sign-off tool of this workplace, with ngspice 45, Verilator and
@@ -113,6 +183,7 @@ make                   # builds the sequencer, the core's GDS and its extraction
 make test              # pytest, then signoff run on each configuration in signoff/, then make review
 make supply-schematic  # supply current at tt with the schematic core, judged beside the extracted one
 make crossings         # short block benches at the corner crossings, outside CI
+make curves            # model bench at four corners, then doc/tuning.png
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). Its last
@@ -212,7 +283,9 @@ stress exceed the 1.8 V rating at every corner.
 | spice/coil.sp, psc_in.sp, ibias_src.sp | bench parts: coil, TSPC prescaler input, bias source |
 | rtl/kinvo_seq.sv, kinvo_seq_cosim.sv | sequencer and its one-vector wrapper for d_cosim |
 | benches/ | ngspice decks and their shared fixture |
-| kinvo/ | measurements (product code) and the command benches wake and push |
+| kinvo/ | measurements (product code) and the command benches wake, push, classc and model |
+| model/kinvo_vco.va | Verilog-A model of the oscillator, for OpenVAF |
+| doc/plot_tuning.py | figure of the model's tuning curves from the model bench's CSVs |
 | signoff/ | sign-off configurations (kinvo.toml, core.toml), the locked limits and the pending list |
 | benches/crossings.toml | crossing corners for `make crossings`, outside CI |
 | doc/design_review.rst, doc/design_notes.rst | review table and design failures with their fixes |
