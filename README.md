@@ -158,7 +158,7 @@ core (the model row allows 1%):
 | ff_hot | 2 | 0.304%, code 7 | 0.749 / 0.754 V | 11.3 / 10.5 MHz/V | 6.9 min |
 
 The error grows with the distance from the code nearest 2.44 GHz, where the large-signal ratio
-is fitted, because the transistors' ratio varies by up to 0.4% across the codes. KVCO at 0.9 V falls from 381 MHz/V (code 0)
+is fitted, because the transistors' ratio varies by about 0.5% across the codes. KVCO at 0.9 V falls from 381 MHz/V (code 0)
 to 240 MHz/V (code 7) at tt.
 
 The varactor curve is the small-signal C(VTUNE) at the operating point, and the ratio is fitted at
