@@ -96,6 +96,10 @@ doc/kinvo_core.png: $(LAYOUT) layout/plot_core.py
 doc/wake.png: doc/plot_wake.py
 	$(PYTHON) doc/plot_wake.py build/signoff/kinvo/spec/wake/tt $@
 
+# committed amplitude curves for the datasheet, the model and the amp bench at tt of the last signoff run
+doc/amplitude.png: doc/plot_amplitude.py
+	$(PYTHON) doc/plot_amplitude.py $@ build/signoff/kinvo/spec/model/tt/tuning_tt.csv build/signoff/kinvo/spec/amp/tt
+
 # Magic's extraction with its parallel fingers merged, the netlist that the benches simulate
 EXTRACTED := build/extracted/kinvo_core_merged.spice
 

@@ -382,6 +382,17 @@ Schematic fingers against drawn fingers
    what the layout draws and the extraction simulates. The extracted figures therefore differ from
    the schematic's by more than the wiring alone.
 
+Sequencer flow
+--------------
+
+Flow steps out of order under make test
+   The flow bench passed under ``signoff sim`` but failed in CI at once (no rule to make
+   ``2_1_floorplan.sdc``). ``make test`` runs the configurations with ``make -j2``, and the
+   parent's MAKEFLAGS with its jobserver reached the flow's own make through the environment, so
+   the flow's steps ran in parallel and out of order. ``flow/run.py`` now starts the flow's make
+   without MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES. The failure was reproduced and the
+   fix shown by running the flow bench from a ``make -j2`` recipe.
+
 Corner crossings
 ----------------
 

@@ -95,8 +95,12 @@ def run_flow(work=WORK):
     print("note: the flow's make lvs is skipped, it fails as installed", file=sys.stderr)
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", "finish"]
+    # run under make test, the parent's -j and jobserver would reach the flow's make through
+    # MAKEFLAGS and run its steps out of order, so the flow gets a serial make of its own
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(work / "flow.log", "w") as log:
-        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT, env=environment)
     if result.returncode:
         raise FlowError(f"the flow failed (exit {result.returncode}), see {work / 'flow.log'}")
 
