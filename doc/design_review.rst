@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before design work, by reading and hand
 calculation. A second reading of the plan added S1 and S2. The table keeps each fault found, what
 was done about it and the run that covers it. Bench names are those of ``signoff/kinvo.toml``.
-The benches tankc, rewake and osc carry no row, so ``signoff run`` does not run them.
+The benches tankc, rewake, osc and wakephase carry no row, so ``signoff run`` does not run them.
 ``make review``, part of ``make test`` and so of CI, runs each of them at tt and prints its
 figures. det carries the project's own mismatch row and runs in ``signoff run``. Capacitances in the fix column are from the
 tankc bench at tt on the schematic (``signoff sim signoff/kinvo.toml tankc --corner tt``); the

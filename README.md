@@ -24,40 +24,48 @@ READY after a hold of four reference cycles.
 
 ## Results
 
-The extracted column comes from the CI run of `.ci/run` on a clean clone on 2026-12-23
-(`signoff run signoff/kinvo.toml`). In it kinvo_core is simulated from its layout, extracted by
-Magic with capacitance only and with its parallel fingers merged, while the detector, the
-buffers, the sequencer and the bench parts stay schematic. signoff labels such rows "on the
-schematic" because some of their cells are. The schematic column comes from `signoff run
-signoff/kinvo.toml` of the same day on the design just before the core was extracted, with the
-estimated wire loads of the drawn blocks. Each entry is the worst over tt, ss_cold, ss_hot and
-ff_hot (and 8 or 30 mismatch samples at tt where the row has them), with its corner.
+The extracted column comes from the CI run of 2026-12-23, the last `.ci/run` of that day on a
+clean clone with an empty HOME (`signoff run signoff/kinvo.toml` and `signoff/core.toml`). In it
+kinvo_core is simulated from its layout, extracted by Magic with capacitance only and with its
+parallel fingers merged, while the detector, the buffers, the sequencer and the bench parts stay
+schematic. signoff labels such rows "on the schematic" because some of their cells are. The
+schematic column comes from `signoff run signoff/kinvo.toml` of 2026-12-23 on the design just
+before the core was extracted, with the estimated wire loads of the drawn blocks, and with EN
+raised 8 ns after a CLK_REF edge rather than at the slowest phase that the wake rows use now.
+Each entry is the worst over tt, ss_cold, ss_hot and ff_hot (and 8 or 30 mismatch samples at tt
+where the row has them), with its corner. Every row at every corner is in doc/datasheet.rst.
 
 | row | limit | extracted core | schematic | status |
 |---|---|---|---|---|
-| tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2326.7 MHz, ss_cold | 2353.4 MHz, ss_cold | met |
-| tune_high, highest frequency | at least 2500 MHz | 2637.6 MHz, ss_hot | 2695.3 MHz, ss_hot | met |
-| tune_overlap, adjacent codes | at least 20 MHz | 69.8 MHz, ff_hot | 71.7 MHz, ff_hot | met |
+| tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2326.5 MHz, ss_cold | 2353.4 MHz, ss_cold | met |
+| tune_high, highest frequency | at least 2500 MHz | 2637.5 MHz, ss_hot | 2695.3 MHz, ss_hot | met |
+| tune_overlap, adjacent codes | at least 20 MHz | 69.7 MHz, ff_hot | 71.7 MHz, ff_hot | met |
 | amplitude, single-ended peak | at least 0.4 V | 0.535 V, ss_hot | 0.557 V, ss_hot | met |
-| startup, seed to 90% amplitude | at most 500 ns | 65.7 ns, ss_hot | 62.3 ns, ss_hot | met |
-| wake_time, enable to READY | at most 500 ns | 243.3 ns, ss_cold | 243.3 ns, ss_cold | met |
-| wake_freq, frequency at READY against final | at most 0.1% | 0.0014%, ss_cold | 0.0010%, ss_hot | met |
-| wake_time_mismatch | at most 500 ns | 243.2 ns, tt | 243.2 ns, tt | met |
-| wake_freq_mismatch | at most 0.1% | 0.00075%, tt | 0.00089%, tt | met |
-| function_tt, CKP frequency | 2380 to 2500 MHz | 2439.9 MHz | 2421.6 MHz | met |
-| function, CKP frequency | 2380 to 2500 MHz | 2439.9 to 2462.6 MHz | 2417.7 to 2448.2 MHz | met |
+| startup, seed to 90% amplitude | at most 500 ns | 65.3 ns, ss_hot | 62.3 ns, ss_hot | met |
+| wake_time, enable to READY | at most 500 ns | 251.2 ns, ss_cold | 243.3 ns, ss_cold | met |
+| wake_freq, frequency at READY against final | at most 0.1% | 0.0038%, ss_cold | 0.0010%, ss_hot | met |
+| wake_time_mismatch | at most 500 ns | 251.1 ns, tt | 243.2 ns, tt | met |
+| wake_freq_mismatch | at most 0.1% | 0.0030%, tt | 0.00089%, tt | met |
+| function_tt, CKP frequency | 2380 to 2500 MHz | 2439.7 MHz | 2421.6 MHz | met |
+| function, CKP frequency | 2380 to 2500 MHz | 2439.7 to 2462.2 MHz | 2417.7 to 2448.2 MHz | met |
 | supply_current | at most 14 mA | 8.66 mA, tt | 8.65 mA, tt | met |
 | powerdown_current | at most 2 uA | 0.041 uA, ff_hot | 0.041 uA, ff_hot | met |
-| pushing | at most 40 MHz/V | 24.1 MHz/V, ss_hot | 22.0 MHz/V, ss_hot | met |
+| pushing | at most 40 MHz/V | 24.0 MHz/V, ss_hot | 22.0 MHz/V, ss_hot | met |
+| pushing_vvarb_tracking (own row), VVARB following VDDA by 0.2 V/V | at most 40 MHz/V | 19.9 MHz/V, tt | | met |
 | buffer_loop, phase margin | at least 60 deg | 71.3 deg, ss_cold | 71.3 deg, ss_cold | met |
 | det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.309 V, tt | 0.309 V, tt | met |
-| core_amplitude (signoff/core.toml), Magic's extraction | at least 0.4 V | 0.532 V, ss_hot | | met |
-| model_freq | at most 1% | 0.358%, ss_hot (signoff sim, not yet in CI) | | met |
-| logic_bench, failed checks of the sequencer bench (RTL) | at most 0 | | | 0 in `signoff sim`, not yet in a CI run |
-| logic_reset, unknown outputs after reset (RTL) | at most 0 | | | 0 in `signoff sim`, not yet in a CI run |
-| flow_violations, flow_setup, flow_hold | at most 0, at least 0 ns, at least 0 ns | | | met, see Layout, Sequencer |
+| model_freq, model against the extracted core, worst code | at most 1% | 0.360%, ss_hot | | met |
+| logic_bench, failed checks of the sequencer bench (RTL) | 0 | 0 | | met |
+| logic_reset, unknown outputs after reset in Icarus (RTL) | 0 | 0 | | met |
+| flow_violations, routing and antenna (OpenROAD, sky130hd) | 0 | 0 | | met |
+| flow_setup and flow_hold, worst slack, slow and fast, 5% derate | at least 0 ns | 4.414 and 0.158 ns | | met |
+| core_amplitude (signoff/core.toml), Magic's extraction | at least 0.4 V | 0.533 V, ss_hot | | met |
 | phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.3 dBc/Hz, tt | -125.3 dBc/Hz, tt | met, estimate |
-| classc_gain (stretch) | at least 2 dB | 0.83 dB, ss_cold | 0.81 dB, ss_cold | missed |
+| classc_gain (stretch) | at least 2 dB | 0.60 dB, ss_cold | 0.81 dB, ss_cold | missed |
+
+The four planted faults are caught in the same run: det_sink_gate (powerdown_current),
+coil_loss_per_half (amplitude), seq_hold_short (logic_bench) and pair_gate_caps (LVS of
+signoff/core.toml).
 
 The buffer loop and detector rows simulate blocks that are not drawn, so both columns give the
 same figure. The supply current is also judged on the schematic core by `make
@@ -65,8 +73,8 @@ supply-schematic`, which runs the wake bench at tt with `--schematic`. That netl
 loads on the drawn blocks, because they were removed when the core was extracted. It gave
 8.67 mA (run of 2026-12-23 on this machine).
 
-The class-C gain is 1.04, 0.83, 0.88 and 1.13 dB at tt, ss_cold, ss_hot and ff_hot on the
-extracted core. The row is a stretch row and stays missed: the triode limit at the current peak
+The class-C gain is 0.80, 0.60, 0.66 and 0.91 dB at tt, ss_cold, ss_hot and ff_hot on the
+extracted core with its dummy gates (1.04, 0.83, 0.88 and 1.13 dB before they were drawn). The row is a stretch row and stays missed: the triode limit at the current peak
 and the tail headroom at start-up cap the swing at 1.62 V, and the tail mirror's cascode holds
 the common source even without the tail MIMs, so the reference is itself partly class-C. Three
 recorded attempts and the analysis are in doc/design_notes.rst, section Class-C operating point.
@@ -95,8 +103,8 @@ common-centroid along its one row, not in two dimensions.
 `signoff run signoff/core.toml` checks it: zero errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match with netgen against `spice/kinvo_core.sp`, a capacitance-only
 extraction, and the row core_amplitude (the extracted core with the lumped coil, code 7 at VTUNE
-0.2 V, at least 0.4 V single-ended at every corner). The cell is 141.2 um by 278.8 um
-(39,374 um2) with 2,332 fF of extracted wiring capacitance. Of that, 287 and 289 fF sit on TANKP
+0.2 V, at least 0.4 V single-ended at every corner). The cell is 142.1 um by 278.8 um
+(39,625 um2) with 2,334 fF of extracted wiring capacitance. Of that, 287 and 289 fF sit on TANKP
 and TANKN, mostly met4 over met3 inside the MIMs and the combs of the fixed MIMs, against about
 147 fF per side of estimated load in the schematic.
 
@@ -145,73 +153,12 @@ No LVS of the sequencer is run, because the flow's `make lvs` fails as installed
 
 ## Model
 
-`model/kinvo_vco.va` is the behavioural model of the oscillator for the synthesizer's
-simulations. OpenVAF compiles it to `build/model/kinvo_vco.osdi` (`make osdi`, part of `make
-build`), which ngspice loads with `pre_osdi`. The model bench fits its parameters at each corner
-and writes them as a model card, `kinvo_vco.mod`, in its run folder.
-
-| port | direction | function |
-|---|---|---|
-| OUTP, OUTN | output | tank voltages, VDDA plus and minus half the differential sinusoid |
-| VDDA, VSS | supply | supply and reference for every other port |
-| VTUNE | input | tuning voltage |
-| CODE0, CODE1, CODE2 | input | coarse code, a bit is set above VDDA/2 |
-| FGHZ | output | oscillation frequency in GHz, as a voltage |
-| AMP | output | single-ended peak amplitude in V, as a voltage |
-
-The tank capacitance per side is a fixed part, the load of the buffers and the detector, the bank
-capacitance of the code and the varactor's C(VTUNE), a falling tanh with its own centre and width.
-The frequency is that of the lumped coil (2 nH differential, 3.07 ohm series loss) with this
-capacitance, times a large-signal ratio that varies linearly with VDDA. The differential amplitude
-is k times the tail current times Rp, where Rp is the coil's parallel loss at the frequency in
-parallel with the loss of the rest of the tank, and the tail current also varies linearly with
-VDDA. The output phase is integrated with ddt on an internal node, which is held at zero at time
-zero, so a DC sweep gives FGHZ and AMP without a transient.
-
-The model bench (`python3 -m kinvo.model`, bench `model` in `signoff/kinvo.toml`) measures the
-parameters on the analog macro with the extracted core. AC runs at the operating point, with the
-coil's own AC response taken out of the differential admittance, give the capacitance of every
-code at VTUNE 0.9 V, of code 0 at VTUNE 0 to 1.8 V in 0.2 V steps and of every code at a supply
-0.1 V off nominal. The same runs with the bias source off give the tank loss without the pair's
-negative conductance, and a run of the core without the buffers and the detector gives their
-load. Two transients at the code nearest 2.44 GHz, at supplies 0.1 V either side of nominal (0.1
-and 0.2 V below it at ff_hot), give the ratio, its supply slope and k. The model is then held
-against transients of the analog macro at VTUNE 0.9 V and nominal supply for all eight codes. No
-fitted parameter comes from those runs. Every transient starts from the tank's thermal noise and
-ends 80 ns after the swing first reaches 0.5 V differential, and its frequency is taken from the
-interpolated zero crossings of the last 16 cycles.
-
-The bench prints f_err_pct (the row model_freq, worst of the eight codes), each code's model and
-transistor frequency, KVCO per code at 0.9 V, and the model's and the transistors' amplitude
-(amp_model_v, amp_tran_v) and pushing (push_model_mhz_v, push_tran_mhz_v) at the code nearest
-2.44 GHz. The transistor pushing is taken between the nominal run and the fitting run 0.1 V away.
-It also writes `tuning_CORNER.csv`, with every code's frequency, local KVCO and amplitude over
-VTUNE 0 to 1.8 V.
-
-Results of `signoff sim signoff/kinvo.toml model` on the extracted core, one corner a run on one
-core (the model row allows 1%):
-
-| corner | code nearest 2.44 GHz | f_err_pct, worst code | amplitude, model / transistors | pushing, model / transistors | run time |
-|---|---|---|---|---|---|
-| tt | 3 | 0.196%, code 0 | 0.785 / 0.786 V | 11.1 / 10.2 MHz/V | 7.5 min |
-| ss_cold | 6 | 0.262%, code 0 | 0.764 / 0.766 V | 12.8 / 10.1 MHz/V | 8.1 min |
-| ss_hot | 1 | 0.358%, code 7 | 0.759 / 0.762 V | 26.9 / 23.5 MHz/V | 7.6 min |
-| ff_hot | 2 | 0.304%, code 7 | 0.749 / 0.754 V | 11.3 / 10.5 MHz/V | 6.9 min |
-
-The error grows with the distance from the code nearest 2.44 GHz, where the large-signal ratio
-is fitted, because the transistors' ratio varies by about 0.5% across the codes. KVCO at 0.9 V falls from 381 MHz/V (code 0)
-to 240 MHz/V (code 7) at tt.
-
-The varactor curve is the small-signal C(VTUNE) at the operating point, and the ratio is fitted at
-VTUNE 0.9 V, so the row judges the model there only. At the ends of the tuning range the model
-still agrees with the transistors' tune bench within 0.7%. Code 7 at 0.2 V gives 2326.7 MHz at
-ss_cold against 2326.7 MHz for tune_low, and code 0 at 1.6 V gives 2654.6 MHz at ss_hot against
-2637.6 MHz for tune_high.
-
-`make curves` runs the model bench at tt, ss_cold, ss_hot and ff_hot and draws
-`doc/tuning.png` with `doc/plot_tuning.py`.
-
-![tuning curves](doc/tuning.png)
+`model/kinvo_vco.va` is the Verilog-A model of the oscillator for the synthesizer's simulations,
+compiled by OpenVAF (`make osdi`, part of `make build`). The command bench `model` fits it at each
+corner from AC and transient runs of the analog macro with the extracted core, and holds it
+against transients of the eight codes at VTUNE 0.9 V for the row model_freq. `make curves` runs
+it at the four corners and draws `doc/tuning.png`. The model, its fit and its results are
+described in doc/datasheet.rst.
 
 ## Build and test
 
@@ -222,18 +169,25 @@ Icarus Verilog and the sky130A PDK in `$PDK_ROOT`. Only the last line `SIGNOFF P
 
 ```
 make                   # builds the sequencer, the core's GDS and its extraction, runs the macro at tt
-make test              # pytest, then signoff run on each configuration in signoff/, then make review
+make test              # pytest, then signoff run on each configuration in signoff/ beside make review
 make supply-schematic  # supply current at tt with the schematic core, judged beside the extracted one
 make crossings         # short block benches at the corner crossings, outside CI
 make curves            # model bench at four corners, then doc/tuning.png
 ```
 
-`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). Its last
-wall time was 2482 s, for `.ci/run` on a clean clone with an empty HOME on an 8-core machine, with
-the core extracted. That is over the 30 minutes that CI aims at. The nominal wake run of each
-corner, which goes on 2 us past READY, sets most of it. The verdict of that run was
-`SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF OPEN` for `signoff/kinvo.toml`, with every
-failure on the pending list.
+`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). Its last wall time
+was 2570 s, for `.ci/run` on a clean clone with an empty HOME on an 8-core machine, with the core
+extracted. That is over the 30 minutes that CI aims at. The runs add up to about 6 hours of one
+core. The longest single runs are the nominal wake run of each corner (about 14 minutes, to 1 us
+past READY) and the tune bench (about 12.5 minutes a corner), and the 30 detector mismatch
+samples, the 8 wake mismatch samples, both push benches, the model bench and the amplitude
+reruns of the coil fault make up most of the rest. No row's run was taken out of CI to shorten
+it. The verdict of that run was `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF PASS` for
+`signoff/kinvo.toml`.
+
+`signoff run signoff/kinvo.toml --release` was tried once, on 2026-12-23 before the model bench
+was merged. Its verdict was `SIGNOFF FAIL`, with model_freq the only failure (no bench named
+model then) and every other row met.
 
 ### Sequencer bench
 
@@ -274,77 +228,10 @@ RTL does, and the rules stand for that reason. The planted fault `seq_hold_short
 
 ## Datasheet
 
-### Ports
-
-| port | direction | function |
-|---|---|---|
-| VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
-| VDDD | supply | sequencer and its drivers, same voltage as VDDA |
-| EN | input | enable, asynchronous |
-| CLK_REF | input | 32 MHz reference |
-| IBIAS | input | 100 uA sunk into the macro from a pfet source on VDDA (at least 1 MOhm) |
-| VVARB | input | varactor gate bias, 1.65 V, independent of VDDA, draws no current |
-| VTUNE | input | tuning voltage, 0.2 to 1.6 V |
-| CODE[2:0] | input | coarse bank code, static |
-| TANKP, TANKN | analog | coil ends; the coil centre tap is tied to VDDA |
-| CKP, CKN | output | buffered clocks; CKP drives the prescaler, CKN a matched load |
-| READY | output | clock qualified |
-| TIMEOUT | output | READY not asserted within 64 reference cycles of reset release |
-
-### Operation
-
-EN enables the bias at once, without a synchroniser. The state machine leaves reset through a
-two-flop synchroniser on CLK_REF and starts the comparator clock. DET is resynchronised by two
-flops that are reset with the state machine. READY is asserted once DET has been high for four
-consecutive reference cycles, and the hold restarts whenever DET falls. TIMEOUT is asserted when
-READY has not been asserted 64 reference cycles after reset release, whatever DET does. READY and
-TIMEOUT hold until EN falls. The comparator clock stops once either is asserted, so no comparator
-kick reaches the tank of a qualified clock.
-
-The detector's SR latch is reset-dominant and held clear while its clock is disabled, so a DET
-left from an earlier enable can never start the hold.
-
-CLK_REF must run whenever EN is high, because without it neither READY nor TIMEOUT can rise while
-the bias draws its full current. EN must be low while VDDD ramps, because the state machine is
-otherwise released from an unknown state.
-
-Enable to READY is set by the reference clock: two cycles to release the state machine, the
-comparator decision and two resynchronising flops, then the four-cycle hold. With EN at a fixed
-phase of CLK_REF it came out at 243 ns at every corner, because the tank had passed the detector
-threshold before the comparator clock started (start-up takes at most 66 ns on the extracted
-core).
-
-The code nearest 2.44 GHz at VTUNE 0.9 V is chosen by the benches as the PLL would: the AC
-resonance of every code is scaled by the ratio of the large-signal frequency to that resonance at
-one code.
-
-### Device stress
-
-Peak voltages across devices above the 1.8 V rating are reported here and not hidden. They come
-from the amp bench (codes 0 and 7 at VTUNE 0.2 and 1.6 V) of the CI run named under Results, on
-the extracted core, and each is the peak from enable to the end of the run.
-
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| pair drain to gate, peak (V) | 2.32 | 2.05 | 1.89 | 2.53 |
-| pair drain to source, peak (V) | 2.11 | 2.04 | 1.88 | 2.22 |
-| tank node, peak (V) | 2.71 | 2.58 | 2.43 | 2.83 |
-| varactor gate to body, peak (V) | 2.35 | 2.38 | 2.30 | 2.31 |
-| varactor gate to source and drain, peak (V) | 1.86 | 1.86 | 1.85 | 1.86 |
-| off bank switch drain to body, peak (V) | 1.51 | 1.43 | 1.37 | 1.59 |
-| off bank switch drain to source, peak (V) | 1.36 | 1.29 | 1.22 | 1.37 |
-| off bank plate, lowest (V) | -0.023 | -0.025 | -0.025 | -0.023 |
-| pair drain to source at the gate peak (V) | 0.14 | 0.03 | 0.13 | 0.34 |
-| pair saturation margin at the gate peak (V) | -0.47 | -0.63 | -0.55 | -0.23 |
-| tail node when the swing passes 10 mV (V) | 0.34 | 0.22 | 0.35 | 0.34 |
-
-The saturation margin is Vds - (Vgs - Vth) at the gate peak, with Vth read from a grounded-source
-probe, so it is pessimistic by the tail's body effect. The pair is in triode at its current peak
-on the large-swing codes at every corner, most at ss_cold, where the amplitude follows the supply.
-The tail current now rises after VGB, so the start-up overshoot of the first cut (3.06 V drain to
-gate at ff_hot) is gone and every peak is that of the settled swing. The off bank plates stay
-within 25 mV of ground at enable, so their junctions are not forward-biased. Pair and varactor
-stress exceed the 1.8 V rating at every corner.
+The reference manual of the macro is doc/datasheet.rst: ports with VVARB's requirements,
+operation and wake-up timing, the results at every corner with their source, the model against
+the transistors, the tuning curves, the power-down current with and without the sequencer, the
+device stress against the 1.8 V rating, the phase-noise estimate and the class-C result.
 
 ## Files
 
