@@ -50,6 +50,21 @@ def tank_noise(corner, rp_ohm, step):
     return (density / (2 * step)) ** 0.5
 
 
+def tran_until(event, limit, tail, step, mark):
+    """Control lines of a transient that stops once EVENT holds (or at LIMIT) and then runs
+    TAIL seconds more; the vector MARK holds the time at which the event stopped it."""
+    return f"""stop when {event}
+stop when time > {limit}
+tran 1p {limit + tail} 0 {step}
+let {mark} = time[length(time) - 1]
+if {mark} < {limit * 0.999}
+  delete all
+  let tend = {mark} + {tail}
+  stop when time > $&tend
+  resume
+end"""
+
+
 def run(corner, name, body, control):
     """Write NAME.sp in the run folder, simulate it and return the folder."""
     text = "\n".join([

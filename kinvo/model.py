@@ -16,7 +16,7 @@ from dataclasses import dataclass, field, fields
 import numpy as np
 
 from kinvo import measure
-from kinvo.deck import ROOT, command_main, run
+from kinvo.deck import ROOT, command_main, run, tran_until
 from kinvo.search import FIRST_RATIO, STEP, TARGET, VTUNE, analog, params
 
 CODES = range(8)
@@ -300,16 +300,7 @@ set wr_singlescale
 set wr_vecnames
 save v(tankp) v(tankn)
 alter vdda dc = {vdda}
-stop when v(tankp) > {vdda + GROWN / 2}
-stop when time > {START_LIMIT}
-tran 1p {START_LIMIT + SETTLE} 0 {STEP}
-let tgrown = time[length(time) - 1]
-if tgrown < {START_LIMIT * 0.999}
-  delete all
-  let tend = tgrown + {SETTLE}
-  stop when time > $&tend
-  resume
-end
+{tran_until(f"v(tankp) > {vdda + GROWN / 2}", START_LIMIT, SETTLE, STEP, "tgrown")}
 let vdiff = v(tankp) - v(tankn)
 wrdata {name}.dat vdiff v(tankp)
 """

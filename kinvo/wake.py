@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from kinvo import measure
-from kinvo.deck import command_main, run
+from kinvo.deck import command_main, run, tran_until
 from kinvo.search import STEP, params, searched, seed
 
 # CLK_REF's first rising edge against EN. EN just after an edge waits almost a
@@ -41,16 +41,7 @@ def wake(corner, phase="after", short_tail=150e-9, long_tail=1e-6, limit=700e-9)
 set wr_singlescale
 set wr_vecnames
 save v(ckp) v(en) v(ready) v(timeout) v(tankp) v(tankn) v(xdut.det) i(vmeas_vdda) i(vmeas_ibias)
-stop when v(ready) > {half}
-stop when time > {limit}
-tran 1p {limit + tail} 0 {STEP}
-let tready = time[length(time) - 1]
-if tready < {limit * 0.999}
-  delete all
-  let tend = tready + {tail}
-  stop when time > $&tend
-  resume
-end
+{tran_until(f"v(ready) > {half}", limit, tail, STEP, "tready")}
 wrdata wake_code{code}.dat v(ckp) v(en) v(ready) v(timeout) v(tankp) v(tankn) v(xdut.det) i(vmeas_vdda) i(vmeas_ibias)
 """
         folder = run(corner, f"wake_code{code}", body, control)
