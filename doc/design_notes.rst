@@ -148,6 +148,17 @@ $isunknown of a concatenation in Icarus
    case. The sequencer bench and its reset test now compare each output bit with 0 and 1 on its
    own.
 
+Long benches cut by the default time-out on a slower host
+   A ``.ci/run`` on a clean clone of the design that had passed in 2570 s failed on an 8-core
+   host of AMD EPYC (Zen 1, 2 GHz): under the full load of ``make test`` every tune run and every
+   nominal wake run passed signoff's default 30 minutes, against about 12.5 and 14 minutes on
+   the host of the passing run, and their rows had no value. The same design, decks and seeds
+   run there, only slower (the wake bench alone at tt with the schematic core took 17.5 minutes
+   with the machine otherwise idle). The long benches (tune, wake, wakephase, model, push,
+   pushvarb, amp) now set ``minutes`` in ``signoff/kinvo.toml`` to two to three times their run
+   time on that host. No deck, step or window changed, so no figure moved. The cure for the
+   wall time is shorter runs, which is still open (README, Build and test).
+
 Class-C operating point
 -----------------------
 

@@ -176,14 +176,17 @@ make curves            # model bench at four corners, then doc/tuning.png
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). Its last wall time
-was 2570 s, for `.ci/run` on a clean clone with an empty HOME on an 8-core machine, with the core
-extracted. That is over the 30 minutes that CI aims at. The runs add up to about 6 hours of one
-core. The longest single runs are the nominal wake run of each corner (about 14 minutes, to 1 us
-past READY) and the tune bench (about 12.5 minutes a corner), and the 30 detector mismatch
-samples, the 8 wake mismatch samples, both push benches, the model bench and the amplitude
-reruns of the coil fault make up most of the rest. No row's run was taken out of CI to shorten
-it. The verdict of that run was `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF PASS` for
-`signoff/kinvo.toml`.
+was NEWWALL s, for `.ci/run` on a clean clone with an empty HOME on an 8-core host of AMD EPYC
+(Zen 1, 2 GHz), with the core extracted, and its verdict was NEWCORE for `signoff/core.toml`
+and NEWKINVO for `signoff/kinvo.toml`. An earlier run of the same design on a faster 8-core host
+took 2570 s with the same verdicts and figures. Both are over the 30 minutes that CI aims at. The
+runs add up to about 6 hours of one core on the faster host and about twice that on the slower
+one. The longest single runs are the nominal wake run of each corner (to 1 us past READY) and the
+tune bench (16 transients of 100 ns a corner), and the 30 detector mismatch samples, the 8 wake
+mismatch samples, both push benches, the model bench and the amplitude reruns of the coil fault
+make up most of the rest. On the slower host the tune and nominal wake runs passed signoff's
+default time-out of 30 minutes, so the long benches set their own (`minutes` in
+`signoff/kinvo.toml`). No row's run was taken out of CI to shorten it, and no run was shortened.
 
 `signoff run signoff/kinvo.toml --release` was tried once, on 2026-12-23 before the model bench
 was merged. Its verdict was `SIGNOFF FAIL`, with model_freq the only failure (no bench named
