@@ -14,8 +14,9 @@ varactor pair tune the tank. A rectifying detector with a latched comparator tel
 that the tank swings, and the sequencer asserts READY after a hold of four reference cycles.
 
 Figures in this document name the run that made them and say whether they come from the
-extracted core, the schematic or the Verilog-A model. The CI run of 2026-12-23 is the last
-``.ci/run`` of that day on a clean clone with an empty HOME, which runs ``signoff run`` on each
+extracted core, the schematic or the Verilog-A model. The CI run of 2026-12-23 is the
+``.ci/run`` on a clean clone with an empty HOME that passed in 2570 s (a later run on a slower
+host gave every row the same figure), which runs ``signoff run`` on each
 configuration and the review benches (``make review``). In the extracted runs kinvo_core (pair,
 tail, varactor and bank) is simulated from its layout, extracted by Magic with capacitance only,
 while the detector, the buffers, the sequencer and the bench parts stay schematic.

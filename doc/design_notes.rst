@@ -156,8 +156,10 @@ Long benches cut by the default time-out on a slower host
    run there, only slower (the wake bench alone at tt with the schematic core took 17.5 minutes
    with the machine otherwise idle). The long benches (tune, wake, wakephase, model, push,
    pushvarb, amp) now set ``minutes`` in ``signoff/kinvo.toml`` to two to three times their run
-   time on that host. No deck, step or window changed, so no figure moved. The cure for the
-   wall time is shorter runs, which is still open (README, Build and test).
+   time on that host. The next ``.ci/run`` there gave every figure as before, and then the review
+   bench rewake passed 30 minutes, so it has its own time-out as well. No deck, step or window
+   changed. The cure for the wall time is shorter runs, which is still open (README, Build and
+   test).
 
 Class-C operating point
 -----------------------

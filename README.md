@@ -24,8 +24,9 @@ READY after a hold of four reference cycles.
 
 ## Results
 
-The extracted column comes from the CI run of 2026-12-23, the last `.ci/run` of that day on a
-clean clone with an empty HOME (`signoff run signoff/kinvo.toml` and `signoff/core.toml`). In it
+The extracted column comes from the CI run of 2026-12-23, the `.ci/run` on a clean clone with an
+empty HOME that passed in 2570 s (`signoff run signoff/kinvo.toml` and `signoff/core.toml`); a
+later `.ci/run` on a slower host gave every row the same figure (Build and test). In it
 kinvo_core is simulated from its layout, extracted by Magic with capacitance only and with its
 parallel fingers merged, while the detector, the buffers, the sequencer and the bench parts stay
 schematic. signoff labels such rows "on the schematic" because some of their cells are. The
@@ -175,18 +176,25 @@ make crossings         # short block benches at the corner crossings, outside CI
 make curves            # model bench at four corners, then doc/tuning.png
 ```
 
-`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). Its last wall time
-was NEWWALL s, for `.ci/run` on a clean clone with an empty HOME on an 8-core host of AMD EPYC
-(Zen 1, 2 GHz), with the core extracted, and its verdict was NEWCORE for `signoff/core.toml`
-and NEWKINVO for `signoff/kinvo.toml`. An earlier run of the same design on a faster 8-core host
-took 2570 s with the same verdicts and figures. Both are over the 30 minutes that CI aims at. The
-runs add up to about 6 hours of one core on the faster host and about twice that on the slower
-one. The longest single runs are the nominal wake run of each corner (to 1 us past READY) and the
-tune bench (16 transients of 100 ns a corner), and the 30 detector mismatch samples, the 8 wake
-mismatch samples, both push benches, the model bench and the amplitude reruns of the coil fault
-make up most of the rest. On the slower host the tune and nominal wake runs passed signoff's
-default time-out of 30 minutes, so the long benches set their own (`minutes` in
-`signoff/kinvo.toml`). No row's run was taken out of CI to shorten it, and no run was shortened.
+`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). `.ci/run` on a
+clean clone with an empty HOME, with the core extracted, took 2570 s on an 8-core host and exited
+0, with `SIGNOFF PASS` for `signoff/core.toml` and for `signoff/kinvo.toml`; the figures of this
+README and of the datasheet come from that run. On a slower 8-core host (AMD EPYC, Zen 1, 2 GHz)
+the same design first failed in 5685 s, because every tune run and every nominal wake run passed
+signoff's default time-out of 30 minutes. With time-outs of their own for the long benches
+(`minutes` in `signoff/kinvo.toml`) it ran for 5431 s, both configurations gave `SIGNOFF PASS`
+with every figure equal to the first run, and `make test` still failed, because the review bench
+rewake then passed 30 minutes. rewake got its own time-out too. That last change was not run
+through a whole `.ci/run`. rewake alone at tt on a clean clone of it, with `make build` first and
+the host otherwise idle, took 781 s and gave t_rewake_ns 243.22, as before.
+
+Every wall time here is over the 30 minutes that CI aims at. The runs add up to about 6 hours of
+one core on the faster host, and each run takes about twice as long on the slower one under the
+load of `make test`. The longest single runs are the nominal wake run of each corner (to 1 us
+past READY) and the tune bench (16 transients of 100 ns a corner), and the 30 detector mismatch
+samples, the 8 wake mismatch samples, both push benches, the model bench and the amplitude reruns
+of the coil fault make up most of the rest. No row's run was taken out of CI, and no run was
+shortened.
 
 `signoff run signoff/kinvo.toml --release` was tried once, on 2026-12-23 before the model bench
 was merged. Its verdict was `SIGNOFF FAIL`, with model_freq the only failure (no bench named
