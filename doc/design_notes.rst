@@ -153,10 +153,10 @@ Long benches cut by the default time-out on a slower host
    host of AMD EPYC (Zen 1, 2 GHz): under the full load of ``make test`` every tune run and every
    nominal wake run passed signoff's default 30 minutes, against about 12.5 and 14 minutes on
    the host of the passing run, and their rows had no value. The same design, decks and seeds
-   run there, only slower (the wake bench alone at tt with the schematic core took 17.5 minutes
-   with the machine otherwise idle). The long benches (tune, wake, wakephase, model, push,
-   pushvarb, amp) now set ``minutes`` in ``signoff/kinvo.toml`` to two to three times their run
-   time on that host. The next ``.ci/run`` there gave every figure as before, and then the review
+   run there, only slower (the wake bench alone at tt with the schematic core took about 17
+   minutes, with ``make build`` before it and the machine otherwise idle). The long benches (tune, wake, wakephase, model, push,
+   pushvarb, amp) now set ``minutes`` in ``signoff/kinvo.toml`` to at least twice their run time
+   on that host. The next ``.ci/run`` there gave every figure as before, and then the review
    bench rewake passed 30 minutes, so it has its own time-out as well. No deck, step or window
    changed. The cure for the wall time is shorter runs, which is still open (README, Build and
    test).

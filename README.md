@@ -178,7 +178,7 @@ make curves            # model bench at four corners, then doc/tuning.png
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). `.ci/run` on a
 clean clone with an empty HOME, with the core extracted, took 2570 s on an 8-core host and exited
-0, with `SIGNOFF PASS` for `signoff/core.toml` and for `signoff/kinvo.toml`; the figures of this
+0, with `SIGNOFF PASS` for `signoff/core.toml` and for `signoff/kinvo.toml`; the CI figures of this
 README and of the datasheet come from that run. On a slower 8-core host (AMD EPYC, Zen 1, 2 GHz)
 the same design first failed in 5685 s, because every tune run and every nominal wake run passed
 signoff's default time-out of 30 minutes. With time-outs of their own for the long benches
@@ -189,8 +189,8 @@ through a whole `.ci/run`. rewake alone at tt on a clean clone of it, with `make
 the host otherwise idle, took 781 s and gave t_rewake_ns 243.22, as before.
 
 Every wall time here is over the 30 minutes that CI aims at. The runs add up to about 6 hours of
-one core on the faster host, and each run takes about twice as long on the slower one under the
-load of `make test`. The longest single runs are the nominal wake run of each corner (to 1 us
+one core on the faster host, and the long runs took two to three times as long on the slower one under
+the load of `make test`. The longest single runs are the nominal wake run of each corner (to 1 us
 past READY) and the tune bench (16 transients of 100 ns a corner), and the 30 detector mismatch
 samples, the 8 wake mismatch samples, both push benches, the model bench and the amplitude reruns
 of the coil fault make up most of the rest. No row's run was taken out of CI, and no run was
