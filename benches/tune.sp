@@ -1,11 +1,9 @@
 kinvo tune, eight codes at both ends of the tuning range
-.param vtune=0.2 ton=1n tpush=1 dpush=0 b0=0 b1=0 b2=0
+.param vtune=0.2 tpush=1 dpush=0 b0=0 b1=0 b2=0
 .include $ROOT/spice/ibias_src.sp
 .include $ROOT/spice/kinvo_analog.sp
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/analog_on.sp
-
-.include $ROOT/benches/seed.sp
+.include $ROOT/benches/kicked_on.sp
 
 .control
 set num_threads=1
@@ -21,7 +19,7 @@ foreach vt 0.2 1.6
         alterparam b1 = $b1v
         alterparam b2 = $b2v
         reset
-        tran 1p 100n 0 4p
+        tran 1p 60n 0 4p
         let vdiff = v(tankp) - v(tankn)
         wrdata tune_v{$vt}_c{$b2v}{$b1v}{$b0v}.dat vdiff
       end

@@ -18,15 +18,20 @@ POSTS = {}
 SEED_KELVIN = 233.15
 
 
-def tune(folder):
-    low, high = [], []
+def tune(folder, settle=20e-9):
+    """Frequency of each code over the last 16 cycles of its kicked run, and the largest
+    change from the 16 cycles that end settle earlier, which shows that the runs have settled."""
+    low, high, drift = [], [], []
     for code in range(8):
         bits = f"{code:03b}"
         for vtune, found in (("0.2", low), ("1.6", high)):
             data = _read(folder, f"tune_v{vtune}_c{bits}.dat")
-            time = data["time"]
-            found.append(measure.frequency(time, data["vdiff"], time[-1] - 12e-9))
+            time, diff = data["time"], data["vdiff"]
+            final = measure.frequency_before(time, diff, time[-1])
+            found.append(final)
+            drift.append(final - measure.frequency_before(time, diff, time[-1] - settle))
     figures = measure.tuning(low, high)
+    figures["settle_drift_mhz"] = max(drift, key=abs) * 1e-6
     for code in range(8):
         figures[f"f_code{code}_v02_mhz"] = low[code] * 1e-6
         figures[f"f_code{code}_v16_mhz"] = high[code] * 1e-6

@@ -16,8 +16,8 @@ from dataclasses import dataclass, field, fields
 import numpy as np
 
 from kinvo import measure
-from kinvo.deck import ROOT, command_main, run, tran_until
-from kinvo.search import FIRST_RATIO, STEP, TARGET, VTUNE, analog, params
+from kinvo.deck import ROOT, command_main, run
+from kinvo.search import FIRST_RATIO, STEP, TARGET, VTUNE, params
 
 CODES = range(8)
 VTUNES = tuple(round(0.2 * step, 1) for step in range(10))
@@ -26,13 +26,12 @@ AC_SWEEP = "ac lin 29 1.8g 3.2g"
 PUSH_STEP = 0.1
 VDD_MAX = 1.98
 
-# a transient stops this long after the differential swing first passes GROWN, judged on the
-# P side because a breakpoint takes no difference. The frequency drifts down by about 0.2% while
-# the bias settles after start-up (ss_cold), and is within 0.02% of its final value by then.
-GROWN = 0.5
-SETTLE = 80e-9
-START_LIMIT = 400e-9
-AMP_WINDOW = 20e-9
+# a transient starts from the operating point with its tank kicked (benches/kicked_on.sp). The
+# frequency settles with a time constant of about 20 ns, so at STOP it still moves by a few
+# hundredths of a percent over DRIFT_WINDOW (f_drift_pct), far below the model's 1% row
+STOP = 60e-9
+AMP_WINDOW = 10e-9
+DRIFT_WINDOW = 20e-9
 
 
 # tank from the AC runs
@@ -293,14 +292,14 @@ def core_run(corner):
 # transistor transients
 
 def transient(corner, name, code, vdda):
-    """Differential frequency, swing and drift of the analog macro started from noise."""
-    body = "\n".join([params(code), analog(corner)])
+    """Differential frequency, swing and drift of the analog macro, kicked at its operating point."""
+    body = "\n".join([params(code), f".include {ROOT}/benches/kicked_on.sp"])
     control = f"""
 set wr_singlescale
 set wr_vecnames
 save v(tankp) v(tankn)
 alter vdda dc = {vdda}
-{tran_until(f"v(tankp) > {vdda + GROWN / 2}", START_LIMIT, SETTLE, STEP, "tgrown")}
+tran 1p {STOP} 0 {STEP}
 let vdiff = v(tankp) - v(tankn)
 wrdata {name}.dat vdiff v(tankp)
 """
@@ -308,15 +307,12 @@ wrdata {name}.dat vdiff v(tankp)
     data = measure.load(folder / f"{name}.dat")
     time, diff = data["time"], data["vdiff"]
     end = time[-1]
-    if end >= START_LIMIT * 0.999:
-        raise measure.MeasureError(f"{name}: no swing of {GROWN} V within {START_LIMIT * 1e9:.0f} ns")
     freq = measure.frequency_before(time, diff, end)
-    earlier = measure.frequency_before(time, diff, end - measure.MIN_CYCLES / freq)
+    earlier = measure.frequency_before(time, diff, end - DRIFT_WINDOW)
     return {
         "freq": freq,
         "amp": measure.amplitude(time, data["v(tankp)"], end - AMP_WINDOW, end),
         "drift_pct": abs(freq - earlier) / freq * 100,
-        "stop_ns": end * 1e9,
     }
 
 

@@ -1,54 +1,55 @@
 import sys
 
 from kinvo import measure
-from kinvo.deck import command_main, run
-from kinvo.search import STEP, analog, params, searched
+from kinvo.deck import ROOT, command_main, run
+from kinvo.search import STEP, params, searched
 
 # the rejection of VDDA that VVARB's source must reach
 VVARB_TRACK = 0.2
+VVARB = 1.65
 
 
-def push(corner, track=0.0, settle=300e-9, start=600e-9):
-    """Pushing between two settled states of one run.
+def push(corner, track=0.0, stop=100e-9, settle=20e-9):
+    """Pushing between two settled states, one run at each supply.
 
-    The supply steps once the bias and the off-plate dividers have settled,
-    and the second frequency is read well after the step. The drift over the
-    same interval before the step is printed beside it. With track, VVARB
-    follows the supply step by that ratio, as a bias source with finite
-    supply rejection would.
+    Each run starts from the operating point at its supply, so the bias and
+    the off-plate dividers start settled, and a kick starts the tank. The
+    change of each run's frequency over its last settle seconds is printed.
+    With track, VVARB moves by that part of the supply step, as a bias source
+    with finite supply rejection would.
     """
     step = 0.1 if corner.vdd + 0.1 <= 1.98 + 1e-9 else -0.1
     after = corner.vdd + step
-    t_step = start
 
     def transient(code):
-        stop = t_step + settle
-        body = "\n".join([params(code, tpush=t_step, dpush=step), analog(corner)])
-        control = f"""
-alterparam track={track}
-reset
-set wr_singlescale
-set wr_vecnames
-save v(tankp) v(tankn)
-tran 1p {stop} 0 {STEP}
-let vdiff = v(tankp) - v(tankn)
-wrdata push_code{code}.dat vdiff
-"""
-        folder = run(corner, f"push_code{code}", body, control)
-        data = measure.load(folder / f"push_code{code}.dat")
-        time, diff = data["time"], data["vdiff"]
-        f_early = measure.frequency_before(time, diff, t_step - settle)
-        f_before = measure.frequency_before(time, diff, t_step)
-        f_after = measure.frequency_before(time, diff, stop)
+        body = "\n".join([params(code), f".include {ROOT}/benches/kicked_on.sp"])
+        control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn)"]
+        for name, vdda, vvarb in (("before", corner.vdd, VVARB), ("after", after, VVARB + track * step)):
+            control += [
+                "reset",
+                f"alter vdda dc = {vdda}",
+                f"alter vvarb dc = {vvarb}",
+                f"tran 1p {stop} 0 {STEP}",
+                "let vdiff = v(tankp) - v(tankn)",
+                f"wrdata push_code{code}_{name}.dat vdiff",
+            ]
+        folder = run(corner, f"push_code{code}", body, "\n".join(control))
+        found, drift = {}, {}
+        for name in ("before", "after"):
+            data = measure.load(folder / f"push_code{code}_{name}.dat")
+            time, diff = data["time"], data["vdiff"]
+            found[name] = measure.frequency_before(time, diff, time[-1])
+            drift[name] = found[name] - measure.frequency_before(time, diff, time[-1] - settle)
         figures = {
-            "push_mhz_v": measure.pushing(f_before, f_after, corner.vdd, after),
-            "f_before_mhz": f_before * 1e-6,
-            "f_after_mhz": f_after * 1e-6,
-            "drift_before_step_mhz": (f_before - f_early) * 1e-6,
+            "push_mhz_v": measure.pushing(found["before"], found["after"], corner.vdd, after),
+            "f_before_mhz": found["before"] * 1e-6,
+            "f_after_mhz": found["after"] * 1e-6,
+            "drift_before_mhz": drift["before"] * 1e-6,
+            "drift_after_mhz": drift["after"] * 1e-6,
             "vdda_after_v": after,
             "vvarb_track": track,
         }
-        return figures, f_before
+        return figures, found["before"]
 
     return searched(corner, transient)
 

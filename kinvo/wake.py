@@ -13,10 +13,10 @@ from kinvo.search import STEP, params, searched, seed
 CLOCK_LEAD = {"after": -0.2e-9, "before": 1e-9}
 
 
-def wake(corner, phase="after", short_tail=150e-9, long_tail=1e-6, limit=700e-9):
+def wake(corner, phase="after", short_tail=150e-9, long_tail=400e-9, limit=700e-9):
     """Enable to READY on the whole macro.
 
-    The nominal run of each corner goes on 1 us past READY and takes its
+    The nominal run of each corner goes on 400 ns past READY and takes its
     final frequency there, so that a slow settling of the frequency is seen.
     Mismatch samples stop 150 ns past READY.
     """
