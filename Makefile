@@ -106,7 +106,7 @@ EXTRACTED := build/extracted/kinvo_core_merged.spice
 extracted: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT) layout/merge_fingers.py spice/kinvo_core.sp spice/kinvo_pair.sp spice/kinvo_tail.sp spice/kinvo_var.sp spice/kinvo_bank.sp
-	$(SIGNOFF) extract signoff/core.toml kinvo_core
+	$(SIGNOFF) extract signoff/core.toml -D merged= kinvo_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/kinvo_core.spice $@
 
 clean:
