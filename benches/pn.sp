@@ -11,6 +11,8 @@ iac tankp tankn dc 0 ac 1
 
 .control
 set num_threads=1
+* ngspice runs no noise analysis with KLU, the solver that the configuration selects
+option sparse
 set wr_singlescale
 set wr_vecnames
 ac lin 1401 1.8g 3.2g

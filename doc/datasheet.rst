@@ -360,9 +360,10 @@ tank loss without the pair's negative conductance, and a run of the core without
 the detector gives their load. Two transients at the code nearest 2.44 GHz, at supplies 0.1 V
 either side of nominal (0.1 and 0.2 V below it at ff_hot), give the ratio, its supply slope and
 k. The model is then held against transients of the analog macro at VTUNE 0.9 V and nominal
-supply for all eight codes, from which no parameter is fitted. Every transient starts from the
-tank's thermal noise and ends 80 ns after the swing first reaches 0.5 V differential, and its
-frequency is taken from the interpolated zero crossings of the last 16 cycles. The transistors'
+supply for all eight codes, from which no parameter is fitted. Every transient starts at the
+operating point with the bias on, its tank is kicked with 2 pC at 0.5 ns, and it ends at 60 ns.
+Its frequency is taken from the interpolated zero crossings of the last 16 cycles, and its
+amplitude from the last 10 ns. The transistors'
 pushing is taken between the nominal run and the fitting run 0.1 V away.
 
 The model bench of the CI run of 2026-12-23 gives, at each corner, the model against the extracted
@@ -402,7 +403,7 @@ The error grows with the distance from the code nearest 2.44 GHz, where the larg
 fitted, because the transistors' ratio varies by about 0.5% across the codes. The model's
 pushing is 8 to 27% above the transistors', from the fitted supply slope of the ratio, so it is
 the conservative side for a synthesizer's loop. The transistors' pushing here is read between
-two separate runs and differs from the push bench's step within one run (24.0 MHz/V at ss_hot).
+the nominal run and the fitting run, as the push bench reads it between two runs of 100 ns.
 
 Tuning
 ------

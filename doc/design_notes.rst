@@ -158,8 +158,27 @@ Long benches cut by the default time-out on a slower host
    pushvarb, amp) now set ``minutes`` in ``signoff/kinvo.toml`` to at least twice their run time
    on that host. The next ``.ci/run`` there gave every figure as before, and then the review
    bench rewake passed 30 minutes, so it has its own time-out as well. No deck, step or window
-   changed. The cure for the wall time is shorter runs, which is still open (README, Build and
-   test).
+   changed.
+
+CI past its two-hour limit
+   The project's CI stopped the next ``.ci/run`` at its limit of 7200 s, before
+   ``signoff/kinvo.toml`` had finished. The benches then took an estimated 30,000 core-seconds on the
+   slower host, and most of it was simulated time that no row needs. The tune bench grew each of
+   its 16 runs from noise for about 60 ns before it read 12 ns of settled swing. The push
+   benches waited 600 ns for the bias after enable and 300 ns after the supply step. The model's
+   ten transients grew from noise too, the nominal wake runs went on 1 us past READY, and the
+   core bench of ``signoff/core.toml`` simulated Magic's netlist finger by finger, about seven
+   times as slow as the merged one. Tune, push and the model's transients now start at the
+   operating point with the bias on and kick the tank with 2 pC (``benches/kicked_on.sp``).
+   They judge no start-up, and the bias starts settled, so the frequency settles with a time
+   constant of about 20 ns after the kick. Tune runs 60 ns a case, the model 60 ns, and push
+   two runs of 100 ns, one at each supply. The nominal wake tail is 400 ns, core.toml simulates
+   the merged extraction, and ngspice uses KLU (about 14% faster on the analog macro). The
+   benches that judge start-up (amp, wake, core) keep their noise seed. At tt on the slower
+   host (``signoff sim``, extracted core) the tune bench took 430 s instead of 778 s, push
+   105 s instead of 482 s, the model bench 330 s instead of 652 s, the nominal wake run 461 s
+   instead of 980 s and the core bench 69 s instead of 717 s, and the figures moved by at most
+   0.5 MHz/V (pushing at ss_hot, 24.2 against 24.0) and 1.2 MHz (tune_high at ss_hot).
 
 Class-C operating point
 -----------------------

@@ -39,16 +39,20 @@ failing cases keep the figures of the review's hand calculation.
      - A seed at EN decays with the 1 ns tank time constant before the pair has gain, and
        start-up is then set by solver residue.
      - risks wake rows
-     - Every transient start-up is seeded by a trrandom tank noise current running from time
-       zero, with the density 4kT/Rp taken at Rp = 500 ohm and at -40 C in the decks (the
-       corner's temperature in the wake and push commands), so it stays under the thermal noise
-       of any tank here.
-     - amp, tune, wake, push; amp prints seed_thermal_ratio
+     - Every transient whose start-up is judged is seeded by a trrandom tank noise current
+       running from time zero, with the density 4kT/Rp taken at Rp = 500 ohm and at -40 C in the
+       decks (the corner's temperature in the wake commands), so it stays under the thermal noise
+       of any tank here. The tune and push benches and the model's transients judge no start-up.
+       They start at the operating point with the bias on and kick the tank once with a 2 pC
+       current pulse (``benches/kicked_on.sp``), and each prints its frequency drift over its
+       last 20 ns.
+     - amp, wake, core; amp prints seed_thermal_ratio
    * - R4
      - A seed written as .ic is held through the operating point and stores about 30 kT in the
        coil.
      - breaks the seeding rule
-     - No .ic anywhere. Start-up grows from the noise seed of R3.
+     - No .ic anywhere. Start-up grows from the noise seed of R3. The kick of the benches that
+       judge no start-up is a current pulse, not an initial condition.
      - amp (t_start_ns from enable)
    * - R5
      - Power-down clamped the bias pins: the IBIAS diode sank the bench source's 100 uA and
@@ -103,15 +107,20 @@ failing cases keep the figures of the review's hand calculation.
      - The wake runs alone approached the CPU time of a 30 minute CI.
      - breaks CI time
      - Maximum step 4 ps, noise seed sampled every 40 ps, mismatch wake runs end 150 ns after
-       READY, planted faults aim at short benches.
+       READY, planted faults aim at short benches. Later, after CI passed its two-hour limit on a
+       slower host, the benches that judge no start-up were kicked at the operating point and the
+       nominal wake tail cut to 400 ns (doc/design_notes.rst, CI past its two-hour limit).
      - CI wall time in README.md
    * - S1
      - The wake bench took its final frequency 150 ns after READY, so a drift with a 300 ns
        time constant would pass the 0.1% row.
      - hides wake_freq misses
-     - The nominal wake run at each corner goes on 2 us past READY and takes its final frequency
-       there. Mismatch samples stop 150 ns after READY; the nominal run prints f_err_short_pct,
-       the error that a 150 ns end would have reported, as the bound on what they miss.
+     - The nominal wake run at each corner goes on 400 ns past READY and takes its final
+       frequency there. Mismatch samples stop 150 ns after READY; the nominal run prints
+       f_err_short_pct, the error that a 150 ns end would have reported, as the bound on what
+       they miss. The tail was first 2 us and then 1 us. In a 1 us run at tt (``signoff sim``,
+       extracted core) the frequency 0, 150, 300, 400 and 1000 ns past READY stayed within
+       0.004% (2439.65 to 2439.73 MHz), so 400 ns was kept to shorten CI. FERR_FIGURES
      - wake at every corner
    * - S2
      - A DET that rises once and then drops, or toggles, gives neither READY nor TIMEOUT.
@@ -165,9 +174,14 @@ rows on the extracted core.
    * - C3
      - Pushing was read 60 ns after the step while the bias still moved.
      - hides part of a row
-     - The step comes 600 ns after enable and the second frequency is read 300 ns later. The drift
-       over the 300 ns before the step is printed.
-     - push at every corner: worst 22.0 MHz/V at ss_hot, drift_before_step_mhz at most 0.002 MHz
+     - Pushing is taken between two runs, one at each supply. Each starts at its own operating
+       point, so the bias and the off-plate dividers start settled, and its tank is kicked at
+       0.5 ns. The frequencies are read over the last 16 cycles before 100 ns, and each run
+       prints its drift over the 20 ns before (drift_before_mhz, drift_after_mhz). The first
+       repair stepped the supply 600 ns after enable and read 300 ns later. It gave 24.0 MHz/V
+       at ss_hot, and the two runs give 24.2 MHz/V there (``signoff sim``, extracted core),
+       for less than a quarter of the simulated time.
+     - push at every corner: PUSH_FIGURES
    * - C4
      - The pd figure averaged abs() of each pin's current, so integrator ringing after every
        CLK_REF edge read as 0.87 uA. A broken continuation line dropped the CODE currents.
@@ -188,8 +202,8 @@ rows on the extracted core.
      - integration requirement missing
      - The datasheet's port table asks of VVARB's source at most 0.2 V/V of VDDA and at most
        7 nV/rtHz at 1 MHz. The bench pushvarb repeats the push run with VVARB following the supply
-       step by 0.2 V/V, under the project's own row pushing_vvarb_tracking (at most 40 MHz/V at
-       every corner).
+       step by 0.2 V/V (VVARB 0.2 V/V of the supply step away from nominal in the second run),
+       under the project's own row pushing_vvarb_tracking (at most 40 MHz/V at every corner).
      - pushvarb at every corner; at tt (``signoff sim``, extracted core) 19.9 MHz/V against
        10.1 MHz/V with an ideal VVARB
    * - C7
