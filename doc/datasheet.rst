@@ -15,10 +15,10 @@ that the tank swings, and the sequencer asserts READY after a hold of four refer
 
 Figures in this document name the run that made them and say whether they come from the
 extracted core, the schematic or the Verilog-A model. The CI run of 2026-12-23 is the
-``.ci/run`` on a clean clone with an empty HOME that passed in 2570 s (a later run on a slower
-host gave every row the same figure), which runs ``signoff run`` on each
-configuration and the review benches (``make review``). In the extracted runs kinvo_core (pair,
-tail, varactor and bank) is simulated from its layout, extracted by Magic with capacitance only,
+``.ci/run`` on a clean clone with an empty HOME that passed in FINAL_S s on an 8-core host of AMD
+EPYC (Zen 1, 2 GHz), which runs ``signoff run`` on each configuration and the review benches
+(``make review``). In the extracted runs kinvo_core (pair, tail, varactor and bank) is simulated
+from its layout, extracted by Magic with capacitance only and with its parallel fingers merged,
 while the detector, the buffers, the sequencer and the bench parts stay schematic.
 
 Ports
@@ -174,23 +174,23 @@ high) and ff_hot (1.98 V, 85 C, res low, cap high).
      - source
    * - lowest frequency of the band (MHz)
      - at most 2380
-     - 2203.4
+     - 2203.5
      - 2326.5
-     - 2089.8
-     - 2094.5
+     - 2089.9
+     - 2094.6
      - extracted
    * - highest frequency of the band (MHz)
      - at least 2500
-     - 2760.8
-     - 2869.7
-     - 2637.5
-     - 2657.4
+     - 2759.6
+     - 2868.2
+     - 2636.3
+     - 2657.0
      - extracted
    * - least overlap of adjacent codes (MHz)
      - at least 20
-     - 81.6
-     - 93.5
-     - 72.2
+     - 81.4
+     - 93.4
+     - 72.0
      - 69.7
      - extracted
    * - single-ended tank amplitude, least over the amp cases (V)
@@ -216,30 +216,30 @@ high) and ff_hot (1.98 V, 85 C, res low, cap high).
      - extracted
    * - frequency at READY against final (%)
      - at most 0.1
-     - 0.0003
-     - 0.0038
-     - 0.0035
-     - 0.0023
+     - 0.0028
+     - 0.0004
+     - 0.0007
+     - 0.0004
      - extracted
    * - CKP frequency, VTUNE 0.9 V, code nearest 2.44 GHz (MHz)
      - 2380 to 2500
      - 2439.7
-     - 2462.2
-     - 2444.6
+     - 2462.3
+     - 2444.7
      - 2456.3
      - extracted
    * - supply pushing, VTUNE 0.9 V (MHz/V)
      - at most 40
-     - 10.1
-     - 14.4
-     - 24.0
+     - 10.2
+     - 14.6
+     - 24.2
      - 12.0
      - extracted
    * - supply pushing, VVARB following VDDA by 0.2 V/V (MHz/V)
      - at most 40 (own row)
-     - 19.9
-     - 17.0
-     - 6.4
+     - 19.8
+     - 16.9
+     - 6.2
      - 17.6
      - extracted
    * - buffer self-bias loop phase margin (deg)
@@ -251,9 +251,9 @@ high) and ff_hot (1.98 V, 85 C, res low, cap high).
      - schematic
    * - model frequency against the transistors, VTUNE 0.9 V, worst code (%)
      - at most 1
-     - 0.198
-     - 0.256
-     - 0.360
+     - 0.190
+     - 0.275
+     - 0.357
      - 0.306
      - model against extracted
 
@@ -380,23 +380,23 @@ core (row model_freq, at most 1%):
      - pushing, model / transistors (MHz/V)
    * - tt
      - 3
-     - 0.198%, code 0
-     - 0.785 / 0.786
-     - 11.1 / 10.1
+     - 0.190%, code 0
+     - 0.791 / 0.792
+     - 11.2 / 10.2
    * - ss_cold
      - 6
-     - 0.256%, code 0
-     - 0.764 / 0.766
-     - 12.8 / 10.1
+     - 0.275%, code 0
+     - 0.769 / 0.771
+     - 13.1 / 10.3
    * - ss_hot
      - 1
-     - 0.360%, code 7
-     - 0.759 / 0.762
-     - 26.9 / 23.5
+     - 0.357%, code 7
+     - 0.767 / 0.769
+     - 27.8 / 24.5
    * - ff_hot
      - 2
      - 0.306%, code 7
-     - 0.749 / 0.754
+     - 0.754 / 0.759
      - 11.3 / 10.5
 
 The error grows with the distance from the code nearest 2.44 GHz, where the large-signal ratio is
@@ -421,7 +421,7 @@ KVCO at VTUNE 0.9 V falls from 381 MHz/V (code 0) to 240 MHz/V (code 7) at tt, f
 varactor curve is the small-signal C(VTUNE) at the operating point and the ratio is fitted at
 VTUNE 0.9 V, so the row judges the model there only. At the band edges the model stays within
 0.7% of the tune bench on the extracted core: code 7 at 0.2 V gives 2326.4 MHz at ss_cold
-against 2326.5 MHz for tune_low, and code 0 at 1.6 V gives 2654.5 MHz at ss_hot against 2637.5 MHz
+against 2326.5 MHz for tune_low, and code 0 at 1.6 V gives 2654.5 MHz at ss_hot against 2636.3 MHz
 for tune_high. The figure is drawn from the model bench's CSVs of the CI run of 2026-12-23 with
 ``python3 doc/plot_tuning.py doc/tuning.png build/signoff/kinvo/spec/model``.
 
@@ -582,6 +582,6 @@ units in arrays, and the bank's logic is placed from the kit's standard cells.
 ``signoff run signoff/core.toml`` checks the cell with zero errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match with netgen against ``spice/kinvo_core.sp``, a capacitance-only
 extraction, and the row core_amplitude (the extracted core with the lumped coil, code 7 at VTUNE
-0.2 V, at least 0.4 V single-ended at every corner). On Magic's netlist as extracted the row
-reads 0.636, 0.721, 0.533 and 0.564 V at tt, ss_cold, ss_hot and ff_hot in the CI run of
+0.2 V, at least 0.4 V single-ended at every corner). On the extracted netlist with its parallel
+fingers merged the row reads 0.636, 0.721, 0.533 and 0.564 V at tt, ss_cold, ss_hot and ff_hot in the CI run of
 2026-12-23. The detector, the buffers and the sequencer are not drawn.

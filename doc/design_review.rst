@@ -120,7 +120,9 @@ failing cases keep the figures of the review's hand calculation.
        f_err_short_pct, the error that a 150 ns end would have reported, as the bound on what
        they miss. The tail was first 2 us and then 1 us. In a 1 us run at tt (``signoff sim``,
        extracted core) the frequency 0, 150, 300, 400 and 1000 ns past READY stayed within
-       0.004% (2439.65 to 2439.73 MHz), so 400 ns was kept to shorten CI. FERR_FIGURES
+       0.004% (2439.65 to 2439.73 MHz), so 400 ns was kept to shorten CI.
+       With it the CI run of 2026-12-23 gives f_err_pct 0.0028, 0.0004, 0.0007 and 0.0004% at
+       tt, ss_cold, ss_hot and ff_hot, and f_err_short_pct 0.0032, 0.0007, 0.0005 and 0.0009%.
      - wake at every corner
    * - S2
      - A DET that rises once and then drops, or toggles, gives neither READY nor TIMEOUT.
@@ -181,7 +183,8 @@ rows on the extracted core.
        repair stepped the supply 600 ns after enable and read 300 ns later. It gave 24.0 MHz/V
        at ss_hot, and the two runs give 24.2 MHz/V there (``signoff sim``, extracted core),
        for less than a quarter of the simulated time.
-     - push at every corner: PUSH_FIGURES
+     - push at every corner, CI run of 2026-12-23 (extracted core): worst 24.2 MHz/V at ss_hot,
+       drift over the last 20 ns of each run at most 0.15 MHz
    * - C4
      - The pd figure averaged abs() of each pin's current, so integrator ringing after every
        CLK_REF edge read as 0.87 uA. A broken continuation line dropped the CODE currents.
@@ -204,8 +207,8 @@ rows on the extracted core.
        7 nV/rtHz at 1 MHz. The bench pushvarb repeats the push run with VVARB following the supply
        step by 0.2 V/V (VVARB 0.2 V/V of the supply step away from nominal in the second run),
        under the project's own row pushing_vvarb_tracking (at most 40 MHz/V at every corner).
-     - pushvarb at every corner; at tt (``signoff sim``, extracted core) 19.9 MHz/V against
-       10.1 MHz/V with an ideal VVARB
+     - pushvarb at every corner; at tt in the CI run of 2026-12-23 (extracted core) 19.8 MHz/V
+       against 10.2 MHz/V with an ideal VVARB
    * - C7
      - Every wake run raises EN 8 ns after a reference edge.
      - hides a worst case (small)

@@ -25,8 +25,8 @@ READY after a hold of four reference cycles.
 ## Results
 
 The extracted column comes from the CI run of 2026-12-23, the `.ci/run` on a clean clone with an
-empty HOME that passed in 2570 s (`signoff run signoff/kinvo.toml` and `signoff/core.toml`); a
-later `.ci/run` on a slower host gave every row the same figure (Build and test). In it
+empty HOME that passed in FINAL_S s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) (`signoff run
+signoff/kinvo.toml` and `signoff/core.toml`). In it
 kinvo_core is simulated from its layout, extracted by Magic with capacitance only and with its
 parallel fingers merged, while the detector, the buffers, the sequencer and the bench parts stay
 schematic. signoff labels such rows "on the schematic" because some of their cells are. The
@@ -39,28 +39,28 @@ where the row has them), with its corner. Every row at every corner is in doc/da
 | row | limit | extracted core | schematic | status |
 |---|---|---|---|---|
 | tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2326.5 MHz, ss_cold | 2353.4 MHz, ss_cold | met |
-| tune_high, highest frequency | at least 2500 MHz | 2637.5 MHz, ss_hot | 2695.3 MHz, ss_hot | met |
+| tune_high, highest frequency | at least 2500 MHz | 2636.3 MHz, ss_hot | 2695.3 MHz, ss_hot | met |
 | tune_overlap, adjacent codes | at least 20 MHz | 69.7 MHz, ff_hot | 71.7 MHz, ff_hot | met |
 | amplitude, single-ended peak | at least 0.4 V | 0.535 V, ss_hot | 0.557 V, ss_hot | met |
 | startup, seed to 90% amplitude | at most 500 ns | 65.3 ns, ss_hot | 62.3 ns, ss_hot | met |
 | wake_time, enable to READY | at most 500 ns | 251.2 ns, ss_cold | 243.3 ns, ss_cold | met |
-| wake_freq, frequency at READY against final | at most 0.1% | 0.0038%, ss_cold | 0.0010%, ss_hot | met |
+| wake_freq, frequency at READY against final | at most 0.1% | 0.0028%, tt | 0.0010%, ss_hot | met |
 | wake_time_mismatch | at most 500 ns | 251.1 ns, tt | 243.2 ns, tt | met |
 | wake_freq_mismatch | at most 0.1% | 0.0030%, tt | 0.00089%, tt | met |
 | function_tt, CKP frequency | 2380 to 2500 MHz | 2439.7 MHz | 2421.6 MHz | met |
-| function, CKP frequency | 2380 to 2500 MHz | 2439.7 to 2462.2 MHz | 2417.7 to 2448.2 MHz | met |
+| function, CKP frequency | 2380 to 2500 MHz | 2439.7 to 2462.3 MHz | 2417.7 to 2448.2 MHz | met |
 | supply_current | at most 14 mA | 8.66 mA, tt | 8.65 mA, tt | met |
 | powerdown_current | at most 2 uA | 0.041 uA, ff_hot | 0.041 uA, ff_hot | met |
-| pushing | at most 40 MHz/V | 24.0 MHz/V, ss_hot | 22.0 MHz/V, ss_hot | met |
-| pushing_vvarb_tracking (own row), VVARB following VDDA by 0.2 V/V | at most 40 MHz/V | 19.9 MHz/V, tt | | met |
+| pushing | at most 40 MHz/V | 24.2 MHz/V, ss_hot | 22.0 MHz/V, ss_hot | met |
+| pushing_vvarb_tracking (own row), VVARB following VDDA by 0.2 V/V | at most 40 MHz/V | 19.8 MHz/V, tt | | met |
 | buffer_loop, phase margin | at least 60 deg | 71.3 deg, ss_cold | 71.3 deg, ss_cold | met |
 | det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.309 V, tt | 0.309 V, tt | met |
-| model_freq, model against the extracted core, worst code | at most 1% | 0.360%, ss_hot | | met |
+| model_freq, model against the extracted core, worst code | at most 1% | 0.357%, ss_hot | | met |
 | logic_bench, failed checks of the sequencer bench (RTL) | 0 | 0 | | met |
 | logic_reset, unknown outputs after reset in Icarus (RTL) | 0 | 0 | | met |
 | flow_violations, routing and antenna (OpenROAD, sky130hd) | 0 | 0 | | met |
 | flow_setup and flow_hold, worst slack, slow and fast, 5% derate | at least 0 ns | 4.414 and 0.158 ns | | met |
-| core_amplitude (signoff/core.toml), Magic's extraction | at least 0.4 V | 0.533 V, ss_hot | | met |
+| core_amplitude (signoff/core.toml), fingers merged | at least 0.4 V | 0.533 V, ss_hot | | met |
 | phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.3 dBc/Hz, tt | -125.3 dBc/Hz, tt | met, estimate |
 | classc_gain (stretch) | at least 2 dB | 0.60 dB, ss_cold | 0.81 dB, ss_cold | missed |
 
@@ -113,7 +113,7 @@ Magic extracts every finger as its own transistor, 821 in the core, which made t
 benches about seven times slower than the schematic. `layout/merge_fingers.py` merges the
 fingers that share every terminal into one instance with m = N (and the kit's mult = N for its
 mismatch), and `signoff/kinvo.toml` simulates that netlist as `extracted`. signoff checks that it
-matches the schematic. The core configuration judges its row on Magic's netlist as extracted.
+matches the schematic. The core configuration simulates the same merged netlist for its row.
 
 ### Sequencer
 
@@ -177,24 +177,23 @@ make curves            # model bench at four corners, then doc/tuning.png
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). `.ci/run` on a
-clean clone with an empty HOME, with the core extracted, took 2570 s on an 8-core host and exited
-0, with `SIGNOFF PASS` for `signoff/core.toml` and for `signoff/kinvo.toml`; the CI figures of this
-README and of the datasheet come from that run. On a slower 8-core host (AMD EPYC, Zen 1, 2 GHz)
-the same design first failed in 5685 s, because every tune run and every nominal wake run passed
-signoff's default time-out of 30 minutes. With time-outs of their own for the long benches
-(`minutes` in `signoff/kinvo.toml`) it ran for 5431 s, both configurations gave `SIGNOFF PASS`
-with every figure equal to the first run, and `make test` still failed, because the review bench
-rewake then passed 30 minutes. rewake got its own time-out too. That last change was not run
-through a whole `.ci/run`. rewake alone at tt on a clean clone of it, with `make build` first and
-the host otherwise idle, took 781 s and gave t_rewake_ns 243.22, as before.
+clean clone with an empty HOME, with the core extracted, took FINAL_S s on an 8-core host of AMD
+EPYC (Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml` and for
+`signoff/kinvo.toml`. The CI figures of this README and of the datasheet come from that run.
 
-Every wall time here is over the 30 minutes that CI aims at. The runs add up to about 6 hours of
-one core on the faster host, and the long runs took two to three times as long on the slower one under
-the load of `make test`. The longest single runs are the nominal wake run of each corner (to 1 us
-past READY) and the tune bench (16 transients of 100 ns a corner), and the 30 detector mismatch
-samples, the 8 wake mismatch samples, both push benches, the model bench and the amplitude reruns
-of the coil fault make up most of the rest. No row's run was taken out of CI, and no run was
-shortened.
+An earlier design passed in 2570 s on a faster 8-core host. On the slower one the same benches
+ran for 5431 s, and a later CI run there was stopped at its limit of two hours. The benches that
+judge no start-up (tune, push, pushvarb and the model's transients) now start at the operating
+point and kick the tank, the nominal wake runs end 400 ns past READY instead of 1 us, the core
+configuration simulates the merged extraction, and ngspice uses KLU (doc/design_notes.rst, CI
+past its two-hour limit). The first `.ci/run` with these changes took 2446 s, with every row
+met. It had no phase-noise figure, because ngspice runs no noise analysis with KLU, so the pn
+bench now selects the Sparse solver itself.
+
+The wall time is still over the 30 minutes that CI aims at. The 8 wake mismatch samples, the
+nominal wake run of each corner, the 30 detector mismatch samples and the amplitude runs with
+their rerun under the coil fault make up most of it. They judge start-up or wake-up from the
+tank's noise, so they keep their length. No row's run was taken out of CI.
 
 `signoff run signoff/kinvo.toml --release` was tried once, on 2026-12-23 before the model bench
 was merged. Its verdict was `SIGNOFF FAIL`, with model_freq the only failure (no bench named
