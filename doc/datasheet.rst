@@ -15,7 +15,7 @@ that the tank swings, and the sequencer asserts READY after a hold of four refer
 
 Figures in this document name the run that made them and say whether they come from the
 extracted core, the schematic or the Verilog-A model. The CI run of 2026-12-23 is the
-``.ci/run`` on a clean clone with an empty HOME that passed in FINAL_S s on an 8-core host of AMD
+``.ci/run`` on a clean clone with an empty HOME that passed in 2126 s on an 8-core host of AMD
 EPYC (Zen 1, 2 GHz), which runs ``signoff run`` on each configuration and the review benches
 (``make review``). In the extracted runs kinvo_core (pair, tail, varactor and bank) is simulated
 from its layout, extracted by Magic with capacitance only and with its parallel fingers merged,

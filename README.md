@@ -25,7 +25,7 @@ READY after a hold of four reference cycles.
 ## Results
 
 The extracted column comes from the CI run of 2026-12-23, the `.ci/run` on a clean clone with an
-empty HOME that passed in FINAL_S s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) (`signoff run
+empty HOME that passed in 2126 s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) (`signoff run
 signoff/kinvo.toml` and `signoff/core.toml`). In it
 kinvo_core is simulated from its layout, extracted by Magic with capacitance only and with its
 parallel fingers merged, while the detector, the buffers, the sequencer and the bench parts stay
@@ -177,12 +177,13 @@ make curves            # model bench at four corners, then doc/tuning.png
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). `.ci/run` on a
-clean clone with an empty HOME, with the core extracted, took FINAL_S s on an 8-core host of AMD
+clean clone with an empty HOME, with the core extracted, took 2126 s on an 8-core host of AMD
 EPYC (Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml` and for
 `signoff/kinvo.toml`. The CI figures of this README and of the datasheet come from that run.
+Only that wall time was written into the README and the datasheet after it.
 
 An earlier design passed in 2570 s on a faster 8-core host. On the slower one the same benches
-ran for 5431 s, and a later CI run there was stopped at its limit of two hours. The benches that
+ran for 5431 s, and the project's CI stopped its next run at the limit of two hours. The benches that
 judge no start-up (tune, push, pushvarb and the model's transients) now start at the operating
 point and kick the tank, the nominal wake runs end 400 ns past READY instead of 1 us, the core
 configuration simulates the merged extraction, and ngspice uses KLU (doc/design_notes.rst, CI
