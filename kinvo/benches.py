@@ -26,10 +26,9 @@ def tune(folder, settle=20e-9):
         bits = f"{code:03b}"
         for vtune, found in (("0.2", low), ("1.6", high)):
             data = _read(folder, f"tune_v{vtune}_c{bits}.dat")
-            time, diff = data["time"], data["vdiff"]
-            final = measure.frequency_before(time, diff, time[-1])
+            final, change = measure.settled_frequency(data["time"], data["vdiff"], settle)
             found.append(final)
-            drift.append(final - measure.frequency_before(time, diff, time[-1] - settle))
+            drift.append(change)
     figures = measure.tuning(low, high)
     figures["settle_drift_mhz"] = max(drift, key=abs) * 1e-6
     for code in range(8):

@@ -99,6 +99,13 @@ def frequency_before(time, value, stop, cycles=MIN_CYCLES):
     return cycles / (found[-1] - found[-1 - cycles])
 
 
+def settled_frequency(time, value, window, cycles=MIN_CYCLES):
+    """Frequency over the last cycles of the record, and its change from the same count of
+    cycles ending window earlier (positive when the frequency still rises)."""
+    final = frequency_before(time, value, time[-1], cycles)
+    return final, final - frequency_before(time, value, time[-1] - window, cycles)
+
+
 def amplitude(time, value, start, stop):
     """Peak amplitude, half the peak-to-peak swing within the window."""
     time = np.asarray(time)

@@ -307,12 +307,11 @@ wrdata {name}.dat vdiff v(tankp)
     data = measure.load(folder / f"{name}.dat")
     time, diff = data["time"], data["vdiff"]
     end = time[-1]
-    freq = measure.frequency_before(time, diff, end)
-    earlier = measure.frequency_before(time, diff, end - DRIFT_WINDOW)
+    freq, drift = measure.settled_frequency(time, diff, DRIFT_WINDOW)
     return {
         "freq": freq,
         "amp": measure.amplitude(time, data["v(tankp)"], end - AMP_WINDOW, end),
-        "drift_pct": abs(freq - earlier) / freq * 100,
+        "drift_pct": abs(drift) / freq * 100,
     }
 
 

@@ -6,7 +6,6 @@ from kinvo.search import STEP, params, searched
 
 # the rejection of VDDA that VVARB's source must reach
 VVARB_TRACK = 0.2
-VVARB = 1.65
 
 
 def push(corner, track=0.0, stop=100e-9, settle=20e-9):
@@ -24,11 +23,11 @@ def push(corner, track=0.0, stop=100e-9, settle=20e-9):
     def transient(code):
         body = "\n".join([params(code), f".include {ROOT}/benches/kicked_on.sp"])
         control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn)"]
-        for name, vdda, vvarb in (("before", corner.vdd, VVARB), ("after", after, VVARB + track * step)):
+        for name, vdda, offset in (("before", corner.vdd, 0.0), ("after", after, track * step)):
             control += [
+                f"alterparam dvarb = {offset}",
                 "reset",
                 f"alter vdda dc = {vdda}",
-                f"alter vvarb dc = {vvarb}",
                 f"tran 1p {stop} 0 {STEP}",
                 "let vdiff = v(tankp) - v(tankn)",
                 f"wrdata push_code{code}_{name}.dat vdiff",
@@ -37,9 +36,7 @@ def push(corner, track=0.0, stop=100e-9, settle=20e-9):
         found, drift = {}, {}
         for name in ("before", "after"):
             data = measure.load(folder / f"push_code{code}_{name}.dat")
-            time, diff = data["time"], data["vdiff"]
-            found[name] = measure.frequency_before(time, diff, time[-1])
-            drift[name] = found[name] - measure.frequency_before(time, diff, time[-1] - settle)
+            found[name], drift[name] = measure.settled_frequency(data["time"], data["vdiff"], settle)
         figures = {
             "push_mhz_v": measure.pushing(found["before"], found["after"], corner.vdd, after),
             "f_before_mhz": found["before"] * 1e-6,

@@ -46,6 +46,20 @@ def test_frequency_after_and_before_see_a_step():
     assert measure.frequency_before(time, value, time[-1]) == pytest.approx(2.50e9, rel=2e-3)
 
 
+def test_settled_frequency_sign_of_the_drift():
+    first_time, first = sine(freq=2.40e9, stop=20e-9, phase=0)
+    second = np.sin(2 * np.pi * 2.50e9 * (first_time + 1e-15))
+    time = np.concatenate([first_time, first_time[-1] + STEP + first_time])
+    rising = np.concatenate([first, second])
+    final, drift = measure.settled_frequency(time, rising, 20e-9)
+    assert final == pytest.approx(2.50e9, rel=2e-3)
+    assert drift == pytest.approx(0.10e9, rel=5e-2)
+    falling = np.concatenate([second[:len(first)], first])
+    final, drift = measure.settled_frequency(time, falling, 20e-9)
+    assert final == pytest.approx(2.40e9, rel=2e-3)
+    assert drift == pytest.approx(-0.10e9, rel=5e-2)
+
+
 def test_crossings_direction():
     time, value = sine(freq=1e9, stop=3e-9, phase=0)
     rising = measure.crossings(time, value, rising=True)
