@@ -180,6 +180,25 @@ CI past its two-hour limit
    instead of 980 s and the core bench 69 s instead of 717 s, and the figures moved by at most
    0.5 MHz/V (pushing at ss_hot, 24.2 against 24.0) and 1.2 MHz (tune_high at ss_hot).
 
+Noise analysis under KLU
+   With KLU in the configuration's options, ngspice refused the pn bench's ``noise`` analysis
+   ("Noise simulation is not (yet) supported with 'option KLU'"), so the first CI run with KLU
+   had no phase-noise figure. The pn deck selects ``option sparse`` at the top of its control
+   section, which gave -125.3 dBc/Hz at tt as before.
+
+Second transient of the push bench
+   The first two-run push bench altered VDDA between two transients of one control section
+   without a ``reset``. The second run then swung 2.1 V differential 20 ns in, against 1.6 V in
+   the first, and its frequency still moved 12 MHz in its last 20 ns, for a pushing of 117 MHz/V at
+   tt. A ``reset`` before each run's ``alter`` gives 10.2 MHz/V, against 10.1 from the earlier
+   stepped run.
+
+Extraction before the merged netlist exists
+   Once ``signoff/core.toml`` named the merged netlist as its ``extracted`` netlist, ``make``
+   could no longer extract the core through it, because signoff wanted that file before it was
+   made. The configuration takes the path from its variable ``merged``, and the Makefile
+   extracts with ``-D merged=``.
+
 Class-C operating point
 -----------------------
 

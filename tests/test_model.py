@@ -117,6 +117,7 @@ def test_echoed_figures_and_a_garbled_log():
         model.echoed("itail_on_c0 = nan(ind)\n", ["itail_on_c0"])
 
 
+# a hand-written table in the layout of wrdata, cut off in its third row
 def test_garbled_ac_file_fails():
     with pytest.raises(measure.MeasureError):
         measure.load(CASES / "model_ac_garbled.dat")
