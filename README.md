@@ -180,7 +180,9 @@ make curves            # model bench at four corners, then doc/tuning.png
 clean clone with an empty HOME, with the core extracted, took 2126 s on an 8-core host of AMD
 EPYC (Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml` and for
 `signoff/kinvo.toml`. The CI figures of this README and of the datasheet come from that run.
-Only that wall time was written into the README and the datasheet after it.
+Only that wall time was written into the README and the datasheet after it. A later `.ci/run`
+on a clean clone, after the settled-frequency measurement of tune, push and the model was made
+one function, exited 0 in 1992 s with every row giving the same figure.
 
 An earlier design passed in 2570 s on a faster 8-core host. On the slower one the same benches
 ran for 5431 s, and the project's CI stopped its next run at the limit of two hours. The benches that
