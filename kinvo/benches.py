@@ -180,6 +180,50 @@ def pn(folder, offset=1e6, coil=2e-9, isf_rms_squared=0.5):
 POSTS["pn"] = pn
 
 
+def tankloss(folder, point=2.44e9, choke=1e-6):
+    """Q of the core across the tank at one frequency, and the start-up margin of two cases,
+    each at its own small-signal resonance with the coil.
+
+    The bench's two chokes to VDDA sit in series across the tank and are taken off exactly.
+    """
+    def swept(name, vector="zcore"):
+        data = _read(folder, f"tankloss_{name}.dat")
+        freq = data["frequency"]
+        found = measure.admittance(data[f"real({vector})"], data[f"imag({vector})"])
+        if vector == "zcore":
+            found = found - 1 / (2j * np.pi * freq * 2 * choke)
+        return freq, found
+
+    freq, coil = swept("coil", "zcoil")
+    figures = {}
+    for code in (0, 7):
+        check, network = swept(f"c{code}_v0.9_off")
+        if not np.array_equal(check, freq):
+            raise measure.MeasureError("the sweeps differ")
+        value = measure.at(freq, network, point)
+        if value.real <= 0:
+            raise measure.MeasureError(f"code {code} without bias has a conductance of {value.real * 1e3:.3f} mS")
+        figures[f"g_code{code}_ms"] = value.real * 1e3
+        figures[f"q_code{code}"] = value.imag / value.real
+    for code, vtune in ((7, "0.2"), (0, "1.6")):
+        tag = f"code{code}_v{vtune.replace('.', '')}"
+        _, unbiased = swept(f"c{code}_v{vtune}_off")
+        _, biased = swept(f"c{code}_v{vtune}_on")
+        resonance = measure.resonance(freq, (biased + coil).imag)
+        g_coil = measure.at(freq, coil, resonance).real
+        g_network = measure.at(freq, unbiased, resonance).real
+        g_biased = measure.at(freq, biased, resonance).real
+        figures[f"f_{tag}_mhz"] = resonance * 1e-6
+        figures[f"g_coil_{tag}_ms"] = g_coil * 1e3
+        figures[f"g_network_{tag}_ms"] = g_network * 1e3
+        figures[f"g_pair_{tag}_ms"] = (g_biased - g_network) * 1e3
+        figures[f"margin_{tag}"] = measure.startup_margin(g_biased, g_network, g_coil)
+    return figures
+
+
+POSTS["tankloss"] = tankloss
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in POSTS:
         print(f"usage: python3 -m kinvo.benches {{{'|'.join(POSTS)}}}", file=sys.stderr)

@@ -209,6 +209,43 @@ def tuning(low, high):
     }
 
 
+def admittance(real, imag):
+    """Admittance from the real and imaginary parts of an impedance."""
+    impedance = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    if np.any(np.abs(impedance) == 0):
+        raise MeasureError("zero impedance")
+    return 1 / impedance
+
+
+def resonance(freq, susceptance):
+    """Frequency at which a parallel tank's susceptance crosses zero going up."""
+    found = crossings(freq, susceptance)
+    if found.size != 1:
+        raise MeasureError(f"{found.size} resonances in {freq[0] * 1e-9:.2f} to {freq[-1] * 1e-9:.2f} GHz, one needed")
+    return found[0]
+
+
+def at(freq, values, point):
+    """A swept quantity at one frequency inside the sweep, linearly interpolated."""
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= point <= freq[-1]:
+        raise MeasureError(f"{point * 1e-9:.3f} GHz is outside the sweep")
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        return np.interp(point, freq, values.real) + 1j * np.interp(point, freq, values.imag)
+    return np.interp(point, freq, values)
+
+
+def startup_margin(biased, unbiased, coil):
+    """Small-signal loop margin of a negative-resistance oscillator: the pair's -G, the
+    biased core's conductance less the unbiased one's, over the coil's and the network's."""
+    pair = unbiased - biased
+    loss = coil + unbiased
+    if loss <= 0:
+        raise MeasureError(f"tank loss of {loss * 1e3:.3f} mS is not a loss")
+    return pair / loss
+
+
 def print_figures(figures):
     for name, number in figures.items():
         if not math.isfinite(number):
