@@ -4,18 +4,25 @@ import klayout.db as db
 
 # device sizes, um
 
-VAR_W, VAR_L, VAR_NF = 420, 0.5, 84
+VAR_W, VAR_L, VAR_NF = 420, 0.5, 168
 VAR_CC = 30
 VAR_RES_W, VAR_RES_L = 0.69, 8
 
-BANK_FIXED = 21.76
+BANK_FIXED = 15.34
 BANK_UNIT = 11.43
-BANK_SWITCH_W, BANK_SWITCH_NF = 100, 20
-BANK_GROUND_W, BANK_GROUND_NF = 20, 5
+BANK_FINGER = 10.0
 BANK_HEADER_W, BANK_HEADER_L, BANK_HEADER_NF = 20, 0.35, 5
 BANK_RES_W = 0.35
 BANK_DIVIDER_L = 20
 BANK_PLATE_L = 30
+BANK_PLATE_SEGMENTS = (4, 2, 1)
+
+# bank rows: units from BANK_INNER outwards, BANK_GAP apart; the tank planes stop BANK_PLANE from
+# the axis; vssa spines at BANK_SPINE
+BANK_INNER = 13.6
+BANK_GAP = 1.6
+BANK_PLANE = 2.0
+BANK_SPINE = 46.5
 
 # transistors (w, l, nf), resistors (w, l)
 TAIL_SWITCH = (200, 0.5, 20)
@@ -37,6 +44,7 @@ PAIR_W, PAIR_L, PAIR_NF = 120, 0.15, 36
 PAIR_CC = 15
 PAIR_RES_W, PAIR_RES_L = 0.35, 4.7
 PAIR_CTAIL = 42
+PAIR_REACH = 12.5
 
 # tank buses, met5, either side of the axis
 TANK_X, TANK_W = 7.0, 6.0
@@ -129,6 +137,12 @@ def mos(cell, x0, y0, w, l, nf, kind="n", strap=0.23, split=None, dummy=None, en
         rect(cell, "npc", pad[0] - 0.1, pad[1] - 0.1, pad[2] + 0.1, pad[3] + 0.1)
         cut_array(cell, "licon", 0.17, 0.17, pad[0] + 0.08, pad[1] + 0.08, pad[2] - 0.08, pad[3] - 0.08)
         rect(cell, "li", gx + l / 2 - 0.085, dummy - 0.1, gx + l / 2 + 0.085, pad[3])
+    if dummy is not None and not split:
+        for x in outer:
+            cut_array(cell, "licon", 0.17, 0.17, x - 0.085, y0 + 0.08, x + 0.085, y1 - 0.08)
+            rect(cell, "li", x - 0.085, y0, x + 0.085, y1)
+            cut_array(cell, "mcon", 0.17, 0.19, x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1)
+            rect(cell, "m1", x - 0.13, y0 + 0.04, x + 0.13, y1 - 0.04)
     if dummy is not None and split:
         for x in outer:
             cut_array(cell, "licon", 0.17, 0.17, x - 0.085, y0 + 0.08, x + 0.085, y1 - 0.08)
@@ -156,6 +170,10 @@ def mos(cell, x0, y0, w, l, nf, kind="n", strap=0.23, split=None, dummy=None, en
     # with dummies the bar stops at the outer gates, clear of the dummy poly
     left = x0 + contact / 2 if dummy is not None and -1 in ends else x0
     right = xs[-1] - contact / 2 if dummy is not None and 1 in ends else xs[-1]
+    if right - left < 0.33:
+        # a single gate between two dummies still needs a bar wide enough for its contact
+        middle = (left + right) / 2
+        left, right = middle - 0.165, middle + 0.165
     rect(cell, "poly", left, bar, right, bar + 0.33)
     cut_array(cell, "licon", 0.17, 0.17, left + 0.08, bar + 0.08, right - 0.08, bar + 0.25)
     rect(cell, "npc", left - 0.1, bar - 0.02, right + 0.1, bar + 0.35)
@@ -196,9 +214,10 @@ def ring(cell, x1, y1, x2, y2, kind="p", width=0.4):
         rect(cell, "nwell", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
 
 
-def mim(cell, x, y, w, l, plate=0.5):
+def mim(cell, x, y, w, l, plate=0.5, clear=0.4):
     """A cap_mim_m3_1 with its lower left capm corner at (x, y); the met3 bottom plate
-    is left for the caller to extend, the top plate is reached at its upper edge."""
+    is left for the caller to extend, the top plate is reached at its upper edge. The
+    via3 columns stop clear below the top edge."""
     rect(cell, "capm", x, y, x + w, y + l)
     rect(cell, "m3", x - plate, y - plate, x + w + plate, y + l + plate)
 
@@ -208,7 +227,7 @@ def mim(cell, x, y, w, l, plate=0.5):
     for index in range(count):
         strip = x + 0.3 + index * step
         rect(cell, "m4", strip, y + 0.3, strip + 0.4, y + l - 0.3)
-        cut_array(cell, "via3", 0.2, 0.8, strip + 0.1, y + 0.4, strip + 0.3, y + l - 0.4)
+        cut_array(cell, "via3", 0.2, 0.8, strip + 0.1, y + 0.4, strip + 0.3, y + l - clear)
     rect(cell, "m4", x + 0.3, y + l - 1.1, x + w - 0.3, y + l - 0.3)
 
 
@@ -287,12 +306,12 @@ def mirrored(top, half):
 
 def var_half():
     cell = new_cell("kinvo_var_half")
-    rows = 2
+    rows = 4
     per_row = VAR_NF // rows
     finger = VAR_W / VAR_NF
     pitch = VAR_L + 0.36
     x0 = -12.0 - per_row * pitch
-    row_y = [0.0, finger + 1.2]
+    row_y = [1.2 + index * (finger + 1.2) for index in range(rows)]
 
     # varactor rows
     for y0 in row_y:
@@ -302,6 +321,23 @@ def var_half():
         rect(cell, "m2", x0 - 0.15, y0 + 0.5, 0, y0 + finger - 0.5)
         rect(cell, "m1", x0 - 1.0, gate[1], gate[2], gate[3])
         stack(cell, x0 - 1.05, gate[1], x0 - 0.45, gate[3], "m1", "m2")
+
+    # Each finger is contacted at both ends, so no gate current runs the whole finger: every
+    # row's fingers reach down to the bar of the row below, and the first row's to a bar of
+    # their own.
+    low = row_y[0] - 0.16
+    for x in xs[:-1]:
+        gx = x + 0.18
+        for below, above in zip(row_y[:-1], row_y[1:]):
+            rect(cell, "poly", gx, below + finger + 0.16, gx + VAR_L, above)
+        rect(cell, "poly", gx, low - 0.33, gx + VAR_L, row_y[0])
+    rect(cell, "poly", x0, low - 0.33, xs[-1], low)
+    cut_array(cell, "licon", 0.17, 0.17, x0 + 0.08, low - 0.25, xs[-1] - 0.08, low - 0.08)
+    rect(cell, "npc", x0 - 0.1, low - 0.35, xs[-1] + 0.1, low + 0.02)
+    rect(cell, "li", x0, low - 0.25, xs[-1], low - 0.08)
+    cut_array(cell, "mcon", 0.17, 0.19, x0 + 0.06, low - 0.25, xs[-1] - 0.06, low - 0.08)
+    bottom_strap = (low - 0.55, low - 0.05)
+    rect(cell, "m1", x0 - 0.13, bottom_strap[0], xs[-1] + 0.13, bottom_strap[1])
     rect(cell, "m2", -1.0, row_y[0] + 0.5, 0, row_y[-1] + finger - 0.5)
     top = row_y[-1] + finger + 0.13 + 0.33
     ring_box = (x0 - 1.9, -1.0, xs[-1] + 1.2, top + 1.0)
@@ -312,6 +348,23 @@ def var_half():
     capm_y = ring_box[3] + 3.0
     capm_x = ring_box[0]
     mim(cell, capm_x, capm_y, VAR_CC, VAR_CC)
+
+    # The gate current of every finger crosses this path, so the straps are tapped along
+    # their length by met4 risers into a collector that meets every strip of the top plate.
+    taps = [x0 + 1.5 + 5.0 * index for index in range(int((xs[-1] - x0 - 3.0) / 5.0) + 1)]
+    straps = [bottom_strap] + [(y0 + finger + 0.21, y0 + finger + 0.71) for y0 in row_y]
+    for strap in straps:
+        for x in taps:
+            stack(cell, x - 0.5, strap[0], x + 0.5, strap[1], "m1", "m4")
+    collector = (capm_y - 2.4, capm_y - 1.0)
+    for x in taps:
+        rect(cell, "m4", x - 0.5, bottom_strap[0], x + 0.5, collector[1])
+    rect(cell, "m4", min(taps[0] - 0.5, capm_x + 0.3), collector[0], taps[-1] + 0.5, collector[1])
+    count = max(2, int((VAR_CC - 0.6) / 3.0) + 1)
+    step = (VAR_CC - 1.0) / (count - 1)
+    for index in range(count):
+        strip = capm_x + 0.3 + index * step
+        rect(cell, "m4", strip, collector[0], strip + 0.4, capm_y + 1.0)
     rect(cell, "m3", capm_x + VAR_CC, capm_y + 2, -TANK_X + TANK_W / 2, capm_y + VAR_CC - 2)
     tank_drop(cell, capm_y + 2, capm_y + VAR_CC - 2)
     stack(cell, x0 - 1.2, top + 1.3, x0 - 0.2, top + 2.5, "m2", "m4")
@@ -319,7 +372,7 @@ def var_half():
 
     # gate resistor, bias end at the bottom
     rx = ring_box[0] - 1.5
-    ends = resistor(cell, rx, 4.0, VAR_RES_W, VAR_RES_L)
+    ends = resistor(cell, rx, 5.2, VAR_RES_W, VAR_RES_L)
     stack(cell, ends[1][0], ends[1][1], ends[1][2], ends[1][3], "m1", "m2")
     rect(cell, "m2", ends[1][0], ends[1][3] - 0.5, x0 - 0.45, ends[1][3])
     rect(cell, "m2", x0 - 1.05, ends[1][3] - 0.5, x0 - 0.45, top + 2.5)
@@ -389,79 +442,22 @@ def stub(cell, x, y1, y2):
     via(cell, x, y2, "m2", "m3")
 
 
-def bank_caps_half():
-    cell = new_cell("kinvo_bank_caps")
-    unit, fixed = BANK_UNIT, BANK_FIXED
-    col1 = -12.0 - unit
-    col2 = col1 - 1.2 - unit
-    rows = [3.0]
-    rows.append(rows[0] + unit + 2.5)
-    rows.append(rows[1] + unit + 2.5)
-    rows.append(rows[2] + unit + 1.2)
-    top = rows[3] + unit
-    lines = [-38.6, -37.8, -37.0]
-
-    # switched units, one plate per bit
-    slots = [[(col1, rows[0])], [(col1, rows[1]), (col2, rows[1])],
-             [(col1, rows[2]), (col2, rows[2]), (col1, rows[3]), (col2, rows[3])]]
-    for bit, units in enumerate(slots):
-        for x, y in units:
-            mim(cell, x, y, unit, unit, plate=0.6)
-            hwire(cell, "m4", x + 0.3, -4.5, y + unit - 0.7, 0.8)
-        low = min(y for x, y in units)
-        rect(cell, "m3", min(x for x, y in units), low - 0.6, col1 + unit, max(y for x, y in units) + unit)
-        rect(cell, "m3", lines[0] - 0.3, low + 1.0, col1, low + 3.0)
-        via(cell, lines[bit], low + 2.0, "m2", "m3")
-        vwire(cell, "m2", lines[bit], low + 2.0, -1.0, 0.4)
-        via(cell, lines[bit], -1.0, "m2", "m3")
-
-    # fixed caps, plate on vssa
-    fx = col2 - 4.5 - fixed
-    for y in (3.0, 3.0 + fixed + 1.2):
-        mim(cell, fx, y, fixed, fixed, plate=0.6)
-        hwire(cell, "m4", fx + 0.3, -4.5, y + fixed - 0.7, 0.8)
-    rect(cell, "m3", fx - 0.6, 0.4, fx + fixed + 0.6, 3.0 + 2 * fixed + 1.2)
-    stack(cell, fx, 0.4, fx + 2.0, 2.0, "m2", "m3")
-    rect(cell, "m2", fx, -3.0, fx + 2.0, 2.0)
-
-    # top plates to the bus
-    stack(cell, -TANK_X - TANK_W / 2 + 0.5, 1.0, -TANK_X + TANK_W / 2 - 0.5, top, "m4", "m5")
-    return cell, top, lines, fx
+def unit_mim(cell, x, y, size):
+    """A cap_mim_m3_1 reached from met5 above through via4 cuts on a bar along its upper edge."""
+    mim(cell, x, y, size, size, plate=0.6, clear=1.8)
+    bar = (x + 0.3, y + size - 1.6, x + size - 0.3, y + size - 0.3)
+    rect(cell, "m4", *bar)
+    cut_array(cell, "via4", 0.8, 0.8, bar[0] + 0.19, bar[1] + 0.19, bar[2] - 0.19, bar[3] - 0.19)
 
 
-def switch_row(cell, bit, y0, lines, risers):
-    scale = 2 ** bit
-    pitch = 0.15 + 0.36
-    nf_s, nf_g = BANK_SWITCH_NF * scale, BANK_GROUND_NF * scale
-    finger_s, finger_g = BANK_SWITCH_W / BANK_SWITCH_NF, BANK_GROUND_W / BANK_GROUND_NF
-    xs0 = -nf_s * pitch / 2
-    left0 = xs0 - 1.6 - nf_g * pitch
-    right0 = xs0 + nf_s * pitch + 1.6
-    switch, gate_s = mos(cell, xs0, y0, finger_s * nf_s, 0.15, nf_s, strap=0.5)
-    left, gate_l = mos(cell, left0, y0, finger_g * nf_g, 0.15, nf_g, strap=1.5)
-    right, gate_r = mos(cell, right0, y0, finger_g * nf_g, 0.15, nf_g, strap=1.5)
-    rect(cell, "m1", gate_l[0], gate_s[1], gate_r[2], gate_s[3])
-
-    # bands: lower carries the p plate, upper the n plate
-    low, high = (y0 + 0.3, y0 + 1.8), (y0 + 2.2, y0 + 3.7)
-    for index, x in enumerate(left):
-        via1_column(cell, x, *(low if index % 2 else high))
-    for index, x in enumerate(switch):
-        via1_column(cell, x, *(high if index % 2 else low))
-    for index, x in enumerate(right):
-        via1_column(cell, x, *(high if index % 2 else low))
-    rect(cell, "m2", -38.9, low[0], switch[-1] + 0.2, low[1])
-    rect(cell, "m2", switch[0] - 0.2, high[0], 38.9, high[1])
-    rect(cell, "m2", -41.2, high[0], left[-1] + 0.2, high[1])
-    rect(cell, "m2", right[0] - 0.2, low[0], 41.2, low[1])
-    stack(cell, -41.2, high[0], -40.8, high[1], "m1", "m2")
-    stack(cell, 40.8, low[0], 41.2, low[1], "m1", "m2")
-    mid_low, mid_high = sum(low) / 2, sum(high) / 2
-    via(cell, lines[bit], mid_low, "m2", "m3")
-    via(cell, risers[bit], mid_low, "m2", "m3")
-    via(cell, -lines[bit], mid_high, "m2", "m3")
-    via(cell, -risers[bit], mid_high, "m2", "m3")
-    return gate_s
+def tap_strip(cell, x1, x2, y1, y2):
+    """A substrate tap contacted up to met1."""
+    rect(cell, "tap", x1, y1, x2, y2)
+    rect(cell, "li", x1, y1, x2, y2)
+    rect(cell, "m1", x1, y1, x2, y2)
+    cut_array(cell, "licon", 0.17, 0.17, x1 + 0.15, y1 + 0.1, x2 - 0.15, y2 - 0.1)
+    cut_array(cell, "mcon", 0.17, 0.19, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+    rect(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
 
 
 def chain(cell, x, y, count, length, flip=False):
@@ -483,10 +479,96 @@ def centre(box):
     return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
 
+def bank_row(cell, k, y0, riser, bit, segments, bias_line):
+    """One row of k unit MIMs a side. The differential switch sits on the axis between the two
+    plates with each plate's ground switch beside it, and each plate reaches its switch as one
+    met3 sheet with via2 over its whole band. The plate bias resistors sit at the outer ends."""
+    pitch = 0.15 + 0.36
+    nf_s, nf_g = 15 * k, 3 * k
+    xs0 = -nf_s * pitch / 2
+    left0 = xs0 - 1.6 - nf_g * pitch
+    right0 = xs0 + nf_s * pitch + 1.6
+    switch, gate_s = mos(cell, xs0, y0, BANK_FINGER * nf_s, 0.15, nf_s, strap=0.5)
+    left, gate_l = mos(cell, left0, y0, BANK_FINGER * nf_g, 0.15, nf_g, strap=0.5)
+    right, gate_r = mos(cell, right0, y0, BANK_FINGER * nf_g, 0.15, nf_g, strap=0.5)
+    rect(cell, "m1", gate_l[0], gate_s[1], gate_r[2], gate_s[3])
+    via(cell, riser, (gate_s[1] + gate_s[3]) / 2, "m1", "m4")
+
+    # lower band carries the p plate, upper band the n plate
+    low = (y0 + 0.3, y0 + BANK_FINGER / 2 - 0.25)
+    high = (y0 + BANK_FINGER / 2 + 0.25, y0 + BANK_FINGER - 0.3)
+    for index, x in enumerate(switch):
+        via1_column(cell, x, *(high if index % 2 else low))
+    for strips, band in ((left, low), (right, high)):
+        for x in strips[1::2]:
+            via1_column(cell, x, *band)
+
+    # ground switch sources down to the tap under the row, and the tap out to the spines
+    tap = (y0 - 1.5, y0 - 1.1)
+    for x in left[0::2] + right[0::2]:
+        rect(cell, "m1", x - 0.13, tap[0], x + 0.13, y0 + 0.3)
+    tap_strip(cell, left0 - 0.6, right[-1] + 0.6, *tap)
+    rect(cell, "m1", -BANK_SPINE - 0.5, tap[0], BANK_SPINE + 0.5, tap[1])
+
+    # unit mims, each side's plate one met3 sheet out to its switch band
+    cap_y = y0 + BANK_FINGER / 2 - BANK_UNIT / 2
+    outer = BANK_INNER + k * BANK_UNIT + (k - 1) * BANK_GAP
+    for side in (-1, 1):
+        for index in range(k):
+            near = BANK_INNER + index * (BANK_UNIT + BANK_GAP)
+            unit_mim(cell, -near - BANK_UNIT if side < 0 else near, cap_y, BANK_UNIT)
+    rect(cell, "m3", -outer - 1.6, cap_y - 0.6, xs0 - 0.8, cap_y + BANK_UNIT + 0.6)
+    rect(cell, "m3", -xs0 + 0.8, cap_y - 0.6, outer + 1.6, cap_y + BANK_UNIT + 0.6)
+    rect(cell, "m3", xs0 - 1.0, low[0] - 0.05, switch[-1] + 0.2, low[1] + 0.05)
+    rect(cell, "m3", switch[1] - 0.2, high[0] - 0.05, -xs0 + 1.0, high[1] + 0.05)
+    rect(cell, "m2", left[0] - 0.2, low[0], switch[-1] + 0.2, low[1])
+    rect(cell, "m2", switch[1] - 0.2, high[0], right[-1] + 0.2, high[1])
+    cut_array(cell, "via2", 0.2, 0.2, left[0] - 0.115, low[0] + 0.085, switch[-1] + 0.115, low[1] - 0.085)
+    cut_array(cell, "via2", 0.2, 0.2, switch[1] - 0.115, high[0] + 0.085, right[-1] + 0.115, high[1] - 0.085)
+
+    # plate bias resistors at the outer ends, the plate end into the sheet, the bias end out
+    # to its line, which runs down to the control tracks
+    if not segments:
+        return None
+    body = y0 + 1.5
+    length = BANK_PLATE_L / 2 ** bit / segments
+    for side in (-1, 1):
+        start = -(outer + 2.6) - (segments - 1) if side < 0 else outer + 2.6
+        first, last = chain(cell, start, body, segments, length)
+        if segments == 1:
+            bias, plate = first, last
+        else:
+            plate, bias = (last, first) if side < 0 else (first, last)
+        px, py = centre(plate)
+        via(cell, px, py, "m1", "m3")
+        a, b = sorted((side * (outer + 1.0), px))
+        rect(cell, "m3", a, py - 0.25, b, py + 0.25)
+        bx, by = centre(bias)
+        via(cell, bx, by, "m1", "m2")
+        hwire(cell, "m2", bx, side * bias_line, by, 0.4)
+        a, b = sorted((start - 0.635, start + segments - 1 + 0.635))
+        rect(cell, "rpm", a, body - 2.36, b, body + length + 2.36)
+    return by
+
+
+def fixed_halves(cell, y):
+    """The centring capacitance as two floating MIMs in antiparallel, top plate on TANKP on the
+    left and on TANKN on the right. Each bottom plate crosses the axis in its own half of the row
+    to a via stack under the other node's plane."""
+    size = BANK_FIXED
+    for side in (-1, 1):
+        x = -6.0 - size if side < 0 else 6.0
+        unit_mim(cell, x, y, size)
+        band = (y - 0.6, y + size / 2 - 0.3) if side < 0 else (y + size / 2 + 0.3, y + size + 0.6)
+        a, b = sorted((side * (6.0 - 0.6), -side * 4.6))
+        rect(cell, "m3", a, band[0], b, band[1])
+        a, b = sorted((-side * 2.3, -side * 4.6))
+        stack(cell, a, band[0] + 0.2, b, band[1] - 0.2, "m3", "m5")
+    return y + size
+
+
 def kinvo_bank():
-    caps, caps_top, lines, fixed_x = bank_caps_half()
     cell = new_cell("kinvo_bank")
-    risers = [-36.0, -35.2, -34.4]
     track = {name: 1.4 + 0.8 * index for index, name in enumerate(
         ["VDDA", "EN", "ENB", "CODE0", "CODE1", "CODE2", "onb", "offb0", "offb1", "offb2",
          "top0", "top1", "top2", "bias0", "bias1", "bias2"])}
@@ -497,51 +579,93 @@ def kinvo_bank():
         stub(cell, x, y, track[net])
         spans.setdefault(net, []).append(x)
 
-    # switch rows inside one ring
-    ring_box = (-41.2, 40.0, 41.2, 62.2)
-    ring(cell, *ring_box)
-    straps = {}
-    for bit, y0 in ((2, 41.5), (1, 48.5), (0, 55.5)):
-        straps[bit] = switch_row(cell, bit, y0, lines, risers)
-        for side in (-1, 1):
-            vwire(cell, "m3", side * abs(lines[bit]), y0 + 1.05 if side < 0 else y0 + 2.95, 64.5 - 1.0, 0.4)
+    # unit rows, bit 2 in two rows of bit 1's shape, then the fixed halves
+    risers = {0: 1.0, 1: -1.0, 2: 0.0}
+    rows = [(0, 1, 40.0), (1, 2, 53.6), (2, 2, 67.2), (2, 2, 80.8)]
+    gates = {}
+    lines = {bit: BANK_SPINE - 3.0 + 0.8 * bit for bit in range(3)}
+    for index, (bit, k, y0) in enumerate(rows):
+        segments = BANK_PLATE_SEGMENTS[bit] if index < 3 else 0
+        bias_y = bank_row(cell, k, y0, risers[bit], bit, segments, lines[bit])
+        gates[bit] = y0 + BANK_FINGER + 0.46
+        if bias_y is not None:
+            for side in (-1, 1):
+                vwire(cell, "m2", side * lines[bit], track[f"bias{bit}"], bias_y, 0.4)
+                via(cell, side * lines[bit], track[f"bias{bit}"], "m2", "m3")
+                spans.setdefault(f"bias{bit}", []).append(side * lines[bit])
 
-    # unit and fixed caps
-    caps_y = 64.5
-    cell.insert(db.CellInstArray(caps.cell_index(), db.Trans(0, grid(caps_y))))
-    cell.insert(db.CellInstArray(caps.cell_index(), db.Trans(db.Trans.M90, 0, grid(caps_y))))
+    # the two rows of bit 2 share one plate a side, joined beside the switches
+    outer = BANK_INNER + 2 * BANK_UNIT + BANK_GAP
+    inner = 15 * 2 * (0.15 + 0.36) / 2 + 0.8
     for side in (-1, 1):
-        a, b = (fixed_x, fixed_x + 2.0) if side < 0 else (-fixed_x - 2.0, -fixed_x)
-        rect(cell, "m2", a, caps_y - 3.0, b, ring_box[3])
-        rect(cell, "m2", min(a, side * 40.2), ring_box[3] - 0.7, max(b, side * 40.2), ring_box[3])
-        stack(cell, min(side * 41.2, side * 40.2), ring_box[3] - 0.4, max(side * 41.2, side * 40.2), ring_box[3], "m1", "m2")
+        a, b = sorted((side * (outer + 1.6), side * inner))
+        rect(cell, "m3", a, rows[2][2] + 4.0, b, rows[3][2] + 6.0)
+    top = fixed_halves(cell, 93.6) + 1.0
 
-    # plate resistors, bias end on the channel
+    # tank planes over the units, top plates reached through via4
+    rect(cell, "m5", -outer - 0.6, 38.0, -BANK_PLANE, top)
+    rect(cell, "m5", BANK_PLANE, 38.0, outer + 0.6, top)
+
+    # substrate fence between the control rows and the mims, and the vssa spines
+    tap_strip(cell, -BANK_SPINE - 0.5, BANK_SPINE + 0.5, 36.6, 37.0)
+    for side in (-1, 1):
+        a, b = sorted((side * (BANK_SPINE - 0.5), side * (BANK_SPINE + 0.5)))
+        rect(cell, "m1", a, 0.0, b, rows[-1][2] - 1.1)
+    rect(cell, "m1", -BANK_SPINE - 0.5, 0.0, BANK_SPINE + 0.5, 0.6)
+
+    # code drivers on the axis, under the vssa shields of the buses
+    row_y = 16.0
+    groups = [["or2_1", "nand2_1", "inv_2"], ["nand2_1", "inv_4", "or2_1"], ["inv_2", "nand2_1", "or2_1"]]
+    order = ["tapvpwrvgnd_1"]
+    for bit in (0, 2, 1):
+        order += [(name, bit) for name in groups[[0, 2, 1].index(bit)]] + ["tapvpwrvgnd_1"]
+    width = sum(PINS[name if isinstance(name, str) else name[0]][0] for name in order)
+    x = -width / 2
+    taps = []
+    for entry in order:
+        name, bit = (entry, None) if isinstance(entry, str) else entry
+        cell.insert(db.CellInstArray(kit_cell(name).cell_index(), db.Trans(grid(x), grid(row_y))))
+        pins = PINS[name][1]
+        nets = {
+            "nand2_1": {"A": f"CODE{bit}", "B": "EN", "Y": "onb"},
+            "or2_1": {"A": f"CODE{bit}", "B": "ENB", "X": f"offb{bit}"},
+            "inv_2": {"A": "onb", "Y": None}, "inv_4": {"A": "onb", "Y": None},
+        }.get(name, {})
+        for pin_name, net in nets.items():
+            px, py = x + pins[pin_name][0], row_y + pins[pin_name][1]
+            pin(cell, px, py)
+            if net is None:
+                # the inverter output climbs on met2, crosses on met3 and rises on met4 to its rows
+                y_on = row_y + 4.0 + 0.8 * bit
+                vwire(cell, "m2", px, py, y_on, 0.26)
+                via(cell, px, y_on, "m2", "m3")
+                hwire(cell, "m3", px, risers[bit], y_on, 0.4)
+                via(cell, risers[bit], y_on, "m3", "m4")
+                vwire(cell, "m4", risers[bit], y_on, gates[bit], 0.4)
+                continue
+            stub(cell, px, py, track[net])
+            spans.setdefault(net if net != "onb" else f"onb{bit}", []).append(px)
+        if name == "tapvpwrvgnd_1":
+            taps.append(x + 0.23)
+        x += PINS[name][0]
+
+    # supplies of the row through its tap cells
+    via(cell, taps[1], row_y + 2.72, "m1", "m2")
+    stub(cell, taps[1], row_y + 2.72, track["VDDA"])
+    spans.setdefault("VDDA", []).append(taps[1])
+    via(cell, taps[0], row_y, "m1", "m2")
+    vwire(cell, "m2", taps[0], row_y, 0.3, 0.26)
+    via(cell, taps[0], 0.3, "m1", "m2")
+
+    # the buses see vssa, not the control wiring, over the control rows
+    for side in (-1, 1):
+        a, b = sorted((side * (TANK_X - TANK_W / 2 - 0.8), side * (TANK_X + TANK_W / 2 + 0.8)))
+        rect(cell, "m4", a, 0.0, b, 36.2)
+        a, b = sorted((side * (TANK_X - 2.0), side * (TANK_X + 1.0)))
+        stack(cell, a, 0.0, b, 0.6, "m1", "m4")
+
+    # off-plate dividers: top, then bias, then vssa at the far end
     base = 19.0
-    jogs = [37.0, 37.8, 38.6]
-    columns = [-33.0, -31.0, -30.0]
-    for bit in range(3):
-        length = BANK_PLATE_L / 2 ** bit
-        count = max(1, int(round(length / 15.0)))
-        for side in (-1, 1):
-            start = columns[bit] if side < 0 else -columns[bit] - (count - 1)
-            plate, bias = chain(cell, start, base, count, length / count, flip=True)
-            if side > 0 and count % 2 == 0:
-                plate, bias = bias, plate
-            px, py = centre(plate)
-            via(cell, px, py, "m1", "m3")
-            vwire(cell, "m3", px, py, jogs[bit], 0.4)
-            hwire(cell, "m3", side * abs(risers[bit]), px, jogs[bit], 0.4)
-            vwire(cell, "m3", side * abs(risers[bit]), jogs[bit], 41.5 + 7.0 * (2 - bit) + (1.05 if side < 0 else 2.95), 0.4)
-            bx, by = centre(bias)
-            via(cell, bx, by, "m1", "m2")
-            drop(bx, by, f"bias{bit}")
-
-    # one rpm over each resistor array, so no notch is left between columns of unequal length
-    rect(cell, "rpm", -33.635, base - 2.36, -1.365, base + 15 + 2.36)
-    rect(cell, "rpm", 29.365, base - 2.36, 33.635, base + 15 + 2.36)
-
-    # divider chains: top, then bias, then vssa at the far end
     x = -29.0
     for bit in range(3):
         length = BANK_DIVIDER_L / 2 ** bit
@@ -560,63 +684,13 @@ def kinvo_bank():
         vwire(cell, "m2", bx, by, 0.3, 0.26)
         via(cell, bx, 0.3, "m1", "m2")
         x += 2 * count
-    rect(cell, "m1", -41.2, 0.0, 60.0, 0.6)
-    rect(cell, "m1", -41.2, 0.0, -40.8, ring_box[1] + 0.4)
-
-    # code drivers
-    row_x, row_y = 1.0, 16.0
-    order = ["tapvpwrvgnd_1"]
-    for bit in range(3):
-        order += ["nand2_1", "inv_2" if bit < 2 else "inv_4", "or2_1"]
-    order.append("tapvpwrvgnd_1")
-    x = row_x
-    places = []
-    for name in order:
-        cell.insert(db.CellInstArray(kit_cell(name).cell_index(), db.Trans(grid(x), grid(row_y))))
-        places.append((name, x))
-        x += PINS[name][0]
-    row_end = x
-    drivers = [places[1 + 3 * bit: 4 + 3 * bit] for bit in range(3)]
-    for bit, ((_, nand), (inverter, inv), (_, orx)) in enumerate(drivers):
-        pins = {
-            "nandA": (nand + PINS["nand2_1"][1]["A"][0], PINS["nand2_1"][1]["A"][1], f"CODE{bit}"),
-            "nandB": (nand + PINS["nand2_1"][1]["B"][0], PINS["nand2_1"][1]["B"][1], "EN"),
-            "nandY": (nand + PINS["nand2_1"][1]["Y"][0], PINS["nand2_1"][1]["Y"][1], "onb"),
-            "invA": (inv + PINS[inverter][1]["A"][0], PINS[inverter][1]["A"][1], "onb"),
-            "orA": (orx + PINS["or2_1"][1]["A"][0], PINS["or2_1"][1]["A"][1], f"CODE{bit}"),
-            "orB": (orx + PINS["or2_1"][1]["B"][0], PINS["or2_1"][1]["B"][1], "ENB"),
-            "orX": (orx + PINS["or2_1"][1]["X"][0], PINS["or2_1"][1]["X"][1], f"offb{bit}"),
-        }
-        for px, py, net in pins.values():
-            pin(cell, px, row_y + py)
-            stub(cell, px, row_y + py, track[net])
-            spans.setdefault(net if net != "onb" else f"onb{bit}", []).append(px)
-
-        # the inverter output climbs on met4 to its switch row
-        ox = inv + PINS[inverter][1]["Y"][0]
-        oy = row_y + PINS[inverter][1]["Y"][1]
-        pin(cell, ox, oy)
-        via(cell, ox, oy, "m2", "m4")
-        gate = straps[bit]
-        gy = (gate[1] + gate[3]) / 2
-        vwire(cell, "m4", ox, oy, gy, 0.5)
-        via(cell, ox, gy, "m1", "m4")
-
-    # supplies of the row, through the tap cells
-    vx = row_x + 0.23
-    via(cell, vx, row_y + 2.72, "m1", "m2")
-    stub(cell, vx, row_y + 2.72, track["VDDA"])
-    spans.setdefault("VDDA", []).append(vx)
-    gx = row_end - 0.23
-    via(cell, gx, row_y, "m1", "m2")
-    vwire(cell, "m2", gx, row_y, 0.3, 0.26)
-    via(cell, gx, 0.3, "m1", "m2")
+    rect(cell, "rpm", -29.635, base - 2.36, x - 1 + 0.635, base + BANK_DIVIDER_L / 2 + 2.36)
 
     # off-plate headers in their own well, one row per bit
-    well = (39.5, 15.0, 60.0, 35.5)
+    well = (14.0, 15.0, 34.5, 35.5)
     ring(cell, *well, kind="n")
     finger = BANK_HEADER_W / BANK_HEADER_NF
-    x0 = 42.0
+    x0 = well[0] + 2.5
     for bit in range(3):
         y0 = 16.5 + 6.2 * bit
         low, high = (y0 + 0.3, y0 + 1.8), (y0 + 2.2, y0 + 3.7)
@@ -625,15 +699,15 @@ def kinvo_bank():
         stack(cell, well[2] - 0.4, low[0], well[2], low[1], "m1", "m2")
         nf = BANK_HEADER_NF * 2 ** bit
         strips, gate = mos(cell, x0, y0, finger * nf, BANK_HEADER_L, nf, kind="p", strap=0.5)
-        for index, x in enumerate(strips):
-            via1_column(cell, x, *(high if index % 2 else low))
+        for index, sx in enumerate(strips):
+            via1_column(cell, sx, *(high if index % 2 else low))
         dx = x0 - 0.8 * (bit + 1)
         rect(cell, "m2", dx - 0.2, high[0], strips[1::2][-1] + 0.2, high[1])
         via(cell, dx, sum(high) / 2, "m2", "m3")
         vwire(cell, "m3", dx, sum(high) / 2, well[1] - 0.8, 0.4)
         via(cell, dx, well[1] - 0.8, "m2", "m3")
         drop(dx, well[1] - 0.8, f"top{bit}")
-        gx = 57.0 + 0.8 * bit
+        gx = well[2] - 3.0 + 0.8 * bit
         gy = (gate[1] + gate[3]) / 2
         rect(cell, "m1", gate[0], gate[1], gx + 0.3, gate[3])
         via(cell, gx, gy, "m1", "m3")
@@ -650,15 +724,13 @@ def kinvo_bank():
         y = track[net[:3] if net.startswith("onb") else net]
         hwire(cell, "m3", min(xs), max(xs), y, 0.4)
 
-    tank_bus(cell, 0.0, caps_y + caps_top, sides=(-1, 1))
+    tank_bus(cell, 0.0, top, sides=(-1, 1))
     for name in ["VDDA", "EN", "ENB", "CODE0", "CODE1", "CODE2"]:
         label(cell, "m3", name, edge, track[name])
     label(cell, "m1", "VSSA", -30.0, 0.3)
-    label(cell, "m5", "TANKP", -TANK_X, caps_y + caps_top - 2.0)
-    label(cell, "m5", "TANKN", TANK_X, caps_y + caps_top - 2.0)
+    label(cell, "m5", "TANKP", -TANK_X, top - 2.0)
+    label(cell, "m5", "TANKN", TANK_X, top - 2.0)
     return cell
-
-
 # tail
 
 def kinvo_tail():
@@ -866,8 +938,17 @@ def kinvo_tail():
     top_m = (m_high[0], min(m_high[1], ym + w / nf - 0.5))
     top_c = (c_high[0], min(c_high[1], yc + wc / nfc - 0.4))
     for side, x0m, x0c in ((-1, -2.0, -1.95), (1, 1.39, 1.44)):
-        strips_m, gate_m = mos(cell, x0m, ym, w, l, nf, strap=0.5)
-        strips_c, gate_c = mos(cell, x0c, yc, wc, lc, nfc, kind="nlvt", strap=0.5)
+        # a dummy gate at both ends of each reference device, its outer strip tied to the
+        # neighbouring strip so that the dummy is shorted
+        strips_m, gate_m = mos(cell, x0m, ym, w, l, nf, strap=0.5, dummy=bottom + 0.4)
+        strips_c, gate_c = mos(cell, x0c, yc, wc, lc, nfc, kind="nlvt", strap=0.5, dummy=yc - 0.7)
+        outer_m = (strips_m[0] - (l + 0.36), strips_m[-1] + (l + 0.36))
+        outer_c = (strips_c[0] - (lc + 0.36), strips_c[-1] + (lc + 0.36))
+        for strip, near in ((outer_m[0], strips_m[0]), (outer_m[1], strips_m[1]),
+                            (outer_c[0], strips_c[0]), (outer_c[1], strips_c[1])):
+            a, b = sorted((strip, near))
+            rect(cell, "m1", a - 0.13, (ym if strip in outer_m else yc) + 1.0, b + 0.13,
+                 (ym if strip in outer_m else yc) + 1.3)
         via1_column(cell, strips_m[0], *m_low)
         via1_column(cell, strips_m[1], *top_m)
         via1_column(cell, strips_c[0], *c_low)
@@ -885,6 +966,11 @@ def kinvo_tail():
         else:
             term(2.6, sum(c_high) / 2, "pgate", "m2")
     rect(cell, "m1", reference[0][0], reference[0][1], reference[1][2], reference[0][3])
+    # the references and the output halves share one implant across the middle, clear of the
+    # spacing between separate shapes
+    rect(cell, "nsdm", -3.5, ym - 0.125, 3.5, ym + mirror_finger + 0.125)
+    rect(cell, "nsdm", -3.5, yc - 0.125, 3.5, yc + cascode_finger + 0.125)
+    rect(cell, "lvtn", -3.5, yc - 0.18, 3.5, yc + cascode_finger + 0.18)
 
     # the output gate is not the mirror node, so each half reaches its own track
     term(gates_m[0][0] + 0.5, (gates_m[0][1] + gates_m[0][3]) / 2, "tailgate")
@@ -917,86 +1003,148 @@ def kinvo_tail():
 
 # pair
 
+def pair_row(cell, y0, first):
+    """One row of the pair, gates in the pattern A A B B from the left when first is A, so
+    every source strip lies between an A gate and a B gate and the differential current
+    never runs along the source line. A dummy gate tied to the substrate closes each end.
+    A gates reach a bar above the row, B gates one below. Returns the strips and the bands."""
+    finger = PAIR_W / PAIR_NF
+    pitch = PAIR_L + 0.36
+    count = PAIR_NF
+    x0 = -count * pitch / 2
+    xs = [x0 + index * pitch for index in range(count + 1)]
+    kinds = [first if index % 4 < 2 else ("B" if first == "A" else "A") for index in range(count)]
+    y1 = y0 + finger
+    ends = (x0 - pitch, xs[-1] + pitch)
+    rect(cell, "diff", ends[0] - 0.18, y0, ends[1] + 0.18, y1)
+    rect(cell, "nsdm", ends[0] - 0.305, y0 - 0.125, ends[1] + 0.305, y1 + 0.125)
+
+    # strips: sources on even strips, the drain of the gate pair on odd ones
+    bands = {"S": (y0 + 0.2, y0 + 0.95), "A": (y0 + 1.25, y0 + 2.0), "B": (y0 + 2.3, y0 + 3.05)}
+    nets = ["S" if index % 2 == 0 else kinds[index - 1] for index in range(count + 1)]
+    for x, net in list(zip(xs, nets)) + [(ends[0], "S"), (ends[1], "S")]:
+        cut_array(cell, "licon", 0.17, 0.17, x - 0.085, y0 + 0.08, x + 0.085, y1 - 0.08)
+        rect(cell, "li", x - 0.085, y0, x + 0.085, y1)
+        cut_array(cell, "mcon", 0.17, 0.19, x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1)
+        rect(cell, "m1", x - 0.13, y0 + 0.04, x + 0.13, y1 - 0.04)
+        via1_column(cell, x, *bands[net])
+    for net, (low, high) in list(bands.items()):
+        strips = [x for x, kind in zip(xs, nets) if kind == net] + ([ends[0], ends[1]] if net == "S" else [])
+        rect(cell, "m2", min(strips) - 0.2, low, max(strips) + 0.2, high)
+        rect(cell, "m3", min(strips) - 0.2, low, max(strips) + 0.2, high)
+        cut_array(cell, "via2", 0.2, 0.2, min(strips) - 0.115, low + 0.085, max(strips) + 0.115, high - 0.085)
+        bands[net] = (low, high, min(strips) - 0.2, max(strips) + 0.2)
+
+    # gates, A up to the bar above, B down to the bar below
+    top_bar, bottom_bar = (y1 + 0.34, y1 + 0.67), (y0 - 0.67, y0 - 0.34)
+    for x, kind in zip(xs[:-1], kinds):
+        gx = x + 0.18
+        rect(cell, "poly", gx, bottom_bar[0] if kind == "B" else y0 - 0.13, gx + PAIR_L,
+             top_bar[1] if kind == "A" else y1 + 0.13)
+    straps = {}
+    for kind, (low, high) in (("A", top_bar), ("B", bottom_bar)):
+        gates = [x + 0.18 for x, k in zip(xs[:-1], kinds) if k == kind]
+        left, right = gates[0], gates[-1] + PAIR_L
+        rect(cell, "poly", left, low, right, high)
+        rect(cell, "npc", left - 0.1, low - 0.02, right + 0.1, high + 0.02)
+        cut_array(cell, "licon", 0.17, 0.17, left + 0.08, low + 0.08, right - 0.08, high - 0.08)
+        rect(cell, "li", left, low + 0.08, right, high - 0.08)
+        cut_array(cell, "mcon", 0.17, 0.19, left + 0.06, low + 0.08, right - 0.06, high - 0.08)
+        strap = (high - 0.3, high + 0.2) if kind == "A" else (low - 0.2, low + 0.3)
+        straps[kind] = strap
+        rect(cell, "m1", left - 0.13, strap[0], right + 0.13, strap[1])
+
+    # dummy gates, each tied to the substrate through a pad below the row and li
+    for side, x in ((-1, ends[0]), (1, xs[-1])):
+        gx = x + 0.18
+        rect(cell, "poly", gx, y0 - 0.9, gx + PAIR_L, y1 + 0.13)
+        pad = (gx + PAIR_L / 2 - 0.165 + side * 0.4, y0 - 1.23, gx + PAIR_L / 2 + 0.165 + side * 0.4, y0 - 0.9)
+        a, b = sorted((gx, pad[2] if side > 0 else pad[0]))
+        rect(cell, "poly", a, y0 - 1.23, b + (0 if side > 0 else PAIR_L), y0 - 0.9)
+        rect(cell, "poly", *pad)
+        rect(cell, "npc", pad[0] - 0.1, pad[1] - 0.1, pad[2] + 0.1, pad[3] + 0.1)
+        cut_array(cell, "licon", 0.17, 0.17, pad[0] + 0.08, pad[1] + 0.08, pad[2] - 0.08, pad[3] - 0.08)
+        a, b = min(pad[0], side * (PAIR_REACH - 0.2)), max(pad[2], side * (PAIR_REACH - 0.2))
+        rect(cell, "li", a, pad[1], b, pad[3])
+    return xs, ends, bands, straps
+
+
 def kinvo_pair():
     cell = new_cell("kinvo_pair")
     finger = PAIR_W / PAIR_NF
-    pitch = PAIR_L + 0.36
-    big, small = (PAIR_NF + 1) // 2, PAIR_NF // 2
-    y0 = 4.0
-    low, high = (y0 + 0.3, y0 + 1.55), (y0 + 1.9, y0 + finger - 0.3)
-    bus_left, bus_right = -TANK_X - TANK_W / 2, -TANK_X + TANK_W / 2
+    reach = PAIR_REACH
+    bus_in, bus_out = TANK_X - TANK_W / 2 + 0.5, TANK_X + TANK_W / 2 - 0.5
 
-    # one row, A B B A, A on tankp and gatep, a dummy gate at each island end
-    b1 = -1.1 - small * pitch
-    a1 = b1 - 2.2 - big * pitch
-    b2 = 1.1
-    a2 = b2 + big * pitch + 2.2
-    islands = {}
-    for name, x0, count in (("a1", a1, big), ("b1", b1, small), ("b2", b2, big), ("a2", a2, small)):
-        strips, gate = mos(cell, x0, y0, finger * count, PAIR_L, count, strap=0.5, split=(low, high), dummy=2.4)
-        for index, x in enumerate(strips):
-            via1_column(cell, x, *(high if index % 2 else low))
-        islands[name] = (strips, gate)
-    reach = 2.25 - a1
-    ring(cell, -reach, 2.0, reach, 9.8)
-    rect(cell, "m2", -reach - 2.0, low[0], reach + 2.0, low[1])
-    for name in ("a1", "a2"):
-        strips = islands[name][0]
-        rect(cell, "m2", strips[0] - 0.2, high[0], strips[-1] + 0.2, high[1])
-    rect(cell, "m2", islands["b1"][0][0] - 0.2, high[0], islands["b2"][0][-1] + 0.2, high[1])
-    rect(cell, "m1", islands["b1"][1][0], islands["b1"][1][1], islands["b2"][1][2], islands["b1"][1][3])
+    # two rows of the pattern, the second starting with B, so the pair is common-centroid in
+    # both directions and each row is its own mirror image with A and B exchanged
+    rows = [(4.0, "A"), (4.0 + finger + 2.0, "B")]
+    drawn = [pair_row(cell, y0, first) for y0, first in rows]
+    ring_top = rows[-1][0] + finger + 0.67 + 0.2 + 0.8
+    ring(cell, -reach, 2.0, reach, ring_top)
+    xs, ends = drawn[0][0], drawn[0][1]
 
-    # drains to the buses
-    # the bands are too low for via4, so each drain climbs to met4 first
-    stack(cell, -bus_right, high[0], -bus_left, high[1], "m2", "m4")
-    stack(cell, -bus_right + 0.2, high[0], -bus_left - 0.2, 8.6, "m4", "m5")
-    a1_strips = islands["a1"][0]
-    stack(cell, a1_strips[-1] - 2.0, high[0], a1_strips[-1], high[1], "m2", "m4")
-    rect(cell, "m4", a1_strips[-1] - 2.0, high[0], bus_right, high[1])
-    stack(cell, bus_left + 0.2, high[0], bus_right - 0.2, 8.6, "m4", "m5")
-    a2_strips = islands["a2"][0]
-    stack(cell, a2_strips[0], high[0], a2_strips[0] + 2.0, high[1], "m2", "m4")
-    rect(cell, "m4", a2_strips[0], high[0], a2_strips[0] + 1.0, 11.4)
-    rect(cell, "m4", bus_left, 10.2, a2_strips[0] + 1.0, 11.4)
-    stack(cell, bus_left + 0.2, 9.8, bus_right - 0.2, 11.4, "m4", "m5")
+    # drains: each band climbs on a met4 sheet under its own bus, so both routes are mirror images
+    zone = (ring_top + 0.4, ring_top + 2.4)
+    for side, kind in ((-1, "A"), (1, "B")):
+        a, b = sorted((side * bus_in, side * bus_out))
+        rect(cell, "m4", a, drawn[0][2][kind][0], b, zone[1])
+        for _, _, bands, _ in drawn:
+            low, high, left, right = bands[kind]
+            cut_array(cell, "via3", 0.2, 0.2, max(a, left) + 0.09, low + 0.09, min(b, right) - 0.09, high - 0.09)
+        stack(cell, a, zone[0], b, zone[1], "m4", "m5")
 
-    # gate lines: gatep on met2 across, gaten on met3 from the middle
-    for name, x in (("a1", a1 + 0.5), ("a2", islands["a2"][0][-1] - 0.5)):
-        gate = islands[name][1]
-        via(cell, x, (gate[1] + gate[3]) / 2, "m1", "m2")
-        vwire(cell, "m2", x, (gate[1] + gate[3]) / 2, 10.5, 0.4)
-    hwire(cell, "m2", a1 + 0.5, islands["a2"][0][-1] - 0.5, 10.5, 0.5)
-    gate = islands["b1"][1]
-    via(cell, 0.0, (gate[1] + gate[3]) / 2, "m1", "m3")
-    vwire(cell, "m3", 0.0, (gate[1] + gate[3]) / 2, 12.2, 0.4)
-    hwire(cell, "m3", 0.0, -4.5, 12.2, 0.4)
+    # sources: one met4 strap across both rows beside the axis, and out to the tail caps
+    tail = (-3.6, 0.4)
+    rect(cell, "m4", tail[0], drawn[0][2]["S"][0], tail[1], drawn[1][2]["S"][1])
+    for _, _, bands, _ in drawn:
+        cut_array(cell, "via3", 0.2, 0.2, tail[0] + 0.09, bands["S"][0] + 0.09, tail[1] - 0.09, bands["S"][1] - 0.09)
+        for side in (-1, 1):
+            a, b = sorted((side * (ends[1] + 0.2), side * (reach + 2.0)))
+            rect(cell, "m3", a, *bands["S"][:1], b, bands["S"][1])
+    rect(cell, "m3", -4.0, 0.0, -1.0, drawn[0][2]["S"][1])
 
-    # gate coupling caps, each under the bus of its bottom plate
-    cap_y = 14.0
+    # gate lines, gatep from the right ends of the A straps, gaten from the left ends of the B
+    # straps, each up to its coupling cap on its own side
+    line = ends[1] + 0.9
+    cap_y = zone[1] + 2.5
+    for side, kind in ((1, "A"), (-1, "B")):
+        x = side * line
+        for _, _, _, straps in drawn:
+            strap = straps[kind]
+            a, b = sorted((side * 5.0, x + side * 0.2))
+            rect(cell, "m1", a, strap[0], b, strap[1])
+            via(cell, x, sum(strap) / 2, "m1", "m2")
+        low = sum(drawn[0][3][kind]) / 2
+        vwire(cell, "m2", x, low, cap_y - 2.2, 0.4)
+        via(cell, x, cap_y - 2.2, "m2", "m4")
+        vwire(cell, "m4", x, cap_y - 2.2, cap_y - 1.2, 0.5)
+
+    # gate coupling caps, each under the bus of its bottom plate, the top plate's strips joined
+    # below the cap by a bar that the gate line meets
+    count = max(2, int((PAIR_CC - 0.6) / 3.0) + 1)
+    step = (PAIR_CC - 1.0) / (count - 1)
     for side in (-1, 1):
         x = -4.0 - PAIR_CC if side < 0 else 4.0
         mim(cell, x, cap_y, PAIR_CC, PAIR_CC)
         rect(cell, "m3", x - 0.5, cap_y + PAIR_CC, x + PAIR_CC + 0.5, cap_y + PAIR_CC + 3.5)
-        a, b = sorted((side * (TANK_X - TANK_W / 2 + 0.5), side * (TANK_X + TANK_W / 2 - 0.5)))
+        a, b = sorted((side * bus_in, side * bus_out))
         stack(cell, a, cap_y + PAIR_CC + 1.5, b, cap_y + PAIR_CC + 3.5, "m3", "m5")
-        strip = x + PAIR_CC - 0.7
-        if side < 0:
-            rect(cell, "m4", strip, 11.95, strip + 0.4, cap_y + 1.0)
-            via(cell, strip + 0.2, 12.2, "m3", "m4")
-        else:
-            rect(cell, "m4", strip, 10.3, strip + 0.4, cap_y + 1.0)
-            via(cell, strip + 0.2, 10.5, "m2", "m4")
+        a, b = sorted((x + 0.3, side * (line + 0.25)))
+        rect(cell, "m4", a, cap_y - 1.45, max(b, x + PAIR_CC - 0.3), cap_y - 0.95)
+        for index in range(count):
+            strip = x + 0.3 + index * step
+            rect(cell, "m4", strip, cap_y - 1.45, strip + 0.4, cap_y + 1.0)
 
-    # gate resistors, bias ends joined at the bottom
+    # gate resistors, bias ends joined at the bottom, vgb down beside the axis on met4
     res_y = cap_y + 2.1
     tops = []
     for side in (-1, 1):
-        ends = resistor(cell, side * 2.0, res_y, PAIR_RES_W, PAIR_RES_L)
-        tops.append(centre(ends[1]))
-        bottom = ends[0]
+        ends_r = resistor(cell, side * 2.0, res_y, PAIR_RES_W, PAIR_RES_L)
+        tops.append(centre(ends_r[1]))
+        bottom = ends_r[0]
     rect(cell, "m1", -2.0 - 0.125, bottom[1], 2.0 + 0.125, bottom[1] + 0.5)
-    via(cell, 2.0, bottom[1] + 0.3, "m1", "m3")
-    vwire(cell, "m3", 2.0, 0.0, bottom[1] + 0.3, 0.4)
+    via(cell, 2.0, bottom[1] + 0.25, "m1", "m4")
+    rect(cell, "m4", 1.2, 0.2, 2.8, bottom[1] + 0.5)
     spine = cap_y + PAIR_CC - 0.7
     for (x, y), side in zip(tops, (-1, 1)):
         via(cell, x, y, "m1", "m4")
@@ -1004,36 +1152,37 @@ def kinvo_pair():
         vwire(cell, "m4", side * 3.0, y, spine, 0.5)
         hwire(cell, "m4", side * 3.0, side * 4.8, spine, 0.8)
 
-    # tail caps on the flanks, top plates on the source line, bottom plates on the ring
+    # tail caps on the flanks beyond the coupling caps, top plates on the source line, bottom
+    # plates on the ring
+    inner = PAIR_CC + 6.0
     for side in (-1, 1):
-        x = -(reach + 3.5) - PAIR_CTAIL if side < 0 else reach + 3.5
+        x = -inner - PAIR_CTAIL if side < 0 else inner
         mim(cell, x, 2.0, PAIR_CTAIL, PAIR_CTAIL)
         a, b = sorted((side * (reach + 0.5), side * (reach + 2.0)))
-        stack(cell, a, low[0], b, low[1], "m2", "m4")
+        rect(cell, "m4", a, drawn[0][2]["S"][0], b, drawn[1][2]["S"][1])
         edge = x + PAIR_CTAIL - 0.3 if side < 0 else x + 0.3
-        c, d = sorted((side * (reach + 0.5), edge))
-        rect(cell, "m4", c, low[0], d, low[1])
+        for _, _, bands, _ in drawn:
+            cut_array(cell, "via3", 0.2, 0.2, a + 0.09, bands["S"][0] + 0.09, b - 0.09, bands["S"][1] - 0.09)
+            c, d = sorted((side * (reach + 0.5), edge))
+            rect(cell, "m4", c, bands["S"][0], d, bands["S"][1])
         c, d = sorted((edge, edge - 0.4 * side))
-        rect(cell, "m4", c, low[0], d, 2.5)
-        a, b = sorted((side * (reach + 3.0), side * (reach + 4.0)))
+        rect(cell, "m4", c, drawn[0][2]["S"][0], d, drawn[1][2]["S"][1])
+        a, b = sorted((side * (inner - 0.5), side * (inner + 0.5)))
         rect(cell, "m3", a, 0.0, b, 2.0)
-        a, b = sorted((side * reach, side * (reach + 4.0)))
+        a, b = sorted((side * reach, side * (inner + 0.5)))
         rect(cell, "m1", a, 0.0, b, 0.6)
         a, b = sorted((side * reach, side * (reach - 0.4)))
         rect(cell, "m1", a, 0.0, b, 2.4)
-        a, b = sorted((side * (reach + 3.1), side * (reach + 4.0)))
+        a, b = sorted((side * (inner - 0.4), side * (inner + 0.5)))
         stack(cell, a, 0.0, b, 1.2, "m1", "m3")
 
-    # tail node and bias down to the tail below
-    stack(cell, -4.0, low[0], -1.0, low[1], "m2", "m3")
-    rect(cell, "m3", -4.0, 0.0, -1.0, low[1])
-    tank_bus(cell, 5.5, cap_y + PAIR_CC + 3.5, sides=(-1, 1))
+    tank_bus(cell, zone[0], cap_y + PAIR_CC + 3.5, sides=(-1, 1))
     label(cell, "m3", "TAIL", -2.5, 0.5)
-    label(cell, "m3", "VGB", 2.0, 0.3)
+    label(cell, "m4", "VGB", 2.0, 0.5)
     label(cell, "m1", "VSSA", 0.0, 2.2)
     label(cell, "m5", "TANKP", -TANK_X, cap_y + PAIR_CC + 2.5)
     label(cell, "m5", "TANKN", TANK_X, cap_y + PAIR_CC + 2.5)
-    return cell, reach
+    return cell, reach, ring_top
 
 
 # core
@@ -1042,7 +1191,7 @@ def place(top, cell, y):
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, grid(y))))
 
 
-def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach):
+def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach, pair_top):
     cell = new_cell("kinvo_core")
     edge = -72.0
     y_pair = tail_info["bar"][3] + 0.5
@@ -1061,13 +1210,13 @@ def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach):
     tail_track = tail_info["track"]
     tail_vgb = tail_track["VGB"]
     for y in (tail_vgb, y_pair + 1.0):
-        rect(cell, "via3", 1.9, y - 0.1, 2.1, y + 0.1)
         stack(cell, 1.2, y - 0.8, 2.8, y + 0.8, "m4", "m5")
+    rect(cell, "via3", 1.9, tail_vgb - 0.1, 2.1, tail_vgb + 0.1)
     rect(cell, "m5", 1.2, tail_vgb - 0.8, 2.8, y_pair + 1.8)
 
     # vssa through the rings
     rect(cell, "m1", -reach - 2.5, tail_info["top"] - 0.4, -reach - 1.5, y_pair + 0.6)
-    rect(cell, "m1", -reach + 0.5, y_pair + 9.4, -reach + 1.5, y_var + var_ring[1] + 0.4)
+    rect(cell, "m1", -reach + 0.5, y_pair + pair_top - 0.4, -reach + 1.5, y_var + var_ring[1] + 0.4)
     rect(cell, "m1", -21.5, y_var + var_ring[3] - 0.3, -20.5, y_bank + 0.6)
 
     # shared controls and supply down the left side
@@ -1087,8 +1236,13 @@ def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach):
     hwire(cell, "m3", -66.0, supply, -2.5, 0.4)
     vwire(cell, "m3", supply, -2.5, 0.2, 0.4)
     via(cell, supply, 0.2, "m1", "m3")
-    for name in ("CODE0", "CODE1", "CODE2"):
-        hwire(cell, "m3", -40.0, edge, bank_track[name], 0.4)
+    # the code tracks hop to met4 at the bank's edge, so no single layer collects enough
+    # metal over the driver gates to break the antenna ratio
+    for index, name in enumerate(("CODE0", "CODE1", "CODE2")):
+        x = -40.6 - 0.8 * index
+        hwire(cell, "m3", -40.0, x, bank_track[name], 0.4)
+        via(cell, x, bank_track[name], "m3", "m4")
+        hwire(cell, "m4", x, edge, bank_track[name], 0.4)
     for name in ("IBIAS", "VBN"):
         hwire(cell, "m3", -38.0, edge, tail_track[name], 0.4)
 
@@ -1099,8 +1253,10 @@ def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach):
     hwire(cell, "m3", -45.0, edge, y_var - 2.3, 0.4)
 
     # ports
-    for name in ("EN", "ENB", "CODE0", "CODE1", "CODE2"):
+    for name in ("EN", "ENB"):
         label(cell, "m3", name, edge, bank_track[name])
+    for name in ("CODE0", "CODE1", "CODE2"):
+        label(cell, "m4", name, edge, bank_track[name])
     for name in ("IBIAS", "VBN"):
         label(cell, "m3", name, edge, tail_track[name])
     label(cell, "m3", "VTUNE", edge, y_var + 2.5)

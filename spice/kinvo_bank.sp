@@ -4,12 +4,11 @@
 
 .subckt kinvo_bank TANKP TANKN CODE0 CODE1 CODE2 EN ENB VDDA VSSA
 
-* fixed centring caps
-* bottom plates sit on vssa, so they need no bottom-plate load
-xfp1 TANKP VSSA sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76 $ half of the 1.93 pf centring cap, sized so ss_cold reaches below 2.38 ghz
-xfp2 TANKP VSSA sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76 $ half of the 1.93 pf centring cap, sized so ss_cold reaches below 2.38 ghz
-xfn1 TANKN VSSA sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76 $ half of the 1.93 pf centring cap, sized so ss_cold reaches below 2.38 ghz
-xfn2 TANKN VSSA sky130_fd_pr__cap_mim_m3_1 w=21.76 l=21.76 $ half of the 1.93 pf centring cap, sized so ss_cold reaches below 2.38 ghz
+* fixed centring cap
+* floating across the tank, so no tank current returns through vssa; the two halves are
+* antiparallel, so both nodes carry one top and one bottom plate
+xf1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34 $ half of 0.965 pf across the tank, worth 1.93 pf per side differentially
+xf2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34 $ the antiparallel half
 
 * code drivers
 xna0 CODE0 EN VSSA VSSA VDDA VDDA onb0 sky130_fd_sc_hd__nand2_1
@@ -40,9 +39,9 @@ xrb2 bias2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=5 $ matches xrt2
 * bit 0, one unit
 xc0p TANKP b0p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc0n TANKN b0n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
-xs0 b0p on0 b0n VSSA sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=211.6 ps=211.6 $ unit q above 40 at ss and 85 c, off cap leaves 0.07 pf
-xg0p b0p on0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ holds the plate at ground, a fifth of xs0
-xg0n b0n on0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ holds the plate at ground, a fifth of xs0
+xs0 b0p on0 b0n VSSA sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7 $ unit q above 40 at ss and 85 c, off cap leaves 0.07 pf
+xg0p b0p on0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ holds the plate at ground, a fifth of xs0
+xg0n b0n on0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ holds the plate at ground, a fifth of xs0
 xr0p bias0 b0p VSSA sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, costs little q when off
 xr0n bias0 b0n VSSA sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, costs little q when off
 
@@ -51,9 +50,9 @@ xc1p1 TANKP b1p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc1p2 TANKP b1p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc1n1 TANKN b1n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc1n2 TANKN b1n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
-xs1 b1p on1 b1n VSSA sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ twice xs0
-xg1p b1p on1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ twice xg0p
-xg1n b1n on1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ twice xg0n
+xs1 b1p on1 b1n VSSA sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4 $ twice xs0
+xg1p b1p on1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ twice xg0p
+xg1n b1n on1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ twice xg0n
 xr1p bias1 b1p VSSA sky130_fd_pr__res_high_po w=0.35 l=15 $ half of xr0p
 xr1n bias1 b1n VSSA sky130_fd_pr__res_high_po w=0.35 l=15 $ half of xr0n
 
@@ -66,9 +65,9 @@ xc2n1 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc2n2 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc2n3 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc2n4 TANKN b2n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
-xs2 b2p on2 b2n VSSA sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4 $ four times xs0
-xg2p b2p on2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ four times xg0p
-xg2n b2n on2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ four times xg0n
+xs2 b2p on2 b2n VSSA sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=174 as=174 pd=1234.8 ps=1234.8 $ four times xs0
+xg2p b2p on2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96 $ four times xg0p
+xg2n b2n on2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96 $ four times xg0n
 xr2p bias2 b2p VSSA sky130_fd_pr__res_high_po w=0.35 l=7.5 $ quarter of xr0p
 xr2n bias2 b2n VSSA sky130_fd_pr__res_high_po w=0.35 l=7.5 $ quarter of xr0n
 

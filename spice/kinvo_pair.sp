@@ -2,18 +2,14 @@
 * diffusion rule: ad = as = 0.29*w, pd = ps = 2*(w + 0.29*nf)
 
 * cross-coupled pair
-xm1 TANKP gatep TAIL VSSA sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=36 ad=34.8 as=34.8 pd=260.88 ps=260.88 $ 29 uA/um at 3.5 mA, even fingers for the common-centroid rows, two fingers are the replica
+xm1 TANKP gatep TAIL VSSA sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=36 ad=34.8 as=34.8 pd=260.88 ps=260.88 $ 29 uA/um at 3.5 mA, two rows of A A B B fingers, common-centroid, two fingers are the replica
 xm2 TANKN gaten TAIL VSSA sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=36 ad=34.8 as=34.8 pd=260.88 ps=260.88
 
-* dummy gates closing both ends of the four diffusion islands
+* dummy gates closing both ends of the two rows
 xdummy1 TAIL VSSA TAIL VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246
 xdummy2 TAIL VSSA TAIL VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246
 xdummy3 TAIL VSSA TAIL VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246
 xdummy4 TAIL VSSA TAIL VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246
-xdummy5 TAIL VSSA TAIL VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246
-xdummy6 TAIL VSSA TAIL VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246
-xdummy7 TAIL VSSA TAIL VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246
-xdummy8 TAIL VSSA TAIL VSSA sky130_fd_pr__nfet_01v8 w=3.333 l=0.15 nf=1 ad=0.967 as=0.967 pd=7.246 ps=7.246
 
 * gate coupling
 xccp gatep TANKN sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ n near 0.74, the wider gate swing narrows the conduction angle

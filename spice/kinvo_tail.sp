@@ -21,6 +21,16 @@ xdummyc2 outputmid VSSA outputmid VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 n
 xdummym1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xdummym2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
+* dummy gates at both ends of the single-finger reference devices, each shorted to the strip it shares
+xdummyr1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdummyr2 inputmid VSSA inputmid VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdummyr3 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdummyr4 auxmid VSSA auxmid VSSA sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdummyr5 inputmid VSSA inputmid VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummyr6 mirror VSSA mirror VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummyr7 auxmid VSSA auxmid VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummyr8 pgate VSSA pgate VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * the output gate is fed through a resistor so that the tail current rises after the pair gates at enable
 * a tail current ahead of the gates holds the source near 0.1 V while the swing grows, and the swing then overshoots
 xrtail mirror tailgate VSSA sky130_fd_pr__res_high_po w=0.35 l=6 $ about 6 kohm against the output gate
