@@ -62,9 +62,9 @@ xucp tp_unit ubp sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
 xucn tn_unit ubn sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
 cubp ubp vssa 5.4f
 cubn ubn vssa 5.4f
-xus ubp ugate ubn vssa sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=211.6 ps=211.6
-xugp ubp ugate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xugn ubn ugate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xus ubp ugate ubn vssa sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xugp ubp ugate vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
+xugn ubn ugate vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74
 xurp ubias ubp vssa sky130_fd_pr__res_high_po w=0.35 l=30
 xurn ubias ubn vssa sky130_fd_pr__res_high_po w=0.35 l=30
 

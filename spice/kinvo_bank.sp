@@ -7,8 +7,8 @@
 * fixed centring cap
 * floating across the tank, so no tank current returns through vssa; the two halves are
 * antiparallel, so both nodes carry one top and one bottom plate
-xf1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34 $ half of 0.965 pf across the tank, worth 1.93 pf per side differentially
-xf2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=15.34 l=15.34 $ the antiparallel half
+xf1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=14.45 l=14.45 $ half of 0.86 pf across the tank, sized so ss_cold and ss_hot keep equal margins to the band edges
+xf2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=14.45 l=14.45 $ the antiparallel half
 
 * code drivers
 xna0 CODE0 EN VSSA VSSA VDDA VDDA onb0 sky130_fd_sc_hd__nand2_1
@@ -39,7 +39,7 @@ xrb2 bias2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=5 $ matches xrt2
 * bit 0, one unit
 xc0p TANKP b0p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
 xc0n TANKN b0n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ unit mim
-xs0 b0p on0 b0n VSSA sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7 $ unit q above 40 at ss and 85 c, off cap leaves 0.07 pf
+xs0 b0p on0 b0n VSSA sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7 $ wide enough for a tank q above 50 with the drawn wiring; off, the unit keeps 0.09 pf
 xg0p b0p on0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ holds the plate at ground, a fifth of xs0
 xg0n b0n on0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ holds the plate at ground, a fifth of xs0
 xr0p bias0 b0p VSSA sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, costs little q when off
