@@ -422,7 +422,11 @@ Dummy gates against the reference devices
    inner dummies broke the lvtn and nsdm spacing to the references and were left unconnected on
    the cascode row (LVS found two extra nets). The tail halves now carry a dummy at their outer
    ends only, and the single-finger references between the halves see the halves' end fingers.
-   The pair islands were moved 0.3 um apart so that each island has a dummy at both ends. The
+   The redrawn core gives each reference device a dummy gate at both ends, shorted to the strip
+   it shares, and draws one nsdm and one lvtn shape across the references and the inner ends of
+   the output halves, so no spacing between separate implant shapes is left. The first drawn
+   pair, of four islands, had its islands 0.3 um further apart so that each had a dummy at both
+   ends. The
    dummy poly is tied to the substrate tap below its row on li, and a dummy pad's contact must
    sit 0.235 um from the p tap (licon.9 with psdm.5a), so the substrate tie under the cascode row
    was lowered by 0.1 um.
@@ -432,6 +436,151 @@ Schematic fingers against drawn fingers
    kit's model gives it 8% more current per finger than 36 single fingers of 3.33 um, which is
    what the layout draws and the extraction simulates. The extracted figures therefore differ from
    the schematic's by more than the wiring alone.
+
+Tank loss in the drawn core
+---------------------------
+
+The capacitance-only extraction hid the wiring resistance in series with the tank's capacitors.
+The tankloss bench (``signoff/core_rc.toml``, Magic's resistance extraction) drives TANKP against
+TANKN with an AC current, the tank nodes held at VDDA through 1 uH, and reads the core's
+admittance without the coil. Its rows are the project's own: Q = B/G at 2.44 GHz at codes 0 and
+7 (VTUNE 0.9 V, pair unbiased) at least 50, and the start-up margin, the pair's -G over the
+coil's and the unbiased core's G at each case's own small-signal resonance with the coil, at
+least 1.8 for code 7 at VTUNE 0.2 V and code 0 at VTUNE 1.6 V.
+
+The first drawn core failed all four rows at every corner (``signoff sim signoff/core_rc.toml
+tankloss``, before any change):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Q, code 0 (G in mS)
+     - 4.03 (6.36)
+     - 4.60 (5.17)
+     - 3.60 (7.59)
+     - 3.57 (7.62)
+   * - Q, code 7 (G in mS)
+     - 3.44 (10.03)
+     - 3.90 (8.04)
+     - 3.01 (12.28)
+     - 3.04 (12.27)
+   * - margin, code 7 at 0.2 V
+     - 0.79
+     - 0.85
+     - 0.63
+     - 0.73
+   * - margin, code 0 at 1.6 V
+     - 1.03
+     - 1.10
+     - 0.83
+     - 0.94
+
+The fixed centring MIMs returned through the bank's VSSA ring and the switched plates reached
+their switches through 0.4 um lines and single vias. The core was redrawn in the steps below,
+each measured at tt with the same bench. The share of each group of nets was found by scaling
+that group's extracted resistors by 1e-3 in a copy of the netlist and rerunning one AC point.
+
+#. Bank: the centring capacitance became two floating MIMs in antiparallel between TANKP and
+   TANKN, each bottom plate crossing the axis in its own half of the row to a via stack under the
+   other node's met5 plane. Each bit is a row of units a side with its differential switch on the
+   axis between the two plates and the ground switches beside it, each plate one met3 sheet with
+   via2 over the whole switch band, and the unit top plates reached from met5 planes through
+   via4. Q at tt rose to 28.7 (code 0) and 29.8 (code 7), the margin to 1.90 and 3.21.
+#. Varactor gates: the MIM top plate was reached through one comb strip and one via stack per
+   row. The gate straps are now tapped along their length by met4 risers into a collector that
+   meets every strip of the top plate. Q rose to 45.9 and 41.6.
+#. Varactor fingers: the poly fingers were the largest remaining share (0.26 mS at code 0).
+   They are now contacted at both ends, with each row's fingers reaching the bar of the row
+   below. Q rose to 55.7 and 47.2, but code 7 at ss_hot gave 39.9 and the margin there 1.71.
+   The fingers were then halved to 2.5 um in four rows (nf = 168), which moved the poly's share
+   to 0.07 mS and Q to 67.0 and 52.6 at tt. tankc gives a varactor swing of 0.526 pF per side
+   against 0.548 pF with 5 um fingers (tt, schematic).
+#. Pair: the A B B A islands sent the differential current along the source line between the
+   islands, about 0.8 mS of the pair's -G at tt. The pair is now two rows of A A B B fingers,
+   the second starting with B, so every source strip lies between an A and a B gate and the
+   pair is common-centroid in both directions. The pair's -G at tt rose from 10.25 to 10.82 mS.
+#. Bank switches: with the wiring done, code 7 at the hot corners was still under 50 (44.2 at
+   ss_hot, 46.6 at ff_hot). The switches were made 1.5 times wider (bit 0 150 um), which gave
+   53.5 and 55.1 there. The bank's average step fell from 0.204 to 0.182 pF at tt (tankc,
+   schematic), and the off unit keeps 0.089 pF.
+
+Three trials moved nothing and were taken out again: met5 buses widened to 14 um over the pair
+and the varactor (code 7 at tt 0.739 to 0.736 mS), unit top plates of 2 um strips with via4
+along each strip (0.736 to 0.731 mS), and bank switch fingers of 5 um instead of 10 um (0.731 to
+0.753 mS). Magic lumps each MIM terminal and each finger terminal at one point of its extraction,
+so most of the remaining resistance sits in those lumps and not in the wires drawn to them.
+
+After the re-centring below, the rows hold at every corner (CI run of this layout, Magic's
+resistance extraction):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Q, code 0 (G in mS)
+     - 69.4 (0.41)
+     - 75.8 (0.34)
+     - 70.8 (0.44)
+     - 64.1 (0.48)
+   * - Q, code 7 (G in mS)
+     - 60.1 (0.63)
+     - 66.8 (0.50)
+     - 51.9 (0.80)
+     - 53.4 (0.78)
+   * - margin, code 7 at 0.2 V
+     - 2.37
+     - 2.45
+     - 1.92
+     - 2.21
+   * - margin, code 0 at 1.6 V
+     - 3.51
+     - 3.54
+     - 2.94
+     - 3.37
+
+On the schematic of the redrawn core, the same bench run with ``--schematic``, Q is 72.9 to 91.2
+at code 0 and 109.8 to 144.9 at code 7, and the margins are 2.40 to 3.40 and 3.38 to 4.38, so
+the wiring still costs about half of the code 7 Q at the hot corners. The transient rows stay on
+the capacitance-only extraction, and their validity for the drawn wiring rests on these AC rows.
+
+Antenna diodes that stopped the operating point
+   The first fix of the antenna violation on CODE2 put a kit diode cell (diode_2) on each code
+   input. On the resistance extraction the operating point then failed in gmin and source
+   stepping, and the transient operating point of the biased case had not finished after 30
+   minutes; without the three diodes it converged at once in 16 s. The code tracks now hop to
+   met4 at the bank's edge instead, and Magic's antenna check finds no violation.
+
+Band after the redraw
+   The redraw added wiring capacitance (TANKP 347 fF and TANKN 340 fF against 287 and 289 fF,
+   and 164 fF on each varactor gate against 118 fF) and the wider switches keep more capacitance
+   when off, so the band came down by 50 to 80 MHz and narrowed. The centring halves were cut
+   from 15.34 to 14.45 um (0.86 pF across the tank). The tune bench on the capacitance-only
+   extraction then gives tune_low 2324.3 MHz at ss_cold (2326.5 MHz before), tune_high
+   2576.8 MHz at ss_hot (2636.3 MHz before) and an overlap of 66.7 MHz at ff_hot (69.7 MHz
+   before). tune_low keeps its margin; tune_high's margin fell from 136 to 77 MHz and the
+   overlap's from 50 to 47 MHz, because the wider switches and the varactor's wiring took
+   tuning range that a smaller centring capacitance cannot give back without moving tune_low
+   past its limit.
+
+Symmetry of the drawn core
+   On the capacitance-only extraction of this layout gatep and gaten carry 46.1 and 46.6 fF
+   (36.8 and 33.1 fF before), TANKP and TANKN 346.9 and 339.5 fF. The code drivers sit on the
+   axis under met4 shields tied to VSSA, with a substrate tap fence between them and the MIMs,
+   and their outputs rise on met4 between the buses. Each tank node sees about 2 fF in all to
+   the three switch gate lines (TANKP 0.11, 0.97 and 0.90 fF to on0, on1 and on2, TANKN 0.48,
+   0.20 and 1.32 fF), against 4.29 fF from TANKN to on1 alone before. The gate lines lie 1 um
+   either side of the axis, so each sits nearer one plane.
 
 Sequencer flow
 --------------
@@ -448,9 +597,9 @@ Corner crossings
 ----------------
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's
-ranges allow beyond the four sign-off corners, with ``make crossings`` (``signoff sim
-benches/crossings.toml BENCH --corner ff_hot_low,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
---samples 0``). Slow and cold is the sign-off corner ss_cold. osc, tankc, det and bufloop simulate
+ranges allow beyond the four sign-off corners, last on the redrawn core on 2026-12-24, with
+``make crossings`` (``signoff sim benches/crossings.toml BENCH --corner
+ff_hot_low,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot --samples 0``). Slow and cold is the sign-off corner ss_cold. osc, tankc, det and bufloop simulate
 their blocks' schematics; tune and pd simulate the extracted core (merged fingers) inside the
 schematic macro.
 
@@ -467,15 +616,15 @@ schematic macro.
    * - osc amp_v (V)
      - 0.546
      - 0.691
-     - 0.645
+     - 0.646
      - 0.594
      - 0.578
    * - osc t_start_ns
      - 12.1
      - 7.2
      - 10.8
-     - 32.1
-     - 35.3
+     - 31.2
+     - 34.9
    * - osc vstress_v (V)
      - 1.70
      - 1.81
@@ -483,17 +632,17 @@ schematic macro.
      - 1.97
      - 1.95
    * - tankc cvar_swing_pf
-     - 0.578
-     - 0.509
-     - 0.497
-     - 0.595
-     - 0.578
+     - 0.554
+     - 0.489
+     - 0.478
+     - 0.570
+     - 0.554
    * - tankc step_pf
-     - 0.238
-     - 0.166
-     - 0.164
-     - 0.240
-     - 0.239
+     - 0.216
+     - 0.146
+     - 0.144
+     - 0.219
+     - 0.218
    * - det det_thr_v (V)
      - 0.272
      - 0.234
@@ -507,25 +656,25 @@ schematic macro.
      - 94.0
      - 94.0
    * - tune f_low_mhz (at most 2380)
-     - 2092.8
-     - 2328.1
-     - 2320.9
      - 2099.4
-     - 2093.4
+     - 2325.2
+     - 2326.0
+     - 2095.6
+     - 2098.3
    * - tune f_high_mhz (at least 2500)
-     - 2650.4
-     - 2876.5
-     - 2857.9
-     - 2672.6
-     - 2655.4
+     - 2585.4
+     - 2796.9
+     - 2788.0
+     - 2595.7
+     - 2586.1
    * - tune overlap_mhz (at least 20)
-     - 70.1
-     - 93.8
-     - 89.8
-     - 73.1
+     - 67.1
+     - 90.1
+     - 86.3
      - 69.8
+     - 66.6
    * - pd ipd_ua (at most 2)
-     - 0.036
+     - 0.037
      - 0.001
      - 0.005
      - 0.001
@@ -534,4 +683,5 @@ schematic macro.
 Every block worked at every crossing and no row was missed, so no crossing was added as a row.
 The tightest figures are the buffer loop's phase margin at ss_low_cold (70.2 degrees against 60)
 and the detector threshold at ff_high_hot (0.328 V, under the 0.36 V that the mismatch row allows
-at tt). Push and wake were not run at the crossings.
+at tt). On the redrawn core tune_low reaches 2326.0 MHz at ss_low_hot, 54 MHz under its limit,
+as at ss_cold. Push and wake were not run at the crossings.

@@ -218,10 +218,79 @@ rows on the extracted core.
      - wake at every corner and wakephase at tt. At tt (``signoff sim``, extracted core)
        t_ready_ns is 251.1 ns after an edge and 221.0 ns before one (243.3 ns at the old
        phase); seq (logic bench): READY on the eighth edge at every phase
-   * - D1
+   * - C8
      - The detector threshold is untrimmed and had not been run under mismatch.
      - risks wake rows
      - None needed. The threshold rises about 0.04 V from tt to ss_hot, so the project's own row
        det_threshold_mismatch holds the worst of 30 samples at tt under 0.36 V.
      - det, 30 mismatch samples: worst 0.309 V at tt; the same 30 samples at ss_hot give 0.347 V
        against a smallest amplitude of 0.557 V at ss_hot (amp)
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as a layout, with its extraction run with and without Magic's wire
+resistance. D1 to D5 concern the layout and are mended in ``layout/kinvo_core.py`` and the
+core's subcircuits. D6 to D12 (the model's comparison, the planted fault in the IP, the
+sequencer's boundary cases and gated clocks, and the review benches) are not mended yet. The
+figures below are from ``signoff run`` of ``signoff/core_rc.toml`` and ``signoff/core.toml`` on
+the redrawn core unless a row says otherwise. How the core got there is in the design notes (Tank
+loss in the drawn core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - With Magic's wire resistance the core's Q across the tank at 2.44 GHz was 3.4 at code 7 and
+       4.0 at code 0 (tt), and the start-up margin of code 7 at VTUNE 0.2 V was 0.79 (0.63 at
+       ss_hot), so the drawn core could not start. The fixed MIMs returned through the bank's
+       VSSA ring and the switched plates reached their switches through 0.4 um lines.
+     - the core does not oscillate
+     - Floating centring MIMs in antiparallel halves; each bit's switch on the axis between its
+       plates, each plate one met3 sheet with via2 over the switch band; unit top plates reached
+       from met5 planes through via4; varactor gates tapped along their straps and contacted at
+       both ends of 2.5 um fingers; pair as two rows of A A B B fingers; bank switches 1.5 times
+       wider. No tank current returns through a supply ring.
+     - tankloss (``signoff/core_rc.toml``, resistance extraction, every corner): Q at code 0
+       64.1 to 75.8, at code 7 51.9 to 66.8, margin 1.92 to 2.45 (code 7 at 0.2 V) and 2.94 to
+       3.54 (code 0 at 1.6 V), worst at ss_hot or ff_hot
+   * - D2
+     - Magic's antenna check found the or2_1 gate on the CODE2 met3 track at ratio 405 against
+       400, and signoff runs no antenna rules.
+     - yield
+     - The code tracks hop to met4 at the bank's edge. Kit diode cells on the code inputs were
+       tried first and stopped the operating point of the resistance extraction (design notes).
+     - antenna bench (Magic's antennacheck on the drawn core, own row antenna_violations at most
+       0 in ``signoff/kinvo.toml``): 0 violations
+   * - D3
+     - The code drivers and their met4 risers lay under the TANKN bus only: TANKN saw 4.29 fF to
+       the bit 1 switch gate against 0.20 fF on TANKP, and the drivers shared the VSSA that
+       carried the fixed MIMs' return.
+     - asymmetry, digital coupling into the tank
+     - Drivers on the axis under met4 shields tied to VSSA, a substrate tap fence between them
+       and the MIMs, gate risers on met4 between the buses. The fixed MIMs no longer return
+       through VSSA.
+     - capacitance-only extraction: each tank node sees about 2 fF in all to the three switch
+       gate lines, at most 1.32 fF to one of them (TANKN to on2)
+   * - D4
+     - TANKP's outer island reached its bus over a 23.5 um met4 strap across gatep while TANKN's
+       island ran 10 um of met2; gatep carried 36.8 fF against 33.1 fF on gaten.
+     - asymmetry, even-order and offset
+     - Two rows of A A B B fingers, each row its own mirror image with A and B exchanged and the
+       second row starting with B. Each drain band climbs on a met4 sheet under its own bus, and
+       each gate line leaves its row end on its own side.
+     - LVS; capacitance-only extraction: gatep 46.1 fF, gaten 46.6 fF, TANKP 346.9 fF, TANKN
+       339.5 fF
+   * - D5
+     - The tail mirror's single-finger reference devices had no dummies.
+     - mirror mismatch
+     - A dummy gate at both ends of each reference device, shorted to the strip it shares, with
+       one implant across the references and the output halves.
+     - LVS (``signoff/core.toml``); wake mismatch rows in the CI run
+

@@ -322,7 +322,7 @@ def var_half():
         rect(cell, "m1", x0 - 1.0, gate[1], gate[2], gate[3])
         stack(cell, x0 - 1.05, gate[1], x0 - 0.45, gate[3], "m1", "m2")
 
-    # Each finger is contacted at both ends, so no gate current runs the whole finger: every
+    # Each finger is contacted at both ends, so no gate current runs the whole finger. Every
     # row's fingers reach down to the bar of the row below, and the first row's to a bar of
     # their own.
     low = row_y[0] - 0.16
@@ -1019,7 +1019,7 @@ def pair_row(cell, y0, first):
     rect(cell, "diff", ends[0] - 0.18, y0, ends[1] + 0.18, y1)
     rect(cell, "nsdm", ends[0] - 0.305, y0 - 0.125, ends[1] + 0.305, y1 + 0.125)
 
-    # strips: sources on even strips, the drain of the gate pair on odd ones
+    # sources on even strips, the drain of each gate pair on odd ones
     bands = {"S": (y0 + 0.2, y0 + 0.95), "A": (y0 + 1.25, y0 + 2.0), "B": (y0 + 2.3, y0 + 3.05)}
     nets = ["S" if index % 2 == 0 else kinds[index - 1] for index in range(count + 1)]
     for x, net in list(zip(xs, nets)) + [(ends[0], "S"), (ends[1], "S")]:
@@ -1083,7 +1083,7 @@ def kinvo_pair():
     ring(cell, -reach, 2.0, reach, ring_top)
     xs, ends = drawn[0][0], drawn[0][1]
 
-    # drains: each band climbs on a met4 sheet under its own bus, so both routes are mirror images
+    # each drain band climbs on a met4 sheet under its own bus, so both routes are mirror images
     zone = (ring_top + 0.4, ring_top + 2.4)
     for side, kind in ((-1, "A"), (1, "B")):
         a, b = sorted((side * bus_in, side * bus_out))
@@ -1093,7 +1093,7 @@ def kinvo_pair():
             cut_array(cell, "via3", 0.2, 0.2, max(a, left) + 0.09, low + 0.09, min(b, right) - 0.09, high - 0.09)
         stack(cell, a, zone[0], b, zone[1], "m4", "m5")
 
-    # sources: one met4 strap across both rows beside the axis, and out to the tail caps
+    # sources joined by one met4 strap across both rows beside the axis, and out to the tail caps
     tail = (-3.6, 0.4)
     rect(cell, "m4", tail[0], drawn[0][2]["S"][0], tail[1], drawn[1][2]["S"][1])
     for _, _, bands, _ in drawn:

@@ -13,8 +13,8 @@ xrp VVARB gatep VSSA sky130_fd_pr__res_high_po w=0.69 l=8 $ 4.3 kohm, 13 ns agai
 xrn VVARB gaten VSSA sky130_fd_pr__res_high_po w=0.69 l=8 $ 4.3 kohm, 13 ns against the gate node and still light on the tank
 
 * varactors
-xmp VTUNE gatep VTUNE VSSA sky130_fd_pr__nfet_01v8 w=420 l=0.5 nf=168 ad=121.8 as=121.8 pd=937.44 ps=937.44 $ 0.74 pf per side at 0.9 v, l=0.5 keeps the channel loss low
-xmn VTUNE gaten VTUNE VSSA sky130_fd_pr__nfet_01v8 w=420 l=0.5 nf=168 ad=121.8 as=121.8 pd=937.44 ps=937.44 $ 0.74 pf per side at 0.9 v, l=0.5 keeps the channel loss low
+xmp VTUNE gatep VTUNE VSSA sky130_fd_pr__nfet_01v8 w=420 l=0.5 nf=168 ad=121.8 as=121.8 pd=937.44 ps=937.44 $ 0.71 pf per side at 0.9 v, l=0.5 keeps the channel loss low, 2.5 um fingers the gate loss
+xmn VTUNE gaten VTUNE VSSA sky130_fd_pr__nfet_01v8 w=420 l=0.5 nf=168 ad=121.8 as=121.8 pd=937.44 ps=937.44 $ 0.71 pf per side at 0.9 v, l=0.5 keeps the channel loss low, 2.5 um fingers the gate loss
 
 
 .ends kinvo_var

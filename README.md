@@ -24,45 +24,47 @@ READY after a hold of four reference cycles.
 
 ## Results
 
-The extracted column comes from the CI run of 2026-12-23, the `.ci/run` on a clean clone with an
-empty HOME that passed in 2126 s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) (`signoff run
-signoff/kinvo.toml` and `signoff/core.toml`). In it
-kinvo_core is simulated from its layout, extracted by Magic with capacitance only and with its
-parallel fingers merged, while the detector, the buffers, the sequencer and the bench parts stay
-schematic. signoff labels such rows "on the schematic" because some of their cells are. The
-schematic column comes from `signoff run signoff/kinvo.toml` of 2026-12-23 on the design just
-before the core was extracted, with the estimated wire loads of the drawn blocks, and with EN
-raised 8 ns after a CLK_REF edge rather than at the slowest phase that the wake rows use now.
-Each entry is the worst over tt, ss_cold, ss_hot and ff_hot (and 8 or 30 mismatch samples at tt
-where the row has them), with its corner. Every row at every corner is in doc/datasheet.rst.
+The redrawn core's column comes from the CI run of 2026-12-24, the `.ci/run` on a clean clone with
+an empty HOME on an 8-core host of AMD EPYC (Zen 1, 2 GHz) (`signoff run` of `signoff/kinvo.toml`,
+`signoff/core.toml` and `signoff/core_rc.toml`). In it kinvo_core is simulated from its layout,
+extracted by Magic with capacitance only and with its parallel fingers merged, while the
+detector, the buffers, the sequencer and the bench parts stay schematic. signoff labels such rows
+"on the schematic" because some of their cells are. The rows of `signoff/core_rc.toml` use
+Magic's resistance extraction of the core alone. The first drawn core's column comes from the CI
+run of 2026-12-23 on the layout before it was redrawn for its wiring resistance. Each entry is the
+worst over tt, ss_cold, ss_hot and ff_hot (and 8 or 30 mismatch samples at tt where the row has
+them), with its corner. Every row at every corner is in doc/datasheet.rst.
 
-| row | limit | extracted core | schematic | status |
+| row | limit | redrawn core | first drawn core | status |
 |---|---|---|---|---|
-| tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2326.5 MHz, ss_cold | 2353.4 MHz, ss_cold | met |
-| tune_high, highest frequency | at least 2500 MHz | 2636.3 MHz, ss_hot | 2695.3 MHz, ss_hot | met |
-| tune_overlap, adjacent codes | at least 20 MHz | 69.7 MHz, ff_hot | 71.7 MHz, ff_hot | met |
-| amplitude, single-ended peak | at least 0.4 V | 0.535 V, ss_hot | 0.557 V, ss_hot | met |
-| startup, seed to 90% amplitude | at most 500 ns | 65.3 ns, ss_hot | 62.3 ns, ss_hot | met |
-| wake_time, enable to READY | at most 500 ns | 251.2 ns, ss_cold | 243.3 ns, ss_cold | met |
-| wake_freq, frequency at READY against final | at most 0.1% | 0.0028%, tt | 0.0010%, ss_hot | met |
-| wake_time_mismatch | at most 500 ns | 251.1 ns, tt | 243.2 ns, tt | met |
-| wake_freq_mismatch | at most 0.1% | 0.0030%, tt | 0.00089%, tt | met |
-| function_tt, CKP frequency | 2380 to 2500 MHz | 2439.7 MHz | 2421.6 MHz | met |
-| function, CKP frequency | 2380 to 2500 MHz | 2439.7 to 2462.3 MHz | 2417.7 to 2448.2 MHz | met |
-| supply_current | at most 14 mA | 8.66 mA, tt | 8.65 mA, tt | met |
+| tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2324.3 MHz, ss_cold | 2326.5 MHz, ss_cold | met |
+| tune_high, highest frequency | at least 2500 MHz | 2576.8 MHz, ss_hot | 2636.3 MHz, ss_hot | met |
+| tune_overlap, adjacent codes | at least 20 MHz | 66.7 MHz, ff_hot | 69.7 MHz, ff_hot | met |
+| amplitude, single-ended peak | at least 0.4 V | 0.565 V, ss_hot | 0.535 V, ss_hot | met |
+| startup, seed to 90% amplitude | at most 500 ns | 65.4 ns, ss_hot | 65.3 ns, ss_hot | met |
+| wake_time, enable to READY | at most 500 ns | 251.2 ns, ss_cold | 251.2 ns, ss_cold | met |
+| wake_freq, frequency at READY against final | at most 0.1% | 0.0042%, tt | 0.0028%, tt | met |
+| wake_time_mismatch | at most 500 ns | 251.1 ns, tt | 251.1 ns, tt | met |
+| wake_freq_mismatch | at most 0.1% | 0.0037%, tt | 0.0030%, tt | met |
+| function_tt, CKP frequency | 2380 to 2500 MHz | 2463.5 MHz | 2439.7 MHz | met |
+| function, CKP frequency | 2380 to 2500 MHz | 2410.6 to 2463.5 MHz | 2439.7 to 2462.3 MHz | met |
+| supply_current | at most 14 mA | 8.71 mA, tt | 8.66 mA, tt | met |
 | powerdown_current | at most 2 uA | 0.041 uA, ff_hot | 0.041 uA, ff_hot | met |
-| pushing | at most 40 MHz/V | 24.2 MHz/V, ss_hot | 22.0 MHz/V, ss_hot | met |
-| pushing_vvarb_tracking (own row), VVARB following VDDA by 0.2 V/V | at most 40 MHz/V | 19.8 MHz/V, tt | | met |
+| pushing | at most 40 MHz/V | 9.7 MHz/V, ss_hot | 24.2 MHz/V, ss_hot | met |
+| pushing_vvarb_tracking (own row), VVARB following VDDA by 0.2 V/V | at most 40 MHz/V | 28.5 MHz/V, ss_cold | 19.8 MHz/V, tt | met |
 | buffer_loop, phase margin | at least 60 deg | 71.3 deg, ss_cold | 71.3 deg, ss_cold | met |
 | det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.309 V, tt | 0.309 V, tt | met |
-| model_freq, model against the extracted core, worst code | at most 1% | 0.357%, ss_hot | | met |
-| logic_bench, failed checks of the sequencer bench (RTL) | 0 | 0 | | met |
-| logic_reset, unknown outputs after reset in Icarus (RTL) | 0 | 0 | | met |
-| flow_violations, routing and antenna (OpenROAD, sky130hd) | 0 | 0 | | met |
-| flow_setup and flow_hold, worst slack, slow and fast, 5% derate | at least 0 ns | 4.414 and 0.158 ns | | met |
-| core_amplitude (signoff/core.toml), fingers merged | at least 0.4 V | 0.533 V, ss_hot | | met |
-| phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.3 dBc/Hz, tt | -125.3 dBc/Hz, tt | met, estimate |
-| classc_gain (stretch) | at least 2 dB | 0.60 dB, ss_cold | 0.81 dB, ss_cold | missed |
+| model_freq, model against the extracted core, worst code | at most 1% | 0.159%, tt | 0.357%, ss_hot | met |
+| logic_bench, failed checks of the sequencer bench (RTL) | 0 | 0 | 0 | met |
+| logic_reset, unknown outputs after reset in Icarus (RTL) | 0 | 0 | 0 | met |
+| flow_violations, routing and antenna (OpenROAD, sky130hd) | 0 | 0 | 0 | met |
+| flow_setup and flow_hold, worst slack, slow and fast, 5% derate | at least 0 ns | 4.414 and 0.158 ns | 4.414 and 0.158 ns | met |
+| core_amplitude (signoff/core.toml), fingers merged | at least 0.4 V | 0.562 V, ss_hot | 0.533 V, ss_hot | met |
+| tank_q_code0 and tank_q_code7 (own rows, signoff/core_rc.toml) | at least 50 | 64.1, ff_hot, and 51.9, ss_hot | 3.6, ff_hot, and 3.0, ss_hot (not yet a row) | met |
+| startup_margin_low and startup_margin_high (own rows, signoff/core_rc.toml) | at least 1.8 | 1.92 and 2.94, ss_hot | 0.63 and 0.83, ss_hot (not yet a row) | met |
+| antenna_violations (own row), Magic's antenna check of the core | 0 | 0 | 1 (not yet a row) | met |
+| phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.8 dBc/Hz, tt | -125.3 dBc/Hz, tt | met, estimate |
+| classc_gain (stretch) | at least 2 dB | 0.16 dB, ss_cold | 0.60 dB, ss_cold | missed |
 
 The four planted faults are caught in the same run: det_sink_gate (powerdown_current),
 coil_loss_per_half (amplitude), seq_hold_short (logic_bench) and pair_gate_caps (LVS of
@@ -72,19 +74,26 @@ The buffer loop and detector rows simulate blocks that are not drawn, so both co
 same figure. The supply current is also judged on the schematic core by `make
 supply-schematic`, which runs the wake bench at tt with `--schematic`. That netlist has no wire
 loads on the drawn blocks, because they were removed when the core was extracted. It gave
-8.67 mA (run of 2026-12-23 on this machine).
+8.61 mA (run of 2026-12-24 on this machine).
 
-The class-C gain is 0.80, 0.60, 0.66 and 0.91 dB at tt, ss_cold, ss_hot and ff_hot on the
-extracted core with its dummy gates (1.04, 0.83, 0.88 and 1.13 dB before they were drawn). The row is a stretch row and stays missed: the triode limit at the current peak
-and the tail headroom at start-up cap the swing at 1.62 V, and the tail mirror's cascode holds
-the common source even without the tail MIMs, so the reference is itself partly class-C. Three
-recorded attempts and the analysis are in doc/design_notes.rst, section Class-C operating point.
-The phase noise figure is an estimate from the stationary noise of the operating point (.noise)
-with the transient amplitude, not a periodic noise analysis.
+The redraw made the centring capacitance floating, which removes about 1.9 pF per side of
+common-mode capacitance and moves the tank's common-mode resonance up. At tt the amp, push,
+classc and pn benches moved as follows, first drawn core against redrawn core: least amplitude
+0.638 to 0.661 V, pushing 10.2 to 5.0 MHz/V, class-C gain 0.80 to 0.33 dB and the phase-noise
+estimate -125.3 to -125.8 dBc/Hz. The class-C gain is 0.33, 0.16, 0.39 and 0.54 dB at tt,
+ss_cold, ss_hot and ff_hot on the redrawn core. The row is a stretch row and stays missed: the
+triode limit at the current peak and the tail headroom at start-up cap the swing at 1.62 V, and
+the tail mirror's cascode holds the common source even without the tail MIMs, so the reference is
+itself partly class-C. Three recorded attempts and the analysis are in doc/design_notes.rst,
+section Class-C operating point. How much of the fall comes from the floating centring
+capacitance and how much from the redrawn pair was not separated. The phase noise figure is an
+estimate from the stationary noise of the operating point (.noise) with the transient amplitude,
+not a periodic noise analysis.
 
 Outside CI, each block's shortest bench was run once at five corner crossings (fast and hot at
 low supply, and slow or fast devices against the opposite res and cap corners at both temperature
-ends) with `make crossings`. Every block worked and no row was missed there. The table is in
+ends) with `make crossings`, last on the redrawn core on 2026-12-24. Every block worked and no
+row was missed there. The table is in
 doc/design_notes.rst, section Corner crossings.
 
 ## Layout
@@ -92,28 +101,42 @@ doc/design_notes.rst, section Corner crossings.
 kinvo_core (pair, tail, varactor and bank) is drawn by one klayout.db script,
 `layout/kinvo_core.py`, which writes `build/layout/kinvo_core.gds`. The tank axis is the cell's
 line of symmetry, with TANKP and TANKN as a pair of met5 buses from the coil ports at the top
-edge. The pair is one A B B A row of 18 fingers per island inside a substrate guard ring, with a
-dummy gate at both ends of every island. The tail mirror is placed below it, its output and
-cascode rows split in two halves about the reference devices, each half closed by a dummy gate at
-its outer end. The varactor and bank halves are mirrored about the axis with their MIM units in
-arrays. The bank's kit cells are placed from the kit's GDS between tap cells. The pair is
-common-centroid along its one row, not in two dimensions.
+edge, widening into met5 planes over the bank. The bank sits next to the ports. Its centring
+capacitance is two floating MIMs in antiparallel between TANKP and TANKN, so no tank current
+returns through a supply, and each bit is a row of unit MIMs a side with its differential switch
+on the axis between the two plates. Each plate reaches its switch as one met3 sheet, and the unit
+top plates are reached from the planes through via4. The code drivers sit on the axis under met4
+shields tied to VSSA, behind a substrate tap fence. The varactor's gates are contacted at both
+ends of 2.5 um fingers and tapped along their straps into the coupling MIM's top plate. The pair
+is two rows of A A B B fingers, the second row starting with B, so it is common-centroid in both
+directions and every source strip lies between an A and a B gate. Each row is its own mirror
+image with A and B exchanged, and each drain band climbs to its own bus. The tail mirror is
+placed below the pair, its output and cascode rows split in two halves about the reference
+devices, with dummy gates at both ends of each reference device and at the outer end of each
+half.
 
 ![kinvo_core](doc/kinvo_core.png)
 
 `signoff run signoff/core.toml` checks it: zero errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match with netgen against `spice/kinvo_core.sp`, a capacitance-only
 extraction, and the row core_amplitude (the extracted core with the lumped coil, code 7 at VTUNE
-0.2 V, at least 0.4 V single-ended at every corner). The cell is 142.1 um by 278.8 um
-(39,625 um2) with 2,334 fF of extracted wiring capacitance. Of that, 287 and 289 fF sit on TANKP
-and TANKN, mostly met4 over met3 inside the MIMs and the combs of the fixed MIMs, against about
-147 fF per side of estimated load in the schematic.
+0.2 V, at least 0.4 V single-ended at every corner). `signoff run signoff/core_rc.toml` extracts
+the same layout with Magic's wire resistance and holds the project's own rows on the tankloss
+bench: the core's Q across the tank at 2.44 GHz with the pair unbiased, at least 50 at codes 0
+and 7 (VTUNE 0.9 V), and the start-up margin, the pair's -G over the coil's and the unbiased
+core's G at the case's own small-signal resonance with the coil, at least 1.8 for code 7 at
+VTUNE 0.2 V and code 0 at VTUNE 1.6 V. The transient rows run on the capacitance-only
+extraction, so their validity for the drawn wiring rests on these AC rows. signoff runs no
+antenna rules, so the command bench `antenna` of `signoff/kinvo.toml` runs Magic's antenna check
+on the drawn core, with the row antenna_violations at most 0.
 
-Magic extracts every finger as its own transistor, 821 in the core, which made the extracted
-benches about seven times slower than the schematic. `layout/merge_fingers.py` merges the
-fingers that share every terminal into one instance with m = N (and the kit's mult = N for its
-mismatch), and `signoff/kinvo.toml` simulates that netlist as `extracted`. signoff checks that it
-matches the schematic. The core configuration simulates the same merged netlist for its row.
+The cell is 135.7 um by 271.5 um (36,837 um2) with 2,615 fF of extracted wiring capacitance, of
+which 347 and 340 fF sit on TANKP and TANKN. Magic extracts every finger as its own transistor,
+which made the extracted benches about seven times slower than the schematic.
+`layout/merge_fingers.py` merges the fingers that share every terminal into one instance with
+m = N (and the kit's mult = N for its mismatch), and `signoff/kinvo.toml` simulates that netlist
+as `extracted`. signoff checks that it matches the schematic. The core configuration simulates
+the same merged netlist for its row.
 
 ### Sequencer
 
@@ -177,12 +200,17 @@ make curves            # model bench at four corners, then doc/tuning.png
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). `.ci/run` on a
-clean clone with an empty HOME, with the core extracted, took 2126 s on an 8-core host of AMD
-EPYC (Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml` and for
-`signoff/kinvo.toml`. The CI figures of this README and of the datasheet come from that run.
-Only that wall time was written into the README and the datasheet after it. A later `.ci/run`
-on a clean clone, after the settled-frequency measurement of tune, push and the model was made
-one function, exited 0 in 1992 s with every row giving the same figure.
+clean clone with an empty HOME took CI_WALL s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) and
+exited 0, with `SIGNOFF PASS` for `signoff/core.toml`, `signoff/core_rc.toml` and
+`signoff/kinvo.toml`. `make test` in that run used CI_CPU CPU-minutes (user plus system). The CI
+figures of this README and of the datasheet come from that run. `make test` alone, on the same
+code in a working copy of this machine, took 2347 s and 250 CPU-minutes. That is over the 3
+CPU-hours that a 2-core CI host can run within its two-hour limit, so CI needs a host with more
+cores until the benches are shortened.
+
+The configuration `signoff/core_rc.toml` adds Magic's resistance extraction of the core and four
+AC runs of the tankloss bench, about 4 CPU-minutes. The previous design's `.ci/run` on a clean
+clone took 2126 s of wall time on the same kind of host.
 
 An earlier design passed in 2570 s on a faster 8-core host. On the slower one the same benches
 ran for 5431 s, and the project's CI stopped its next run at the limit of two hours. The benches that
@@ -263,10 +291,10 @@ device stress against the 1.8 V rating, the phase-noise estimate and the class-C
 | rtl/kinvo_seq.sv, kinvo_seq_cosim.sv | sequencer and its one-vector wrapper for d_cosim |
 | flow/ | OpenROAD flow configuration, constraints and bench script of the sequencer |
 | benches/ | ngspice decks and their shared fixture |
-| kinvo/ | measurements (product code), the posts of the decks (benches.py), the code search and the command benches wake, push, classc, seq and model |
+| kinvo/ | measurements (product code), the posts of the decks (benches.py), the code search and the command benches wake, push, classc, seq, model and antenna |
 | tb/ | sequencer logic bench, its model of the macro, and the Icarus reset test |
 | model/kinvo_vco.va | Verilog-A model of the oscillator, for OpenVAF |
 | doc/plot_tuning.py, doc/plot_wake.py | figures of the model's tuning curves and of a wake-up, for the datasheet |
-| signoff/ | sign-off configurations (kinvo.toml, core.toml), the locked limits and the pending list |
+| signoff/ | sign-off configurations (kinvo.toml, core.toml, core_rc.toml), the locked limits and the pending list |
 | benches/crossings.toml | crossing corners for `make crossings`, outside CI |
 | doc/design_review.rst, doc/design_notes.rst | review table and design failures with their fixes |
