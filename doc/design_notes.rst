@@ -516,7 +516,7 @@ along each strip (0.736 to 0.731 mS), and bank switch fingers of 5 um instead of
 0.753 mS). Magic lumps each MIM terminal and each finger terminal at one point of its extraction,
 so most of the remaining resistance sits in those lumps and not in the wires drawn to them.
 
-After the re-centring below, the rows hold at every corner (CI run of this layout, Magic's
+After the re-centring below, the rows hold at every corner (CI run of 2026-12-24, Magic's
 resistance extraction):
 
 .. list-table::

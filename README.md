@@ -200,17 +200,18 @@ make curves            # model bench at four corners, then doc/tuning.png
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). `.ci/run` on a
-clean clone with an empty HOME took CI_WALL s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) and
+clean clone with an empty HOME took 2649 s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) and
 exited 0, with `SIGNOFF PASS` for `signoff/core.toml`, `signoff/core_rc.toml` and
-`signoff/kinvo.toml`. `make test` in that run used CI_CPU CPU-minutes (user plus system). The CI
-figures of this README and of the datasheet come from that run. `make test` alone, on the same
-code in a working copy of this machine, took 2347 s and 250 CPU-minutes. That is over the 3
-CPU-hours that a 2-core CI host can run within its two-hour limit, so CI needs a host with more
-cores until the benches are shortened.
+`signoff/kinvo.toml`. That run used 289 CPU-minutes in all (user plus system, `.ci/run` with the
+build and the Python installs). The CI figures of this README and of the datasheet come from that
+run. A `make test` of the same code in a working copy on this machine took 2347 s and 250
+CPU-minutes, and gave the same figures to the digits given here. Either is over the 3 CPU-hours
+that a 2-core CI host can run within its two-hour limit, so CI needs a host with more cores until
+the benches are shortened.
 
-The configuration `signoff/core_rc.toml` adds Magic's resistance extraction of the core and four
-AC runs of the tankloss bench, about 4 CPU-minutes. The previous design's `.ci/run` on a clean
-clone took 2126 s of wall time on the same kind of host.
+The configuration `signoff/core_rc.toml` adds Magic's resistance extraction of the core and the
+tankloss bench's AC runs at four corners, about 4 CPU-minutes. The previous design's `.ci/run`
+on a clean clone took 2126 s of wall time on the same kind of host.
 
 An earlier design passed in 2570 s on a faster 8-core host. On the slower one the same benches
 ran for 5431 s, and the project's CI stopped its next run at the limit of two hours. The benches that
