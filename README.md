@@ -76,8 +76,8 @@ supply-schematic`, which runs the wake bench at tt with `--schematic`. That netl
 loads on the drawn blocks, because they were removed when the core was extracted. It gave
 8.61 mA (run of 2026-12-24 on this machine).
 
-The redraw made the centring capacitance floating, which removes about 1.9 pF per side of
-common-mode capacitance and moves the tank's common-mode resonance up. At tt the amp, push,
+The redraw made the centring capacitance floating, which takes its 1.9 pF per side out of the
+tank's common-mode capacitance. The common-mode resonance itself was not simulated. At tt the amp, push,
 classc and pn benches moved as follows, first drawn core against redrawn core: least amplitude
 0.638 to 0.661 V, pushing 10.2 to 5.0 MHz/V, class-C gain 0.80 to 0.33 dB and the phase-noise
 estimate -125.3 to -125.8 dBc/Hz. The class-C gain is 0.33, 0.16, 0.39 and 0.54 dB at tt,
