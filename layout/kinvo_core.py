@@ -214,6 +214,13 @@ def ring(cell, x1, y1, x2, y2, kind="p", width=0.4):
         rect(cell, "nwell", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
 
 
+def comb(x, w):
+    """Left edges of the 0.4 um met4 strips of a MIM top plate of width w at x."""
+    count = max(2, int((w - 0.6) / 3.0) + 1)
+    step = (w - 1.0) / (count - 1)
+    return [x + 0.3 + index * step for index in range(count)]
+
+
 def mim(cell, x, y, w, l, plate=0.5, clear=0.4):
     """A cap_mim_m3_1 with its lower left capm corner at (x, y); the met3 bottom plate
     is left for the caller to extend, the top plate is reached at its upper edge. The
@@ -222,10 +229,7 @@ def mim(cell, x, y, w, l, plate=0.5, clear=0.4):
     rect(cell, "m3", x - plate, y - plate, x + w + plate, y + l + plate)
 
     # Magic counts met4 over met3 inside the capm as wiring, so the top plate is a comb.
-    count = max(2, int((w - 0.6) / 3.0) + 1)
-    step = (w - 1.0) / (count - 1)
-    for index in range(count):
-        strip = x + 0.3 + index * step
+    for strip in comb(x, w):
         rect(cell, "m4", strip, y + 0.3, strip + 0.4, y + l - 0.3)
         cut_array(cell, "via3", 0.2, 0.8, strip + 0.1, y + 0.4, strip + 0.3, y + l - clear)
     rect(cell, "m4", x + 0.3, y + l - 1.1, x + w - 0.3, y + l - 0.3)
@@ -360,10 +364,7 @@ def var_half():
     for x in taps:
         rect(cell, "m4", x - 0.5, bottom_strap[0], x + 0.5, collector[1])
     rect(cell, "m4", min(taps[0] - 0.5, capm_x + 0.3), collector[0], taps[-1] + 0.5, collector[1])
-    count = max(2, int((VAR_CC - 0.6) / 3.0) + 1)
-    step = (VAR_CC - 1.0) / (count - 1)
-    for index in range(count):
-        strip = capm_x + 0.3 + index * step
+    for strip in comb(capm_x, VAR_CC):
         rect(cell, "m4", strip, collector[0], strip + 0.4, capm_y + 1.0)
     rect(cell, "m3", capm_x + VAR_CC, capm_y + 2, -TANK_X + TANK_W / 2, capm_y + VAR_CC - 2)
     tank_drop(cell, capm_y + 2, capm_y + VAR_CC - 2)
@@ -1121,8 +1122,6 @@ def kinvo_pair():
 
     # gate coupling caps, each under the bus of its bottom plate, the top plate's strips joined
     # below the cap by a bar that the gate line meets
-    count = max(2, int((PAIR_CC - 0.6) / 3.0) + 1)
-    step = (PAIR_CC - 1.0) / (count - 1)
     for side in (-1, 1):
         x = -4.0 - PAIR_CC if side < 0 else 4.0
         mim(cell, x, cap_y, PAIR_CC, PAIR_CC)
@@ -1131,8 +1130,7 @@ def kinvo_pair():
         stack(cell, a, cap_y + PAIR_CC + 1.5, b, cap_y + PAIR_CC + 3.5, "m3", "m5")
         a, b = sorted((x + 0.3, side * (line + 0.25)))
         rect(cell, "m4", a, cap_y - 1.45, max(b, x + PAIR_CC - 0.3), cap_y - 0.95)
-        for index in range(count):
-            strip = x + 0.3 + index * step
+        for strip in comb(x, PAIR_CC):
             rect(cell, "m4", strip, cap_y - 1.45, strip + 0.4, cap_y + 1.0)
 
     # gate resistors, bias ends joined at the bottom, vgb down beside the axis on met4
