@@ -561,6 +561,14 @@ Antenna diodes that stopped the operating point
    minutes; without the three diodes it converged at once in 16 s. The code tracks now hop to
    met4 at the bank's edge instead, and Magic's antenna check finds no violation.
 
+Via4 over a MIM's via3
+   The first unit MIMs with a via4 bar along the top edge failed Magic's full rules ("MiM cap
+   contact width < 0.32um") wherever a via4 cut overlapped the comb's via3 cuts in part, and the
+   unit top plates with via4 along 1.6 um strips failed the same way at 0.1 um between the cuts.
+   The comb's via3 columns now stop 1.8 um below the top edge, clear of the via4 bar
+   (``mim(..., clear=1.8)``). Bottom-plate straps of the floating halves also had to end 1.34 um
+   from the other half's capm (Magic's capm.11).
+
 Band after the redraw
    The redraw added wiring capacitance (TANKP 347 fF and TANKN 340 fF against 287 and 289 fF,
    and 164 fF on each varactor gate against 118 fF) and the wider switches keep more capacitance
