@@ -8,22 +8,24 @@ from kinvo.search import STEP, params, searched
 VVARB_TRACK = 0.2
 
 
-def push(corner, track=0.0, stop=100e-9, settle=20e-9):
+def push(corner, stop=100e-9, settle=20e-9):
     """Pushing between two settled states, one run at each supply.
 
     Each run starts from the operating point at its supply, so the bias and
     the off-plate dividers start settled, and a kick starts the tank. The
     change of each run's frequency over its last settle seconds is printed.
-    With track, VVARB moves by that part of the supply step, as a bias source
-    with finite supply rejection would.
+    A third run at the stepped supply moves VVARB by VVARB_TRACK of the step,
+    as a bias source with finite supply rejection would, and shares the run
+    at nominal supply with the first figure.
     """
     step = 0.1 if corner.vdd + 0.1 <= 1.98 + 1e-9 else -0.1
     after = corner.vdd + step
+    runs = (("before", corner.vdd, 0.0), ("after", after, 0.0), ("tracked", after, VVARB_TRACK * step))
 
     def transient(code):
         body = "\n".join([params(code), f".include {ROOT}/benches/kicked_on.sp"])
         control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn)"]
-        for name, vdda, offset in (("before", corner.vdd, 0.0), ("after", after, track * step)):
+        for name, vdda, offset in runs:
             control += [
                 f"alterparam dvarb = {offset}",
                 "reset",
@@ -34,24 +36,24 @@ def push(corner, track=0.0, stop=100e-9, settle=20e-9):
             ]
         folder = run(corner, f"push_code{code}", body, "\n".join(control))
         found, drift = {}, {}
-        for name in ("before", "after"):
+        for name, *_ in runs:
             data = measure.load(folder / f"push_code{code}_{name}.dat")
             found[name], drift[name] = measure.settled_frequency(data["time"], data["vdiff"], settle)
         figures = {
             "push_mhz_v": measure.pushing(found["before"], found["after"], corner.vdd, after),
-            "f_before_mhz": found["before"] * 1e-6,
-            "f_after_mhz": found["after"] * 1e-6,
-            "drift_before_mhz": drift["before"] * 1e-6,
-            "drift_after_mhz": drift["after"] * 1e-6,
+            "push_varb_mhz_v": measure.pushing(found["before"], found["tracked"], corner.vdd, after),
             "vdda_after_v": after,
-            "vvarb_track": track,
+            "vvarb_track": VVARB_TRACK,
         }
+        for name, *_ in runs:
+            figures[f"f_{name}_mhz"] = found[name] * 1e-6
+            figures[f"drift_{name}_mhz"] = drift[name] * 1e-6
         return figures, found["before"]
 
     return searched(corner, transient)
 
 
-BENCHES = {"push": push, "varb": lambda corner: push(corner, track=VVARB_TRACK)}
+BENCHES = {"push": push}
 
 if __name__ == "__main__":
     sys.exit(command_main(BENCHES, sys.argv))

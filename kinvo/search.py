@@ -1,10 +1,11 @@
 """The code nearest 2.44 GHz at VTUNE 0.9 V, for the wake and push benches.
 
-The code is searched in two steps. The small-signal resonance of the analog
-macro is found for every code from an AC run at its operating point, and the
-transient run at the best code gives the ratio of the large-signal frequency
-to that resonance. The code is chosen again with the ratio applied, and the
-transient is repeated only when the choice moves.
+The small-signal resonance of the analog macro is found for every code from an
+AC run at its operating point. A kicked transient of 60 ns at the best code
+gives the ratio of the large-signal frequency to that resonance, and the code
+is chosen again with the ratio applied until the choice stays. The bench's own
+transient then runs once at that code. It is repeated only when its own ratio
+moves the choice, which the kicked runs make rare.
 """
 
 import numpy as np
@@ -19,9 +20,10 @@ NOISE_STEP = 40e-12
 RP_BOUND = 500.0
 CODES = range(8)
 
-# large-signal frequency over the small-signal resonance, 1.017 to 1.021 in the first runs at the
-# four corners; a good first guess saves a second transient
-FIRST_RATIO = 1.019
+# large-signal frequency over the small-signal resonance, 1.011 at tt on the redrawn core
+FIRST_RATIO = 1.011
+KICKED_STOP = 60e-9
+SETTLE = 20e-9
 
 
 def params(code=4, vtune=VTUNE, ton=1e-9, tpush=1.0, dpush=0.0):
@@ -78,10 +80,36 @@ def nearest(resonance, ratio):
     return int(np.argmin(np.abs(resonance * ratio - TARGET)))
 
 
+def kicked(corner, code):
+    """Settled frequency of the analog macro at a code, kicked at its operating point."""
+    body = "\n".join([params(code), f".include {ROOT}/benches/kicked_on.sp"])
+    control = "\n".join([
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(tankp) v(tankn)",
+        f"tran 1p {KICKED_STOP} 0 {STEP}",
+        "let vdiff = v(tankp) - v(tankn)",
+        f"wrdata kicked_code{code}.dat vdiff",
+    ])
+    folder = run(corner, f"kicked_code{code}", body, control)
+    data = measure.load(folder / f"kicked_code{code}.dat")
+    return measure.settled_frequency(data["time"], data["vdiff"], SETTLE)[0]
+
+
+def calibrated(corner, resonance):
+    """The code nearest the target with the large-signal ratio of kicked runs applied."""
+    code = nearest(resonance, FIRST_RATIO)
+    ratios = {}
+    while code not in ratios:
+        ratios[code] = kicked(corner, code) / resonance[code]
+        code = nearest(resonance, ratios[code])
+    return code, ratios[code]
+
+
 def searched(corner, transient):
     """Run transient(code) at the code nearest the target; it returns (figures, frequency in Hz)."""
     resonance = resonances(corner)
-    code = nearest(resonance, FIRST_RATIO)
+    code, kicked_ratio = calibrated(corner, resonance)
     tried = {}
     while code not in tried:
         tried[code] = transient(code)
@@ -91,4 +119,6 @@ def searched(corner, transient):
     figures["code"] = code
     figures["f_ac_mhz"] = resonance[code] * 1e-6
     figures["f_ratio"] = tried[code][1] / resonance[code]
+    figures["f_ratio_kicked"] = kicked_ratio
+    figures["transients"] = len(tried)
     return figures
