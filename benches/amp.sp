@@ -26,7 +26,7 @@ foreach vt 0.2 1.6
     alterparam b1 = $bit
     alterparam b2 = $bit
     reset
-    tran 1p 150n 0 4p
+    tran 1p 120n 0 4p
     let isupply = i(vmeas_vdda) + i(vmeas_ibias)
     wrdata amp_b{$bit}_v{$vt}.dat v(tankp) v(tankn) v(xdut.xcore.xpair_gatep) v(xdut.xcore.tail)
     + v(xdut.xcore.xvar_gatep) v(vtune) v(xdut.xcore.xbank_b0p) v(xdut.xcore.xbank_b0n) isupply v(vth_probe)

@@ -23,7 +23,17 @@ set wr_singlescale
 set wr_vecnames
 save v(tankp) v(tankn) v(en) v(ready) v(xdut.det)
 * a 4 ps step stopped at 34 ns with a timestep too small on the extracted core
+* the run stops 10 ns after READY rises, and at 620 ns if it never does
+stop when v(ready) > 0.9
+stop when time > 620n
 tran 1p 620n 0 3p
+let tready = time[length(time) - 1]
+if tready < 619n
+  delete all
+  let tend = tready + 10n
+  stop when time > $&tend
+  resume
+end
 let vdiff = v(tankp) - v(tankn)
 wrdata rewake.dat vdiff v(en) v(ready) v(xdut.det)
 .endc

@@ -8,7 +8,7 @@ from kinvo.search import STEP, params, searched
 VVARB_TRACK = 0.2
 
 
-def push(corner, stop=100e-9, settle=20e-9):
+def push(corner, stop=60e-9, settle=20e-9):
     """Pushing between two settled states, one run at each supply.
 
     Each run starts from the operating point at its supply, so the bias and
