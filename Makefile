@@ -58,8 +58,8 @@ signoff: build
 	  ( set -o pipefail; $(SIGNOFF) run $$config 2>&1 | sed -u "s|^|$$name: |" ) & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
-# block benches that no locked row runs, for the design review's cases; they run side by side
-REVIEW := tankc rewake osc wakephase
+# a block bench that no row runs, printed for the design review
+REVIEW := osc
 
 review: build
 	@status=0; pids=""; for bench in $(REVIEW); do \

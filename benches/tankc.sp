@@ -208,6 +208,7 @@ let unit_on = cunit[0]
 let unit_off = cunit[1]
 let step = unit_on - unit_off
 let step_bank = (cbank[7] - cbank[0])/7
+let step_msb = (cbank[4] - cbank[3])/step_bank
 let rpbank4 = rpbank[4]
 let rpbank7 = rpbank[7]
 let rpbank0 = rpbank[0]
@@ -216,6 +217,7 @@ echo "cunit_on_pf = $&unit_on"
 echo "cunit_off_pf = $&unit_off"
 echo "step_pf = $&step"
 echo "step_bank_avg_pf = $&step_bank"
+echo "step_msb_lsb = $&step_msb"
 echo "rpbank_code0_ohm = $&rpbank0"
 echo "rpbank_code4_ohm = $&rpbank4"
 echo "rpbank_code7_ohm = $&rpbank7"
