@@ -199,6 +199,26 @@ Extraction before the merged netlist exists
    made. The configuration takes the path from its variable ``merged``, and the Makefile
    extracts with ``-D merged=``.
 
+Every searched bench ran its transient twice
+   The code search guessed the ratio of the large-signal frequency to the small-signal
+   resonance as 1.019, the figure of the first drawn core. The redrawn core gives 1.011 at tt,
+   so the guess chose code 3, the transient at code 3 moved the choice to code 2, and the wake,
+   wakephase, push and pushvarb benches each ran their transient twice at tt (the wake bench
+   took 673 CPU-s there). The search now measures the ratio with a kicked run of 60 ns at the
+   guessed code, chooses again until the choice stays, and runs the bench's own transient once.
+   The guess is 1.011. At tt the wake bench took 392 CPU-s and gave the same figures, and push
+   and its VVARB case, now one bench sharing the run at nominal supply, took 129 CPU-s against
+   268 for the two benches.
+
+Detector runs that end before 60 ns
+   While the det bench was shortened, every run that ended between 46 and 58 ns, or whose enable
+   fell there, stopped with a timestep too small at that time (at vclken or at the comparator's
+   clock node), with or without KLU, and with the enable as a pulse or a PWL source. Runs ending
+   at 60 ns or later run through. The deck's runs end at 70 ns, after the decisions at 33.25 and
+   64.5 ns, and the run that checks the clear cuts the enable at 70 ns. Its 30 mismatch samples
+   gave the same threshold in every sample as the runs of 110 and 160 ns (worst 0.309 V at tt),
+   in 1044 CPU-s against 1683 (``signoff sim`` with 30 samples, both under the same load).
+
 Class-C operating point
 -----------------------
 
