@@ -3,15 +3,22 @@ the transistors.
 
 The tank is read from AC runs of the analog macro at its operating point. The coil is
 measured alone and taken out of the differential admittance, which leaves the capacitance
-and the conductance of everything else. Two transients at supplies 0.1 V off nominal give
-the large-signal ratio, its supply dependence and the class-C factor, so no fitted figure
-comes from the runs at nominal supply that judge the model.
+and the conductance of everything else. Two transients at the fitting supplies give the
+large-signal ratio, its supply dependence and the class-C factor. The transients that judge
+the model (every code at nominal supply, the tuning ends, the gain about VTUNE 0.9 V and the
+second supply of the pushing) are never fitted to.
+
+The varactor's gate swings by about 0.5 V, more than twice the width of its small-signal
+C(VTUNE), so the model's curve is the branch's capacitance at the fundamental for the swing
+of the fitting transients. It is worked out from the coupling capacitor and the gate node's
+capacitance, both read from the gate-to-tank voltage ratio in the AC runs.
 """
 
 import csv
 import re
 import sys
 from dataclasses import dataclass, field, fields
+from pathlib import Path
 
 import numpy as np
 
@@ -21,10 +28,16 @@ from kinvo.search import FIRST_RATIO, STEP, TARGET, VTUNE, params
 
 CODES = range(8)
 VTUNES = tuple(round(0.2 * step, 1) for step in range(10))
+FINE_VTUNES = tuple(round(0.1 * step, 1) for step in range(19))
+LARGE_VTUNES = tuple(round(0.05 * step, 2) for step in range(37))
 OSDI = ROOT / "build/model/kinvo_vco.osdi"
 AC_SWEEP = "ac lin 29 1.8g 3.2g"
 PUSH_STEP = 0.1
+VDD_MIN = 1.62
 VDD_MAX = 1.98
+END_VTUNES = (0.2, 1.6)
+END_CODES = (0, 4, 7)
+KVCO_STEP = 0.1
 
 # a transient starts from the operating point with its tank kicked (benches/kicked_on.sp). The
 # frequency settles with a time constant of about 20 ns, so at STOP it still moves by a few
@@ -117,6 +130,75 @@ def fit_varactor(vtune, c_side):
             "rms": (error / vtune.size) ** 0.5}
 
 
+def coupling_fit(c_side, ratio):
+    """Coupling capacitance of the varactor branch from the tank capacitance against the
+    gate-to-tank voltage ratio, c_side = rest - c_couple * ratio, over the VTUNE points."""
+    c_side = np.asarray(c_side, dtype=float)
+    ratio = np.asarray(ratio, dtype=float)
+    if (c_side.size < 3 or c_side.shape != ratio.shape or not np.all(np.isfinite(c_side))
+            or not np.all(np.isfinite(ratio)) or np.ptp(ratio) <= 0):
+        raise measure.MeasureError("the coupling fit needs three or more points of different ratio")
+    if np.any(ratio <= 0) or np.any(ratio >= 1):
+        raise measure.MeasureError("a gate-to-tank ratio lies outside 0 to 1")
+    basis = np.column_stack([np.ones_like(ratio), ratio])
+    (rest, slope), *_ = np.linalg.lstsq(basis, c_side, rcond=None)
+    if not slope < 0:
+        raise measure.MeasureError("the tank capacitance does not fall as the gate ratio rises")
+    rms = float(np.sqrt(np.mean((basis @ [rest, slope] - c_side) ** 2)))
+    return float(-slope), rms
+
+
+def large_signal_branch(vtune, amplitude, c_couple, grid, c_gate, points=128):
+    """Capacitance per side of the coupled varactor branch at the fundamental, for a tank
+    swinging with a single-ended peak amplitude.
+
+    The gate node (c_gate over the VTUNE grid, flat beyond it) is driven through c_couple and
+    held at its bias on average by the gate resistor, so its charge follows
+    c_couple * (v_tank - x) = q_gate(x) + q0, with q0 set for a zero mean of x. The branch
+    current's first harmonic gives the capacitance. At a small amplitude this is the series
+    value c_couple * c_gate / (c_couple + c_gate).
+    """
+    grid = np.asarray(grid, dtype=float)
+    c_gate = np.asarray(c_gate, dtype=float)
+    if (grid.size < 2 or grid.shape != c_gate.shape or np.any(np.diff(grid) <= 0)
+            or not np.all(np.isfinite(c_gate)) or np.any(c_gate <= 0)):
+        raise measure.MeasureError("the gate capacitance needs a rising VTUNE grid and positive values")
+    if not amplitude > 0 or not c_couple > 0 or not np.isfinite(vtune):
+        raise measure.MeasureError(f"no branch at {amplitude:g} V and {c_couple:g} F")
+
+    # charge of the gate node against its swing x, x = 0 at the bias
+    reach = 2.5 * amplitude + 0.1
+    swing = np.linspace(-reach, reach, 2001)
+    gate = np.interp(vtune - swing, grid, c_gate)
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (gate[1:] + gate[:-1]) * np.diff(swing))])
+    charge -= np.interp(0.0, swing, charge)
+    total = c_couple * swing + charge
+
+    phase = (np.arange(points) + 0.5) * 2 * np.pi / points
+    drive = c_couple * amplitude * np.cos(phase)
+    low, high = -c_couple * amplitude, c_couple * amplitude
+    for _ in range(60):
+        offset = 0.5 * (low + high)
+        gate_swing = np.interp(drive - offset, total, swing)
+        if gate_swing.mean() > 0:
+            low = offset
+        else:
+            high = offset
+    if abs(gate_swing.mean()) > 1e-4 * amplitude:
+        raise measure.MeasureError("the gate bias did not settle")
+    first = 2 * np.mean(gate_swing * np.cos(phase))
+    return float(c_couple * (1 - first / amplitude))
+
+
+def gate_nets(netlist):
+    """Names of the varactor gate nets, in the flat extraction or in the schematic."""
+    if re.search(r"\bxvar_gatep\b", netlist) and re.search(r"\bxvar_gaten\b", netlist):
+        return "xdut.xcore.xvar_gatep", "xdut.xcore.xvar_gaten"
+    if re.search(r"^xvar\s", netlist, re.MULTILINE | re.IGNORECASE):
+        return "xdut.xcore.xvar.gatep", "xdut.xcore.xvar.gaten"
+    raise measure.MeasureError("the netlist names no varactor gate nets")
+
+
 def fit_quadratic(offset, value, anchor):
     """Slope and curvature of value about its anchored value at offset zero."""
     offset = np.asarray(offset, dtype=float)
@@ -129,11 +211,58 @@ def worst_error(model, transistors):
     """Worst relative error in percent and the index where it falls."""
     model = np.asarray(model, dtype=float)
     transistors = np.asarray(transistors, dtype=float)
-    if model.shape != transistors.shape or model.size == 0 or np.any(transistors <= 0):
-        raise measure.MeasureError("frequencies to compare do not pair up")
+    if (model.shape != transistors.shape or model.size == 0 or not np.all(np.isfinite(model))
+            or not np.all(np.isfinite(transistors)) or np.any(transistors <= 0)):
+        raise measure.MeasureError("figures to compare do not pair up")
     errors = np.abs(model - transistors) / transistors * 100
     index = int(np.argmax(errors))
     return float(errors[index]), index
+
+
+def worst_case(model, transistors):
+    """Worst relative error in percent over the cases of two dicts, and its case."""
+    if not model or sorted(model) != sorted(transistors):
+        raise measure.MeasureError(f"cases {sorted(model)} and {sorted(transistors)} do not pair up")
+    cases = sorted(model)
+    error, index = worst_error([model[case] for case in cases], [transistors[case] for case in cases])
+    return error, cases[index]
+
+
+def supply_plan(vdd, low=VDD_MIN, high=VDD_MAX):
+    """Supplies of the two fitting transients and of the two that judge the pushing.
+
+    The pushing is judged from nominal to PUSH_STEP above it, or below it where that leaves
+    the range. The fit takes half a step either side of nominal, moved a whole step inwards
+    where one of them leaves the range, so it never shares a supply with the judging runs.
+    """
+    if not low <= vdd <= high or high - low < 2 * PUSH_STEP:
+        raise measure.MeasureError(f"no supply plan for {vdd} V within {low} to {high} V")
+    step = PUSH_STEP if vdd + PUSH_STEP <= high + 1e-9 else -PUSH_STEP
+    judge = (vdd, round(vdd + step, 4))
+    fitting = [vdd - PUSH_STEP / 2, vdd + PUSH_STEP / 2]
+    if fitting[0] < low - 1e-9:
+        fitting = [value + PUSH_STEP for value in fitting]
+    elif fitting[1] > high + 1e-9:
+        fitting = [value - PUSH_STEP for value in fitting]
+    fitting = tuple(round(value, 4) for value in fitting)
+    return fitting, judge
+
+
+def gain(f_low, f_high, v_low, v_high):
+    """Tuning gain in MHz/V between two VTUNE points, from frequencies in Hz."""
+    values = np.array([f_low, f_high, v_low, v_high], dtype=float)
+    if not np.all(np.isfinite(values)) or f_low <= 0 or f_high <= 0:
+        raise measure.MeasureError(f"no gain from {f_low:g} and {f_high:g} Hz")
+    if abs(v_high - v_low) < 1e-6:
+        raise measure.MeasureError("the gain needs two different tuning voltages")
+    return (f_high - f_low) / (v_high - v_low) * 1e-6
+
+
+def relative_error(model, reference):
+    """Magnitude of the model's error in percent of a reference figure."""
+    if not np.isfinite(model) or not np.isfinite(reference) or reference == 0:
+        raise measure.MeasureError(f"no error of {model:g} against {reference:g}")
+    return abs(model - reference) / abs(reference) * 100
 
 
 # the model, as in model/kinvo_vco.va
@@ -219,16 +348,17 @@ def bits(code):
 
 # block runs
 
-def ac_points(corner, push):
+def ac_points(corner, supplies):
     points = [(f"on_c{code}", code, VTUNE, corner.vdd, True) for code in CODES]
-    points += [(f"on_v{vtune}", 0, vtune, corner.vdd, True) for vtune in VTUNES if vtune != VTUNE]
+    points += [(f"on_v{vtune}", 0, vtune, corner.vdd, True) for vtune in FINE_VTUNES if vtune != VTUNE]
     points += [(f"off_c{code}", code, VTUNE, corner.vdd, False) for code in CODES]
     points += [(f"off_v{vtune}", 0, vtune, corner.vdd, False) for vtune in VTUNES if vtune != VTUNE]
-    points += [(f"push_c{code}", code, VTUNE, corner.vdd + push, True) for code in CODES]
+    for index, vdda in enumerate(supplies):
+        points += [(f"fit{index}_c{code}", code, VTUNE, vdda, True) for code in CODES]
     return points
 
 
-def tank_runs(corner, push):
+def tank_runs(corner, supplies):
     """AC of the analog macro at each point, bias on or off, and of the coil alone."""
     body = "\n".join([
         params(),
@@ -238,8 +368,9 @@ def tank_runs(corner, push):
         "vcoilct coilct 0 0",
         "iaccoil coilp coiln dc 0 ac 1",
     ])
+    gatep, gaten = gate_nets(Path(corner.netlist).read_text())
     control = ["set wr_singlescale", "set wr_vecnames"]
-    points = ac_points(corner, push)
+    points = ac_points(corner, supplies)
     for label, code, vtune, vdda, biased in points:
         control += bits(code) + [
             f"alterparam vtune={vtune}",
@@ -254,7 +385,9 @@ def tank_runs(corner, push):
             "let zi = imag(v(tankp) - v(tankn))",
             "let coilr = real(v(coilp) - v(coiln))",
             "let coili = imag(v(coilp) - v(coiln))",
-            f"wrdata ac_{label}.dat zr zi coilr coili",
+            f"let gater = real(v({gatep}) - v({gaten}))",
+            f"let gatei = imag(v({gatep}) - v({gaten}))",
+            f"wrdata ac_{label}.dat zr zi coilr coili gater gatei",
         ]
     folder = run(corner, "tank", body, "\n".join(control))
     log = (folder / "tank.log").read_text()
@@ -291,9 +424,9 @@ def core_run(corner):
 
 # transistor transients
 
-def transient(corner, name, code, vdda):
+def transient(corner, name, code, vdda, vtune=VTUNE):
     """Differential frequency, swing and drift of the analog macro, kicked at its operating point."""
-    body = "\n".join([params(code), f".include {ROOT}/benches/kicked_on.sp"])
+    body = "\n".join([params(code, vtune), f".include {ROOT}/benches/kicked_on.sp"])
     control = f"""
 set wr_singlescale
 set wr_vecnames
@@ -317,7 +450,7 @@ wrdata {name}.dat vdiff v(tankp)
 
 # the compiled model
 
-def model_runs(corner, model, push_code, push):
+def model_runs(corner, model, push_code, judge):
     """Tuning curves from DC sweeps, and each code's waveform at VTUNE 0.9 V."""
     if not OSDI.is_file():
         raise measure.MeasureError(f"{OSDI} is missing; run make osdi")
@@ -347,7 +480,7 @@ def model_runs(corner, model, push_code, push):
     control += [f"alter vcode{bit} dc = {(push_code >> bit & 1) * corner.vdd}" for bit in range(3)]
     control += [
         f"alter vvtune dc = {VTUNE}",
-        f"dc vvdda {min(corner.vdd, corner.vdd + push)} {max(corner.vdd, corner.vdd + push)} {abs(push) * 0.999}",
+        f"dc vvdda {min(judge)} {max(judge)} {(max(judge) - min(judge)) * 0.999}",
         "wrdata push_model.dat v(fghz) v(amp)",
     ]
     folder = run(corner, "vco_model", body, "\n".join(control))
@@ -384,11 +517,27 @@ def gain_at(data, vtune=VTUNE):
     return (freq[index + 1] - freq[index - 1]) / (sweep[index + 1] - sweep[index - 1])
 
 
+def swept_at(data, vtune, name="v(fghz)"):
+    """A swept output at a point of the sweep itself."""
+    try:
+        sweep, values = np.asarray(data["v-sweep"]), np.asarray(data[name])
+    except KeyError as error:
+        raise measure.MeasureError(f"the sweep has no vector {error}") from error
+    index = int(np.argmin(np.abs(sweep - vtune)))
+    if abs(sweep[index] - vtune) > 1e-6:
+        raise measure.MeasureError(f"the sweep has no point at {vtune} V")
+    return float(values[index])
+
+
 # the bench
 
+def millivolts(vtune):
+    return f"{round(vtune * 1000)}mv"
+
+
 def fit(corner):
-    push = PUSH_STEP if corner.vdd + PUSH_STEP <= VDD_MAX + 1e-9 else -PUSH_STEP
-    found = tank_runs(corner, push)
+    supplies, judge = supply_plan(corner.vdd)
+    found = tank_runs(corner, supplies)
     first = found["on_c0"][0]
     inductance, loss = coil_fit(first["frequency"], -(first["coilr"] + 1j * first["coili"]))
 
@@ -401,49 +550,70 @@ def fit(corner):
             conductance = float(np.interp(at, data["frequency"], rest.real))
         return c_side, conductance, freq
 
+    def gate_ratio(label, freq):
+        data = found[label][0]
+        ratio = (data["gater"] + 1j * data["gatei"]) / (data["zr"] + 1j * data["zi"])
+        return float(np.interp(freq, data["frequency"], ratio.real))
+
     on = {code: point(f"on_c{code}") for code in CODES}
     swept = {VTUNE: on[0]}
-    swept.update({vtune: point(f"on_v{vtune}") for vtune in VTUNES if vtune != VTUNE})
+    swept.update({vtune: point(f"on_v{vtune}") for vtune in FINE_VTUNES if vtune != VTUNE})
     off = {code: point(f"off_c{code}", on[code][2]) for code in CODES}
     off_swept = {VTUNE: off[0]}
     off_swept.update({vtune: point(f"off_v{vtune}", swept[vtune][2]) for vtune in VTUNES if vtune != VTUNE})
-    pushed = {code: point(f"push_c{code}") for code in CODES}
 
-    # capacitances
-    vtunes = np.array(sorted(swept))
-    varactor = fit_varactor(vtunes, [swept[vtune][0] for vtune in vtunes])
-    at_centre = 0.5 * varactor["span"] * (1 - np.tanh((VTUNE - varactor["centre"]) / varactor["width"]))
+    # small-signal varactor branch and its gate node
+    fine = np.array(sorted(swept))
+    c_swept = np.array([swept[vtune][0] for vtune in fine])
+    small = fit_varactor(fine, c_swept)
+    ratio_gate = np.array([gate_ratio(f"on_v{vtune}" if vtune != VTUNE else "on_c0", swept[vtune][2])
+                           for vtune in fine])
+    c_couple, coupling_rms = coupling_fit(c_swept, ratio_gate)
+    c_gate = c_couple * (1 - ratio_gate) / ratio_gate
+    ratio_centre = float(np.interp(VTUNE, fine, ratio_gate))
+    c_rest = on[0][0] - c_couple * (1 - ratio_centre)
+
+    # load and code
     core_data = core_run(corner)
     c_core, _, _ = tank_point(core_data["frequency"], impedance(core_data), inductance, loss)
     c_load = on[0][0] - c_core
     code = int(np.argmin(np.abs(np.array([on[c][2] for c in CODES]) * FIRST_RATIO - TARGET)))
 
+    # supply dependence of the tank at the fitting supplies
+    span = supplies[1] - supplies[0]
+    c_fitting = [point(f"fit{index}_c{code}")[0] for index in range(2)]
+    i_fitting = [found[f"fit{index}_c{code}"][1] for index in range(2)]
+
+    # the varactor at the swing of the fitting transients
+    fitting = [transient(corner, f"fit{index}", code, vdda) for index, vdda in enumerate(supplies)]
+    amplitude = float(np.mean([run["amp"] for run in fitting]))
+    branch = [large_signal_branch(vtune, amplitude, c_couple, fine, c_gate) for vtune in LARGE_VTUNES]
+    varactor = fit_varactor(LARGE_VTUNES, branch)
+    at_centre = 0.5 * varactor["span"] * (1 - np.tanh((VTUNE - varactor["centre"]) / varactor["width"]))
+
     model = Model(
         l_diff=inductance,
         r_coil=loss,
-        c_fixed=on[0][0] - at_centre - c_load,
+        c_fixed=c_rest + varactor["base"] - c_load,
         c_load=c_load,
         c_bank=[on[c][0] - on[0][0] for c in CODES],
         c_var_span=varactor["span"],
         v_var=varactor["centre"],
         v_var_width=varactor["width"],
         vdda_nom=corner.vdd,
-        c_push=(pushed[code][0] - on[code][0]) / push,
+        c_push=(c_fitting[1] - c_fitting[0]) / span,
         g_fixed=off[0][1],
         g_bank=[off[c][1] - off[0][1] for c in CODES],
         i_tail=found[f"on_c{code}"][1],
-        i_tail_slope=(found[f"push_c{code}"][1] - found[f"on_c{code}"][1]) / push,
+        i_tail_slope=(i_fitting[1] - i_fitting[0]) / span,
     )
+    vtunes = np.array(sorted(off_swept))
     model.g_var1, model.g_var2 = fit_quadratic(
         vtunes - VTUNE, [off_swept[vtune][1] for vtune in vtunes], off[0][1])
 
-    # large signal, from two runs off the nominal supply
-    supplies = [corner.vdd - PUSH_STEP, corner.vdd + push]
-    if push < 0:
-        supplies[0] -= PUSH_STEP
-    fitting = [transient(corner, f"fit{index}", code, vdda) for index, vdda in enumerate(supplies)]
+    # large-signal ratio and class-C factor
     ratios = [run["freq"] / model.tank(code, VTUNE, vdda) for run, vdda in zip(fitting, supplies)]
-    model.ratio_slope = (ratios[1] - ratios[0]) / (supplies[1] - supplies[0])
+    model.ratio_slope = (ratios[1] - ratios[0]) / span
     model.ratio = ratios[0] + model.ratio_slope * (corner.vdd - supplies[0])
     factors = [2 * run["amp"] / (model.current(vdda) * model.rp(code, VTUNE, vdda))
                for run, vdda in zip(fitting, supplies)]
@@ -451,11 +621,23 @@ def fit(corner):
 
     figures = {
         "code": code,
+        "vdda_fit0_v": supplies[0],
+        "vdda_fit1_v": supplies[1],
+        "vdda_push0_v": judge[0],
+        "vdda_push1_v": judge[1],
         "l_coil_nh": inductance * 1e9,
         "r_coil_ohm": loss,
         "c_fixed_pf": model.c_fixed * 1e12,
         "c_load_pf": c_load * 1e12,
         "c_pair_bias_pf": (on[0][0] - off[0][0]) * 1e12,
+        "c_var_ss_span_pf": small["span"] * 1e12,
+        "v_var_ss_v": small["centre"],
+        "v_var_ss_width_v": small["width"],
+        "c_var_ss_fit_rms_ff": small["rms"] * 1e15,
+        "c_couple_pf": c_couple * 1e12,
+        "c_couple_fit_rms_ff": coupling_rms * 1e15,
+        "gate_ratio_09": ratio_centre,
+        "amp_fit_v": amplitude,
         "c_var_span_pf": varactor["span"] * 1e12,
         "c_var_09_pf": at_centre * 1e12,
         "v_var_v": varactor["centre"],
@@ -470,14 +652,22 @@ def fit(corner):
     }
     figures.update({f"c_bank_code{c}_pf": model.c_bank[c] * 1e12 for c in CODES if c})
     figures.update({f"c_tank_code{c}_pf": on[c][0] * 1e12 for c in CODES})
-    return model, code, push, fitting[1], figures
+    return model, code, judge, figures
 
 
 def bench(corner):
-    model, code, push, fitting, figures = fit(corner)
-    curves, waves, pushed = model_runs(corner, model, code, push)
+    model, code, judge, figures = fit(corner)
+    curves, waves, pushed = model_runs(corner, model, code, judge)
     write_curves(corner.folder / f"tuning_{corner.name}.csv", corner.name, curves)
+
+    # transistor runs, none of them fitted to
     transistors = {c: transient(corner, f"tran_code{c}", c, corner.vdd) for c in CODES}
+    pushing = transient(corner, "push", code, judge[1])
+    ends = {(c, vtune): transient(corner, f"end_code{c}_{millivolts(vtune)}", c, corner.vdd, vtune)
+            for c in END_CODES for vtune in END_VTUNES}
+    sides = (round(VTUNE - KVCO_STEP, 3), round(VTUNE + KVCO_STEP, 3))
+    gains = [transient(corner, f"kvco_{millivolts(vtune)}", code, corner.vdd, vtune) for vtune in sides]
+    runs = list(transistors.values()) + [pushing] + list(ends.values()) + gains
 
     # frequency at VTUNE 0.9 V
     f_model = [waves[c] for c in CODES]
@@ -494,15 +684,35 @@ def bench(corner):
     swept = [float(np.interp(VTUNE, curves[c]["v-sweep"], curves[c]["v(fghz)"])) * 1e9 for c in CODES]
     figures["wave_dev_pct"] = worst_error(f_model, swept)[0]
     figures["fit_dev_pct"] = worst_error([model.frequency(c, VTUNE, corner.vdd) for c in CODES], swept)[0]
-    figures["f_drift_pct"] = max(transistors[c]["drift_pct"] for c in CODES)
+    figures["f_drift_pct"] = max(run["drift_pct"] for run in runs)
 
-    # amplitude and pushing at the code nearest 2.44 GHz
-    figures["amp_model_v"] = float(np.interp(VTUNE, curves[code]["v-sweep"], curves[code]["v(amp)"]))
-    figures["amp_tran_v"] = transistors[code]["amp"]
-    after = corner.vdd + push
+    # frequency at the tuning ends
+    end_model = {case: swept_at(curves[case[0]], case[1]) * 1e9 for case in ends}
+    end_tran = {case: run["freq"] for case, run in ends.items()}
+    figures["f_end_err_pct"], (worst_code, worst_vtune) = worst_case(end_model, end_tran)
+    figures["f_end_err_code"] = worst_code
+    figures["f_end_err_vtune_v"] = worst_vtune
+    for c, vtune in ends:
+        label = f"code{c}_{millivolts(vtune)}"
+        figures[f"f_end_model_{label}_mhz"] = end_model[c, vtune] * 1e-6
+        figures[f"f_end_tran_{label}_mhz"] = end_tran[c, vtune] * 1e-6
+
+    # gain about VTUNE 0.9 V at the code nearest 2.44 GHz
+    figures["kvco_model_mhz_v"] = gain(*(swept_at(curves[code], vtune) * 1e9 for vtune in sides), *sides)
+    figures["kvco_tran_mhz_v"] = gain(gains[0]["freq"], gains[1]["freq"], *sides)
+    figures["kvco_err_pct"] = relative_error(figures["kvco_model_mhz_v"], figures["kvco_tran_mhz_v"])
+
+    # amplitude at the codes the fit did not use
+    amp_model = {c: swept_at(curves[c], VTUNE, "v(amp)") for c in CODES if c != code}
+    amp_tran = {c: transistors[c]["amp"] for c in CODES if c != code}
+    figures["amp_err_pct"], amp_code = worst_case(amp_model, amp_tran)
+    figures["amp_code"] = amp_code
+    figures["amp_model_v"] = amp_model[amp_code]
+    figures["amp_tran_v"] = amp_tran[amp_code]
+
+    # pushing between the judging supplies
     figures["push_model_mhz_v"] = measure.pushing(*(pushed["v(fghz)"] * 1e9), *pushed["v-sweep"])
-    figures["push_tran_mhz_v"] = measure.pushing(transistors[code]["freq"], fitting["freq"], corner.vdd, after)
-    figures["vdda_push_v"] = after
+    figures["push_tran_mhz_v"] = measure.pushing(transistors[code]["freq"], pushing["freq"], *judge)
     return figures
 
 
