@@ -348,17 +348,19 @@ def bits(code):
 
 # block runs
 
-def ac_points(corner, supplies):
+def ac_points(corner):
     points = [(f"on_c{code}", code, VTUNE, corner.vdd, True) for code in CODES]
     points += [(f"on_v{vtune}", 0, vtune, corner.vdd, True) for vtune in FINE_VTUNES if vtune != VTUNE]
     points += [(f"off_c{code}", code, VTUNE, corner.vdd, False) for code in CODES]
     points += [(f"off_v{vtune}", 0, vtune, corner.vdd, False) for vtune in VTUNES if vtune != VTUNE]
-    for index, vdda in enumerate(supplies):
-        points += [(f"fit{index}_c{code}", code, VTUNE, vdda, True) for code in CODES]
     return points
 
 
-def tank_runs(corner, supplies):
+def supply_points(code, supplies):
+    return [(f"fit{index}_c{code}", code, VTUNE, vdda, True) for index, vdda in enumerate(supplies)]
+
+
+def tank_runs(corner, points, name="tank"):
     """AC of the analog macro at each point, bias on or off, and of the coil alone."""
     body = "\n".join([
         params(),
@@ -370,7 +372,6 @@ def tank_runs(corner, supplies):
     ])
     gatep, gaten = gate_nets(Path(corner.netlist).read_text())
     control = ["set wr_singlescale", "set wr_vecnames"]
-    points = ac_points(corner, supplies)
     for label, code, vtune, vdda, biased in points:
         control += bits(code) + [
             f"alterparam vtune={vtune}",
@@ -389,8 +390,8 @@ def tank_runs(corner, supplies):
             f"let gatei = imag(v({gatep}) - v({gaten}))",
             f"wrdata ac_{label}.dat zr zi coilr coili gater gatei",
         ]
-    folder = run(corner, "tank", body, "\n".join(control))
-    log = (folder / "tank.log").read_text()
+    folder = run(corner, name, body, "\n".join(control))
+    log = (folder / f"{name}.log").read_text()
     currents = echoed(log, [f"itail_{point[0]}" for point in points])
     found = {}
     for label, *_ in points:
@@ -537,7 +538,7 @@ def millivolts(vtune):
 
 def fit(corner):
     supplies, judge = supply_plan(corner.vdd)
-    found = tank_runs(corner, supplies)
+    found = tank_runs(corner, ac_points(corner))
     first = found["on_c0"][0]
     inductance, loss = coil_fit(first["frequency"], -(first["coilr"] + 1j * first["coili"]))
 
@@ -580,6 +581,7 @@ def fit(corner):
     code = int(np.argmin(np.abs(np.array([on[c][2] for c in CODES]) * FIRST_RATIO - TARGET)))
 
     # supply dependence of the tank at the fitting supplies
+    found.update(tank_runs(corner, supply_points(code, supplies), "supply"))
     span = supplies[1] - supplies[0]
     c_fitting = [point(f"fit{index}_c{code}")[0] for index in range(2)]
     i_fitting = [found[f"fit{index}_c{code}"][1] for index in range(2)]
