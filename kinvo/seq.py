@@ -6,9 +6,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-RTL = ["rtl/kinvo_seq.sv"]
+RTL = ["rtl/kinvo_digital.sv", "rtl/kinvo_seq.sv"]
 BENCH = ["tb/kinvo_seq_tb.sv", "tb/kinvo_analog_model.sv"]
 RESET = ["tb/kinvo_seq_reset.sv"]
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+
+# The kit's models give only their flops and latches a delay. A tenth of a
+# nanosecond keeps a routed netlist free of races between clock buffers.
+CELL_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#0.1")
 
 BENCH_SUMMARY = ("logic bench:", re.compile(r"logic bench: (\d+) failures in (\d+) checks"), "FAIL ")
 RESET_SUMMARY = ("reset test:", re.compile(r"reset test: (\d+) unknown outputs in (\d+) samples"), "UNKNOWN ")
@@ -27,7 +32,16 @@ def run_tool(command, log, cwd):
     return result
 
 
-def simulate(name, sources, folder, root=None):
+def cell_models(environ=os.environ):
+    """The kit's Verilog models of sky130_fd_sc_hd, where they lie."""
+    try:
+        folder = Path(environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    except KeyError as error:
+        raise BenchError("PDK_ROOT is not set") from error
+    return [folder / name for name in CELL_MODELS]
+
+
+def simulate(name, sources, folder, root=None, defines=()):
     """Compile the sources with Icarus in folder, run them, and return what vvp printed."""
     root = Path(root or Path.cwd())
     folder = Path(folder)
@@ -38,7 +52,7 @@ def simulate(name, sources, folder, root=None):
 
     # Icarus says "sorry" for a construct it skips and may still build the rest
     binary = folder / f"{name}.vvp"
-    compiled = run_tool(["iverilog", "-g2012", "-Wall", "-o", str(binary), *map(str, paths)],
+    compiled = run_tool(["iverilog", "-g2012", "-Wall", *defines, "-o", str(binary), *map(str, paths)],
                         folder / f"{name}.compile.log", folder)
     if compiled.returncode != 0 or "sorry" in compiled.stdout + compiled.stderr:
         raise BenchError(f"{name}: iverilog failed, see {folder / f'{name}.compile.log'}")
@@ -84,9 +98,10 @@ def main(argv):
         return 2
 
     try:
-        bench = simulate("bench", BENCH + RTL, folder)
+        models = cell_models()
+        bench = simulate("bench", BENCH + RTL + models, folder, defines=CELL_DEFINES)
         failures = summary_count(bench, BENCH_SUMMARY)
-        reset = simulate("reset", RESET + RTL, folder)
+        reset = simulate("reset", RESET + RTL + models, folder, defines=CELL_DEFINES)
         unknowns = summary_count(reset, RESET_SUMMARY)
     except BenchError as error:
         print(f"seq error: {error}", file=sys.stderr)

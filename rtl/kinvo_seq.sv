@@ -21,22 +21,26 @@ module kinvo_seq #(
   assign bias_en = en;
 
   // reset release synchroniser
-  logic [1:0] run_sync;
+  logic [2:0] run_sync;
   logic run;
+  logic sampling;
 
   always_ff @(posedge clk_ref or negedge en) begin
-    if (!en) run_sync <= 2'b00;
-    else run_sync <= {run_sync[0], 1'b1};
+    if (!en) run_sync <= 3'b000;
+    else run_sync <= {run_sync[1:0], 1'b1};
   end
 
   assign run = run_sync[1];
 
-  // detector resynchroniser, cleared with the state machine so that a DET
-  // left over from an earlier enable never starts the hold
+  // The comparator's first whole clock comes one edge after release, so the
+  // detector resynchroniser leaves reset on that edge. A DET left over from
+  // an earlier enable is never sampled and never starts the hold.
+  assign sampling = run_sync[2];
+
   logic [1:0] det_sync;
 
-  always_ff @(posedge clk_ref or negedge run) begin
-    if (!run) det_sync <= 2'b00;
+  always_ff @(posedge clk_ref or negedge sampling) begin
+    if (!sampling) det_sync <= 2'b00;
     else det_sync <= {det_sync[0], det};
   end
 

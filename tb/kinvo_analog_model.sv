@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module kinvo_analog_model (
-  input  logic clk_ref,
   input  logic bias_en,
+  input  logic det_clk,
   input  logic det_clk_en,
   output logic det
 );
@@ -22,11 +22,6 @@ module kinvo_analog_model (
 
   realtime bias_time = 0.0;
   int unsigned decisions = 0;
-  logic comparator_clock;
-
-  // the macro gates CLK_REF with DET_CLK_EN in a plain AND, so a DET_CLK_EN
-  // that rises while CLK_REF is high gives a first decision at once
-  assign comparator_clock = clk_ref & det_clk_en;
 
   always @(posedge bias_en) bias_time = $realtime;
 
@@ -34,7 +29,7 @@ module kinvo_analog_model (
     return bias_en === 1'b1 && !silent && $realtime - bias_time >= start_ns;
   endfunction
 
-  always @(posedge comparator_clock) begin : decide
+  always @(posedge det_clk) begin : decide
     bit decision;
 
     decisions++;

@@ -8,11 +8,13 @@ module kinvo_seq_reset;
   logic en;
   logic det;
   logic bias_en;
+  logic bias_enb;
+  logic det_clk;
   logic det_clk_en;
   logic ready;
   logic timeout;
 
-  kinvo_seq dut (.*);
+  kinvo_digital dut (.*);
 
   bit clock_on = 1'b0;
 
@@ -38,8 +40,11 @@ module kinvo_seq_reset;
     end
   endtask
 
+  // DET_CLK is not judged: it is a gated copy of CLK_REF, unknown until the
+  // reference starts and high until CLK_REF falls after EN does
   task automatic sample();
     judge("bias_en", bias_en);
+    judge("bias_enb", bias_enb);
     judge("det_clk_en", det_clk_en);
     judge("ready", ready);
     judge("timeout", timeout);

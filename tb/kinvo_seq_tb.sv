@@ -4,24 +4,30 @@ module kinvo_seq_tb;
 
   localparam real PERIOD_NS = 31.25;
 
-  // READY and TIMEOUT edges, counted from the first CLK_REF rise after EN.
-  // Release takes two edges, the DET synchroniser two more and the hold four.
-  localparam int READY_EDGE = 8;
+  // Edges are counted from the first CLK_REF rise after EN. Release takes
+  // two, and the comparator's clock gate passes its first whole pulse on the
+  // next. A high decision gives READY six edges later, two in the DET
+  // synchroniser and four of hold.
+  localparam int FIRST_DECISION_EDGE = 3;
+  localparam int DECISION_TO_READY = 6;
+  localparam int READY_EDGE = FIRST_DECISION_EDGE + DECISION_TO_READY;
   localparam int TIMEOUT_EDGE = 66;
 
   logic clk_ref;
   logic en;
   logic det;
   logic bias_en;
+  logic bias_enb;
+  logic det_clk;
   logic det_clk_en;
   logic ready;
   logic timeout;
 
-  kinvo_seq dut (.*);
+  kinvo_digital dut (.*);
 
   kinvo_analog_model analog (
-    .clk_ref(clk_ref),
     .bias_en(bias_en),
+    .det_clk(det_clk),
     .det_clk_en(det_clk_en),
     .det(det)
   );
@@ -38,7 +44,7 @@ module kinvo_seq_tb;
   end
 
   // Icarus 13 gives $isunknown of a concatenation as 1 whatever its bits
-  function automatic int unknown_bits(input logic [3:0] value);
+  function automatic int unknown_bits(input logic [5:0] value);
     int count = 0;
     foreach (value[index]) if (value[index] !== 1'b0 && value[index] !== 1'b1) count++;
     return count;
@@ -68,8 +74,11 @@ module kinvo_seq_tb;
   int clock_wrong;
   int unknown;
   int det_samples;
+  int comparator_pulses;
+  int runts;
   realtime enable_time;
   realtime ready_time;
+  realtime comparator_rise;
 
   always @(posedge clk_ref or negedge en)
     if (en !== 1'b1) edges <= 0;
@@ -86,15 +95,25 @@ module kinvo_seq_tb;
       if (timeout_edge != 0 && timeout !== 1'b1) timeout_dropped++;
       if (ready === 1'b1 && timeout === 1'b1) both_high++;
       if (det_clk_en !== (edges >= 2 && ready !== 1'b1 && timeout !== 1'b1)) clock_wrong++;
-      if (unknown_bits({bias_en, det_clk_en, ready, timeout}) != 0) unknown++;
+      if (unknown_bits({bias_en, bias_enb, det_clk, det_clk_en, ready, timeout}) != 0) unknown++;
       if (det === 1'b1) det_samples++;
     end
   end
 
-  // BIAS_EN must follow EN with no clock at all
+  // comparator clock, whole pulses only
+  always @(posedge det_clk) comparator_rise = $realtime;
+
+  always @(negedge det_clk) begin
+    if (watching && en === 1'b1) begin
+      comparator_pulses++;
+      if ($realtime - comparator_rise < PERIOD_NS / 2 - 0.5) runts++;
+    end
+  end
+
+  // BIAS_EN and BIAS_ENB must follow EN with no clock at all
   always @(en) begin
     #0.01;
-    if (watching) check(bias_en === en, "BIAS_EN does not follow EN at once");
+    if (watching) check(bias_en === en && bias_enb === !en, "BIAS_EN or BIAS_ENB does not follow EN at once");
   end
 
   task automatic begin_case(input string name);
@@ -108,12 +127,15 @@ module kinvo_seq_tb;
     clock_wrong = 0;
     unknown = 0;
     det_samples = 0;
+    comparator_pulses = 0;
+    runts = 0;
     watching = 1'b1;
   endtask
 
   task automatic clear_record();
     ready_edge = 0;
     timeout_edge = 0;
+    comparator_pulses = 0;
   endtask
 
   task automatic cycles(input int count);
@@ -150,6 +172,10 @@ module kinvo_seq_tb;
     check(timeout_dropped == 0, "TIMEOUT fell while EN was high");
     check(both_high == 0, "READY and TIMEOUT both high");
     check(clock_wrong == 0, "DET_CLK_EN not high exactly from release to READY or TIMEOUT");
+    check(comparator_pulses == ready_at + timeout_at - FIRST_DECISION_EDGE + 1,
+          $sformatf("%0d comparator clock pulses, expected one on every edge from %0d to READY or TIMEOUT",
+                    comparator_pulses, FIRST_DECISION_EDGE));
+    check(runts == 0, $sformatf("%0d comparator clock pulses cut short", runts));
     check(unknown == 0, "unknown output");
   endtask
 
@@ -164,27 +190,31 @@ module kinvo_seq_tb;
     #100 clock_on = 1'b1;
     cycles(20);
     check(bias_en === 1'b1, "BIAS_EN not high with EN high");
-    check(unknown_bits({ready, timeout, 2'b00}) == 2,
+    check(unknown_bits({ready, timeout}) == 2,
           $sformatf("READY %b and TIMEOUT %b known with no reset since power-up, expected unknown", ready, timeout));
     watching = 1'b1;
     disable_for(4);
 
-    // a power-up whose flops came up released with READY set gives READY
-    // with no DET at all, held until EN falls
+`ifndef GATE_LEVEL
+    // A power-up whose flops came up released with READY set gives READY
+    // with no DET at all, held until EN falls. A routed netlist skips this
+    // step, because its flops are primitives whose outputs return to their
+    // own state once a force is released.
     stop_clock();
     analog.silent = 1'b1;
     en = 1'b1;
     #1;
-    force dut.run_sync = 2'b11;
-    force dut.ready = 1'b1;
+    force dut.sequencer.run_sync = '1;
+    force dut.sequencer.ready = 1'b1;
     #1;
-    release dut.run_sync;
-    release dut.ready;
+    release dut.sequencer.run_sync;
+    release dut.sequencer.ready;
     clock_on = 1'b1;
     cycles(40);
     check(ready === 1'b1 && det === 1'b0, $sformatf("READY %b with DET %b, expected a false READY", ready, det));
     check(timeout === 1'b0 && det_clk_en === 1'b0, "TIMEOUT or DET_CLK_EN high after a false READY");
     disable_for(4);
+`endif
 
     // EN low then high wakes normally
     analog.silent = 1'b0;
@@ -196,7 +226,7 @@ module kinvo_seq_tb;
   endtask
 
   // READY after the four-cycle hold at any phase of EN against CLK_REF,
-  // within eight reference periods of EN
+  // within nine reference periods of EN
   task automatic normal_wake();
     real phases[5] = '{0.1, 8.0, 15.6, 23.0, 31.15};
     real wake_ns;
@@ -218,15 +248,15 @@ module kinvo_seq_tb;
     analog.start_ns = 100.0;
     enable(8.0);
     cycles(20);
-    expect_edges(READY_EDGE + 2, 0);
+    expect_edges(4 + DECISION_TO_READY, 0);
     disable_for(4);
   endtask
 
-  // DET left set from an earlier enable that was cut mid-hold. The
-  // synchronisers are cleared with the state machine and the comparator
-  // decides afresh on its first clock, so the stale DET never counts: a
-  // silent tank ends in TIMEOUT, and a tank that restarts gives READY on
-  // the same edge as a normal wake with the same start
+  // DET left set from an earlier enable that was cut mid-hold. The DET
+  // synchroniser leaves reset on the comparator's first clock, which decides
+  // afresh, so the stale DET never counts: a silent tank ends in TIMEOUT,
+  // and a tank that restarts gives READY on the same edge as a normal wake
+  // with the same start
   task automatic stale_det(input string name, input bit silent, input real start_ns,
                            input int ready_at, input int timeout_at);
     begin_case(name);
@@ -247,7 +277,7 @@ module kinvo_seq_tb;
   task automatic det_high_at_enable();
     stale_det("det_high_at_enable_silent", 1'b1, 20.0, 0, TIMEOUT_EDGE);
     stale_det("det_high_at_enable_restart", 1'b0, 20.0, READY_EDGE, 0);
-    stale_det("det_high_at_enable_late_restart", 1'b0, 100.0, READY_EDGE + 2, 0);
+    stale_det("det_high_at_enable_late_restart", 1'b0, 100.0, 4 + DECISION_TO_READY, 0);
   endtask
 
   // EN with CLK_REF stopped: the bias runs at once, and neither READY nor
@@ -267,15 +297,15 @@ module kinvo_seq_tb;
     disable_for(4);
   endtask
 
-  // DET falls for one decision after three high ones: the hold restarts
-  // and READY comes four edges after the gap
+  // DET falls for one decision after three high ones, on edges 3 to 5: the
+  // hold restarts, and READY follows the next high decision, on edge 7
   task automatic det_intermittent();
     begin_case("det_intermittent");
     enable(8.0);
-    cycles(4);
+    cycles(5);
     analog.dropouts = 1;
     cycles(20);
-    expect_edges(READY_EDGE + 4, 0);
+    expect_edges(7 + DECISION_TO_READY, 0);
     disable_for(4);
 
     // every fourth decision low: never four in a row, so TIMEOUT
@@ -315,7 +345,7 @@ module kinvo_seq_tb;
   task automatic en_dropped_mid_hold();
     begin_case("en_dropped_mid_hold");
     enable(8.0);
-    cycles(6);
+    cycles(7);
     check(ready === 1'b0, "READY high before the hold ended");
     disable_for(0);
     #9.5;
@@ -355,6 +385,25 @@ module kinvo_seq_tb;
     cycles(4);
   endtask
 
+  // The hold and the age count end on the same edge. A tank that first
+  // swings at the decision on edge 60 completes the hold on edge 66, the
+  // edge of TIMEOUT, and READY wins; one period later TIMEOUT comes first.
+  task automatic ready_meets_timeout();
+    begin_case("ready_on_the_timeout_edge");
+    analog.start_ns = 1863.75;
+    enable(8.0);
+    cycles(80);
+    expect_edges(TIMEOUT_EDGE, 0);
+    disable_for(4);
+
+    begin_case("timeout_one_period_short");
+    analog.start_ns = 1863.75 + PERIOD_NS;
+    enable(8.0);
+    cycles(80);
+    expect_edges(0, TIMEOUT_EDGE);
+    disable_for(4);
+  endtask
+
   initial begin
     en_during_ramp();
     normal_wake();
@@ -363,6 +412,7 @@ module kinvo_seq_tb;
     det_intermittent();
     det_single_pulse();
     det_never();
+    ready_meets_timeout();
     en_dropped_mid_hold();
     outputs_held();
     $display("logic bench: %0d failures in %0d checks", failures, checks);
