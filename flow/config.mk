@@ -1,11 +1,11 @@
-export DESIGN_NAME = kinvo_seq
+export DESIGN_NAME = kinvo_digital
 export PLATFORM = sky130hd
 
 KINVO_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
 KINVO_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(KINVO_FLOW)/../rtl/kinvo_seq.sv
+export VERILOG_FILES = $(KINVO_FLOW)/../rtl/kinvo_digital.sv $(KINVO_FLOW)/../rtl/kinvo_seq.sv
 export SDC_FILE = $(KINVO_FLOW)/kinvo_seq.sdc
 
 export NUM_CORES = 2
@@ -23,9 +23,10 @@ export CORE_UTILIZATION = 30
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.5
 
-# The resizer would buffer the ports with delay cells, which lengthen the
-# EN to BIAS_EN path of the wake-up.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# The wrapper buffers its own ports, so the flow adds no port buffers. Its
+# buffers and drivers are marked do-not-touch once the power grid is made.
+export DONT_BUFFER_PORTS = 1
+export POST_PDN_TCL = $(KINVO_FLOW)/keep_cells.tcl
 
 # reports
 export POST_FINAL_REPORT_TCL = $(KINVO_FLOW)/corner_slack.tcl

@@ -2,16 +2,25 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kinvo.seq import BENCH, BENCH_SUMMARY, CELL_DEFINES, BenchError, cell_models, simulate, summary_count  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
+WRAPPER = ROOT / "rtl" / "kinvo_digital.sv"
 WORK = ROOT / "build" / "flow"
-STAGE = "sky130hd/kinvo_seq/base"
+STAGE = "sky130hd/kinvo_digital/base"
 CORNERS = ("slow", "fast")
+
+# EN is asynchronous to CLK_REF, so the EN gate's enable has no hold check
+GATE_CHECKS = (("clock_gate", "setup"), ("comparator_gate", "setup"), ("comparator_gate", "hold"))
 
 
 class FlowError(RuntimeError):
@@ -78,6 +87,62 @@ def corner_slack(path, corners=CORNERS):
     return slack
 
 
+def gate_slack(path, corners=CORNERS, required=GATE_CHECKS):
+    """Worst setup and hold slack in ns at the clock gates' enables, from corner_slack.tcl's
+    report. Each required check must have a path at every corner."""
+    found = {}
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 4 or words[2] not in ("setup", "hold"):
+            raise FlowError(f"{path}:{number}: unreadable line {line!r}")
+        if words[3] == "none":
+            continue
+        try:
+            value = float(words[3])
+        except ValueError as error:
+            raise FlowError(f"{path}:{number}: unreadable slack {words[3]!r}") from error
+        if not math.isfinite(value) or abs(value) > 1e6:
+            raise FlowError(f"{path}:{number}: no constrained path ({value})")
+        found[(words[0], words[1], words[2])] = value
+
+    missing = [f"{gate} {check} at {corner}" for gate, check in required for corner in corners
+               if (corner, gate, check) not in found]
+    if missing:
+        raise FlowError(f"{path}: no check of {', '.join(missing)}")
+    return {check: min(found[(corner, gate, kind)] for gate, kind in required if kind == check
+                       for corner in corners)
+            for check in ("setup", "hold")}
+
+
+def instances(text):
+    """Kit cells instantiated by name in Verilog text, as {instance: cell}."""
+    pattern = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\w+)\s*\(", re.MULTILINE)
+    return {name: cell for cell, name in pattern.findall(text)}
+
+
+def lost_cells(wrapper_path, netlist_path):
+    """The wrapper's cells that the routed netlist lacks or holds as another cell."""
+    wanted = instances(read_text(wrapper_path))
+    if not wanted:
+        raise FlowError(f"{wrapper_path}: no kit cells")
+    placed = instances(read_text(netlist_path))
+    return [f"{name} ({cell})" for name, cell in wanted.items() if placed.get(name) != cell]
+
+
+def routed_failures(netlist, folder):
+    """Failed checks of the logic bench on the routed netlist with the kit's cell models."""
+    if not Path(netlist).is_file():
+        raise FlowError(f"no routed netlist at {netlist}")
+    try:
+        text = simulate("routed", BENCH + [str(netlist)] + cell_models(), folder, root=ROOT,
+                        defines=CELL_DEFINES + ("-DGATE_LEVEL",))
+        return summary_count(text, BENCH_SUMMARY)
+    except BenchError as error:
+        raise FlowError(f"routed netlist: {error}") from error
+
+
 def run_flow(work=WORK):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -108,11 +173,19 @@ def run_flow(work=WORK):
 def figures(work=WORK):
     reports = work / "reports" / STAGE
     logs = work / "logs" / STAGE
+    netlist = work / "results" / STAGE / "6_final.v"
     slack = corner_slack(reports / "6_corner_slack.rpt")
+    gates = gate_slack(reports / "6_gate_slack.rpt")
+    lost = lost_cells(WRAPPER, netlist)
+    if lost:
+        raise FlowError(f"the routed netlist lost the wrapper's {', '.join(lost)}")
     return {
         "violations": route_violations(logs / "5_2_route.json", reports / "5_route_drc.rpt"),
         "setup_slack_ns": slack["setup"],
         "hold_slack_ns": slack["hold"],
+        "gate_setup_slack_ns": gates["setup"],
+        "gate_hold_slack_ns": gates["hold"],
+        "routed_failures": routed_failures(netlist, work),
     }
 
 
