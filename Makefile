@@ -3,7 +3,8 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(CONFIGS))
-COSIM := build/cosim/kinvo_seq.so
+COSIM := build/cosim/kinvo_digital.so
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 .PHONY: all build cosim osdi curves layout extracted typical supply-schematic test pytest signoff review crossings clean
 
@@ -13,14 +14,17 @@ build: cosim layout extracted osdi
 
 cosim: $(COSIM)
 
-# vlnggen names its output after the first .v file it is given; with .sv
-# sources it writes ".so", which is renamed here
-$(COSIM): rtl/kinvo_seq_cosim.sv rtl/kinvo_seq.sv
+# The wrapper's kit cells come from the kit's functional models with no
+# delay. vlnggen names its output after the first .v file it is given, here
+# the kit's primitives.v, and the result is renamed.
+$(COSIM): rtl/kinvo_seq_cosim.sv rtl/kinvo_digital.sv rtl/kinvo_seq.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cp $^ build/cosim/
-	cd build/cosim && ngspice vlnggen kinvo_seq_cosim.sv kinvo_seq.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
-	mv build/cosim/.so $@
+	cd build/cosim && ngspice vlnggen -- -DFUNCTIONAL -DUNIT_DELAY= --top-module kinvo_seq_cosim \
+	  kinvo_seq_cosim.sv kinvo_digital.sv kinvo_seq.sv $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v \
+	  > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f build/cosim/primitives.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/primitives.so $@
 
 OSDI := build/model/kinvo_vco.osdi
 

@@ -180,6 +180,37 @@ def wake(time, diff, enable, ready, vdd, tail=150e-9):
     }
 
 
+def clock_edge(first, period, start, time):
+    """Number of the last clock rise at or before time, the first rise after start being 1."""
+    if not period > 0 or time < start:
+        raise MeasureError(f"no clock rises counted from {start * 1e9:.2f} to {time * 1e9:.2f} ns")
+    first_after = math.floor((start - first) / period) + 1
+    last = math.floor((time - first) / period)
+    return last - first_after + 1
+
+
+def excursion(time, value, start, final, cycles=MIN_CYCLES):
+    """The cycle-by-cycle frequency after start that lies furthest from final, as a signed
+    percentage of final (positive above it). Each cycle runs between two rising crossings."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be two records of the same length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if not math.isfinite(final) or final <= 0:
+        raise MeasureError(f"final frequency {final!r} is not a frequency")
+
+    found = crossings(time, value)
+    found = found[found >= start]
+    if found.size < cycles + 1:
+        raise MeasureError(f"{max(found.size - 1, 0)} cycles after {start * 1e9:.1f} ns, {cycles} needed")
+    deviation = (1 / np.diff(found) - final) / final * 100
+    return deviation[np.argmax(np.abs(deviation))]
+
+
 def pushing(f_low, f_high, v_low, v_high):
     """Magnitude of the supply pushing in MHz/V from two frequencies in Hz."""
     if v_high == v_low:

@@ -11,6 +11,7 @@ from kinvo.search import STEP, params, searched, seed
 # phase that costs the most; the rows run it. EN just before an edge is the
 # quickest phase.
 CLOCK_LEAD = {"after": -0.2e-9, "before": 1e-9}
+PERIOD = 31.25e-9
 
 
 def wake(corner, phase="after", short_tail=150e-9, long_tail=400e-9, limit=700e-9):
@@ -30,7 +31,7 @@ def wake(corner, phase="after", short_tail=150e-9, long_tail=400e-9, limit=700e-
             "vddd vddd 0 {vdd}",
             f"ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 100e-12} {{vdd}})",
             "ren en_src en 50",
-            f"vclk clk_src 0 pulse(0 {{vdd}} {t_enable + CLOCK_LEAD[phase]} 100p 100p 15.525n 31.25n)",
+            f"vclk clk_src 0 pulse(0 {{vdd}} {t_enable + CLOCK_LEAD[phase]} 100p 100p 15.525n {PERIOD})",
             "rclk clk_src clk_ref 50",
             "cready ready 0 10f",
             "ctimeout timeout 0 10f",
@@ -53,6 +54,15 @@ wrdata wake_code{code}.dat v(ckp) v(en) v(ready) v(timeout) v(tankp) v(tankn) v(
         current = data["i(vmeas_vdda)"] + data["i(vmeas_ibias)"]
         figures["idd_ma"] = np.trapezoid(current[window], time[window]) / (time[-1] - t_ready) * 1e3
         figures["timeout"] = float(np.max(data["v(timeout)"]) > half)
+
+        # READY's edge of CLK_REF, and the tank's frequency cycle by cycle after it
+        t_en = measure.edge(time, data["v(en)"], half)
+        t_ready_edge = t_en + figures["t_ready_ns"] * 1e-9
+        first_rise = t_enable + CLOCK_LEAD[phase] + 50e-12
+        figures["ready_edge"] = measure.clock_edge(first_rise, PERIOD, t_en, t_ready_edge)
+        tank = data["v(tankp)"] - data["v(tankn)"]
+        f_tank = measure.frequency_before(time, tank, time[-1])
+        figures["f_excursion_pct"] = measure.excursion(time, tank, t_ready_edge, f_tank)
         if not corner.mismatch:
             f_short = measure.frequency_before(time, data["v(ckp)"] - half, t_ready + short_tail)
             figures["f_err_short_pct"] = abs(figures["f_ready_mhz"] * 1e6 - f_short) / f_short * 100

@@ -19,11 +19,11 @@ xrn VDDA VDDA reference VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0
 xreference reference VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ same kickback load as the level side
 xsinkr reference VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the tail diode, 10 uA
 
-* gated clock
+* Clock. CLK arrives gated by a kit clock gate in the digital wrapper, in whole pulses. It is
+* not gated again with CLKEN here, because CLKEN falls just after the edge of READY and would
+* cut that last pulse into a runt.
 xgp1 clockb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xgp2 clockb CLKEN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xgn1 clockb CLK gated VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xgn2 gated CLKEN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xgn1 clockb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xcp clock clockb VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ long, off in power-down and leaky at ff, 85 C
 xcn clock clockb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the comparator tail and precharge
 

@@ -117,6 +117,87 @@ def test_wake_without_ready_fails():
         measure.wake(time, diff, enable, np.zeros_like(time), 1.8)
 
 
+# clock edges
+
+def test_clock_edge_counts_from_the_first_rise_after_start():
+    assert measure.clock_edge(0, 10e-9, 3e-9, 25e-9) == 2
+    assert measure.clock_edge(0, 10e-9, -1e-9, 25e-9) == 3
+    assert measure.clock_edge(0, 10e-9, 3e-9, 9e-9) == 0
+    assert measure.clock_edge(9.8e-9, 31.25e-9, 10.05e-9, 10.05e-9 + 251.1e-9) == 8
+
+
+def test_clock_edge_needs_a_clock_and_an_order():
+    with pytest.raises(measure.MeasureError):
+        measure.clock_edge(0, 0, 0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_edge(0, 10e-9, 5e-9, 1e-9)
+
+
+# frequency excursion after ready
+
+def kicked(steps, stop=100e-9, width=2e-9):
+    """A tone at F0 whose frequency moves by each (time, relative step) for a short window."""
+    time = np.arange(0, stop, STEP / 4)
+    freq = np.full_like(time, F0)
+    for at, size in steps:
+        freq += F0 * size * ((time >= at) & (time < at + width))
+    return time, np.sin(2 * np.pi * np.cumsum(freq) * STEP / 4)
+
+
+def test_excursion_known_answer_and_sign():
+    time, value = kicked([(50e-9, 0.004)])
+    assert measure.excursion(time, value, 10e-9, F0) == pytest.approx(0.4, rel=0.05)
+    time, value = kicked([(50e-9, -0.004)])
+    assert measure.excursion(time, value, 10e-9, F0) == pytest.approx(-0.4, rel=0.05)
+
+
+def test_excursion_of_a_steady_tone_is_nil():
+    time, value = sine(stop=100e-9)
+    assert abs(measure.excursion(time, value, 10e-9, F0)) < 1e-3
+
+
+def test_excursion_picks_the_worst_in_both_orders():
+    cases = [
+        ([(30e-9, 0.002), (70e-9, -0.005)], -0.5),
+        ([(30e-9, -0.005), (70e-9, 0.002)], -0.5),
+        ([(30e-9, 0.005), (70e-9, -0.002)], 0.5),
+        ([(30e-9, -0.002), (70e-9, 0.005)], 0.5),
+    ]
+    for steps, worst in cases:
+        time, value = kicked(steps)
+        assert measure.excursion(time, value, 10e-9, F0) == pytest.approx(worst, rel=0.05)
+
+
+def test_excursion_ignores_what_comes_before_the_start():
+    time, value = kicked([(20e-9, 0.01), (60e-9, 0.001)])
+    assert measure.excursion(time, value, 40e-9, F0) == pytest.approx(0.1, rel=0.05)
+
+
+def test_excursion_against_an_offset_final():
+    time, value = sine(freq=F0 * 1.001, stop=100e-9)
+    assert measure.excursion(time, value, 10e-9, F0) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_excursion_missing_or_garbled_input_fails():
+    time, value = sine(stop=100e-9)
+    cases = [
+        (time, value[:-1], F0),
+        (time[::-1], value, F0),
+        (time, np.where(time > 50e-9, np.nan, value), F0),
+        (time, value, 0.0),
+        (time, value, -F0),
+        (time, value, float("nan")),
+        (time[:1], value[:1], F0),
+        (np.array([]), np.array([]), F0),
+        (time, np.zeros_like(time), F0),
+    ]
+    for times, values, final in cases:
+        with pytest.raises(measure.MeasureError):
+            measure.excursion(times, values, 10e-9, final)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, value, 95e-9, F0)
+
+
 # pushing and tuning
 
 def test_pushing_both_orders():
