@@ -97,28 +97,33 @@ def kicked(corner, code):
 
 
 def calibrated(corner, resonance):
-    """The code nearest the target with the large-signal ratio of kicked runs applied."""
+    """The code nearest the target with the large-signal ratio of kicked runs applied, and the
+    settled frequency of every code that was kicked."""
     code = nearest(resonance, FIRST_RATIO)
-    ratios = {}
-    while code not in ratios:
-        ratios[code] = kicked(corner, code) / resonance[code]
-        code = nearest(resonance, ratios[code])
-    return code, ratios[code]
+    settled = {}
+    while code not in settled:
+        settled[code] = kicked(corner, code)
+        code = nearest(resonance, settled[code] / resonance[code])
+    return code, settled
 
 
 def searched(corner, transient):
-    """Run transient(code) at the code nearest the target; it returns (figures, frequency in Hz)."""
+    """Run transient(code) at the code nearest the target; it returns (figures, frequency in Hz).
+    The figures also give the settled frequency of a kicked run at the same code."""
     resonance = resonances(corner)
-    code, kicked_ratio = calibrated(corner, resonance)
+    code, settled = calibrated(corner, resonance)
     tried = {}
     while code not in tried:
         tried[code] = transient(code)
         ratio = tried[code][1] / resonance[code]
         code = nearest(resonance, ratio)
+    if code not in settled:
+        settled[code] = kicked(corner, code)
     figures = dict(tried[code][0])
     figures["code"] = code
     figures["f_ac_mhz"] = resonance[code] * 1e-6
     figures["f_ratio"] = tried[code][1] / resonance[code]
-    figures["f_ratio_kicked"] = kicked_ratio
+    figures["f_ratio_kicked"] = settled[code] / resonance[code]
+    figures["f_settled_mhz"] = settled[code] * 1e-6
     figures["transients"] = len(tried)
     return figures

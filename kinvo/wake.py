@@ -14,16 +14,17 @@ CLOCK_LEAD = {"after": -0.2e-9, "before": 1e-9}
 PERIOD = 31.25e-9
 
 
-def wake(corner, phase="after", short_tail=150e-9, long_tail=400e-9, limit=700e-9):
+def wake(corner, phase="after", tail=150e-9, limit=700e-9):
     """Enable to READY on the whole macro.
 
-    The nominal run of each corner goes on 400 ns past READY and takes its
-    final frequency there, so that a slow settling of the frequency is seen.
-    Mismatch samples stop 150 ns past READY.
+    The frequency at READY is held against the end of the run, 150 ns past
+    READY, and against the settled frequency of the search's kicked run at
+    the same code, which starts with every bias at its operating point, so
+    that a slow settling of the frequency is seen. The error is the larger of
+    the two.
     """
     half = corner.vdd / 2
     t_enable = 10e-9
-    tail = short_tail if corner.mismatch or phase != "after" else long_tail
 
     def transient(code):
         body = "\n".join([
@@ -63,12 +64,14 @@ wrdata wake_code{code}.dat v(ckp) v(en) v(ready) v(timeout) v(tankp) v(tankn) v(
         tank = data["v(tankp)"] - data["v(tankn)"]
         f_tank = measure.frequency_before(time, tank, time[-1])
         figures["f_excursion_pct"] = measure.excursion(time, tank, t_ready_edge, f_tank)
-        if not corner.mismatch:
-            f_short = measure.frequency_before(time, data["v(ckp)"] - half, t_ready + short_tail)
-            figures["f_err_short_pct"] = abs(figures["f_ready_mhz"] * 1e6 - f_short) / f_short * 100
         return figures, figures["fout_mhz"] * 1e6
 
-    return searched(corner, transient)
+    figures = searched(corner, transient)
+    settled = figures["f_settled_mhz"]
+    figures["f_err_final_pct"] = figures["f_err_pct"]
+    figures["f_err_settled_pct"] = abs(figures["f_ready_mhz"] - settled) / settled * 100
+    figures["f_err_pct"] = max(figures["f_err_final_pct"], figures["f_err_settled_pct"])
+    return figures
 
 
 BENCHES = {"wake": wake, "phase": lambda corner: wake(corner, phase="before")}
