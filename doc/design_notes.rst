@@ -214,10 +214,25 @@ Detector runs that end before 60 ns
    While the det bench was shortened, every run that ended between 46 and 58 ns, or whose enable
    fell there, stopped with a timestep too small at that time (at vclken or at the comparator's
    clock node), with or without KLU, and with the enable as a pulse or a PWL source. Runs ending
-   at 60 ns or later run through. The deck's runs end at 70 ns, after the decisions at 33.25 and
-   64.5 ns, and the run that checks the clear cuts the enable at 70 ns. Its 30 mismatch samples
-   gave the same threshold in every sample as the runs of 110 and 160 ns (worst 0.309 V at tt),
-   in 1044 CPU-s against 1683 (``signoff sim`` with 30 samples, both under the same load).
+   off the 4 ps step grid (48.0013 ns) ran through, as did runs ending at 60 ns or later. With
+   the first clock edge at 12 ns and runs of 48 ns, 3 of the 30 mismatch samples read one
+   bisection step (9.4 mV) higher than the runs of 110 and 160 ns, because the decisions fell at
+   another phase of the rectified ripple. The deck therefore keeps the decisions at 33.25 and
+   64.5 ns and ends its runs at 70 ns, and the run that checks the clear cuts the enable at 70
+   ns. Its 30 mismatch samples gave the same threshold in every sample as the runs of 110 and
+   160 ns (worst 0.309 V at tt), in 1044 CPU-s against 1683 (``signoff sim`` with 30 samples,
+   both under the same load).
+
+Wakephase stopped at a digital event on the step grid
+   The first CI run with the co-simulated wrapper stopped the wakephase run at 43.324 ns with a
+   timestep too small. That is the time at which the wrapper's outputs followed CLK_REF's second
+   edge by the co-simulation's delay of 1 ns, a whole number of 4 ps steps, so the event fell on
+   the solver's step grid. Moving CLK_REF by 0.1 ns moved the failure with it. In runs of the
+   same deck cut short to 50 or 60 ns, a maximum step of 3, 3.9 or 5 ps ran through, a delay of
+   0.99 or 1.01 ns passed the event (and stopped at the run's own end of 50 ns, itself on the
+   grid), and a delay of 1.0037 ns ran through to 60.002 ns. Gear integration, minbreak and a
+   slower bridge edge stopped at the same time. The delay is now 1.0037 ns, a whole number of
+   neither 3 nor 4 ps steps.
 
 Class-C operating point
 -----------------------

@@ -27,6 +27,8 @@ class Corner:
             self.header = environ["SIGNOFF_HEADER"]
             self.netlist = environ["SIGNOFF_NETLIST"]
             self.folder = Path(environ["SIGNOFF_DIR"])
+            # empty in a run without mismatch
+            self.seed = int(environ["SIGNOFF_SEED"] or 0)
         except (KeyError, ValueError) as error:
             raise MeasureError(f"not run by signoff: {error}") from error
         try:

@@ -36,9 +36,20 @@ def analog(corner):
     return f"{seed(corner)}\n.include {ROOT}/benches/analog_on.sp"
 
 
-def seed(corner):
+def seed(corner, stop=None):
+    """Tank noise current of density 4kT/Rp in 40 ps samples. With stop, the samples are drawn
+    from the run's own seed into a PWL source that ends there, once the start-up is over,
+    because its breakpoints cost about 30% of the transient's time."""
     sigma = tank_noise(corner, RP_BOUND, NOISE_STEP)
-    return f"inoise tankp tankn dc 0 trrandom(2 {NOISE_STEP} 0 {sigma:.4g} 0)"
+    if stop is None:
+        return f"inoise tankp tankn dc 0 trrandom(2 {NOISE_STEP} 0 {sigma:.4g} 0)"
+    picoseconds = round(NOISE_STEP * 1e12)
+    count = round(stop / NOISE_STEP)
+    values = np.random.default_rng(corner.seed).normal(0.0, sigma, count)
+    points = ["0p 0"] + [f"{index * picoseconds}p {value:.4g}" for index, value in enumerate(values, 1)]
+    points.append(f"{(count + 1) * picoseconds}p 0")
+    rows = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "inoise tankp tankn pwl(\n" + "\n".join(f"+ {row}" for row in rows) + ")"
 
 
 def resonances(corner):

@@ -13,6 +13,10 @@ from kinvo.search import STEP, params, searched, seed
 CLOCK_LEAD = {"after": -0.2e-9, "before": 1e-9}
 PERIOD = 31.25e-9
 
+# the tank noise seed ends 150 ns after EN, more than twice the longest start-up to 90% of the
+# swing at the sign-off corners (65 ns at ss_hot in the amp bench)
+SEED_WINDOW = 150e-9
+
 
 def wake(corner, phase="after", tail=150e-9, limit=700e-9):
     """Enable to READY on the whole macro.
@@ -36,7 +40,7 @@ def wake(corner, phase="after", tail=150e-9, limit=700e-9):
             "rclk clk_src clk_ref 50",
             "cready ready 0 10f",
             "ctimeout timeout 0 10f",
-            seed(corner),
+            seed(corner, stop=t_enable + SEED_WINDOW),
             "xdut vdda 0 vddd en clk_ref ibias vvarb vtune code0 code1 code2 tankp tankn ckp ckn ready timeout kinvo",
         ])
         control = f"""

@@ -13,10 +13,11 @@ cwen en_d VSSA 27f $ EN net of the routed wrapper: clock gate, bias drivers, thr
 * The clock gate's Verilog model has no setup time. A rising EN is bridged 46 ps later than
 * the clock, the setup of dlclkp_1 at tt with this load (a 1 ps sweep of EN against CLK_REF),
 * so that an EN inside the setup window misses the edge as the cell does.
-* The wrapper's outputs follow its inputs by 1 ns, about its delay at tt in the routed
+* The wrapper's outputs follow its inputs by about 1 ns, its delay at tt in the routed
 * netlist from CLK_REF to the drivers' inputs (1.19 ns for READY, 0.6 ns for DET_CLK). BIAS_EN,
-* a feedthrough, comes as late.
-.model kinvo_digital d_cosim simulation="$ROOT/build/cosim/kinvo_digital.so" delay=1n
+* a feedthrough, comes as late. The delay is no whole number of 3 or 4 ps steps: an output event
+* that fell on the solver's 4 ps grid stopped a wake run with a timestep too small.
+.model kinvo_digital d_cosim simulation="$ROOT/build/cosim/kinvo_digital.so" delay=1.0037n
 .model kinvo_digital_in adc_bridge(in_low={0.3*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
 .model kinvo_digital_en adc_bridge(in_low={0.3*vdd} in_high={0.6*vdd} rise_delay=56p fall_delay=10p)
 .model kinvo_digital_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
