@@ -16,9 +16,12 @@ cwen en_d VSSA 27f $ EN net of the routed wrapper: clock gate, bias drivers, thr
 * The wrapper's outputs follow its inputs by 1 ns, about its delay at tt in the routed
 * netlist from CLK_REF to the drivers' inputs (1.19 ns for READY, 0.6 ns for DET_CLK). BIAS_EN,
 * a feedthrough, comes as late.
-.model kinvo_digital d_cosim simulation="$ROOT/build/cosim/kinvo_digital.so" delay=1n
-.model kinvo_digital_in adc_bridge(in_low={0.3*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
-.model kinvo_digital_en adc_bridge(in_low={0.3*vdd} in_high={0.6*vdd} rise_delay=56p fall_delay=10p)
+* Every delay is a fraction of a picosecond off a whole number. An event that fell a whole
+* number of 4 ps steps after another event or a source's corner stopped the transient with a
+* timestep too small, because the step then left to reach it was one rounding error long.
+.model kinvo_digital d_cosim simulation="$ROOT/build/cosim/kinvo_digital.so" delay=1.0004n
+.model kinvo_digital_in adc_bridge(in_low={0.3*vdd} in_high={0.6*vdd} rise_delay=10.3p fall_delay=10.3p)
+.model kinvo_digital_en adc_bridge(in_low={0.3*vdd} in_high={0.6*vdd} rise_delay=56.3p fall_delay=10.3p)
 .model kinvo_digital_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
 ain [CLK_REF det_d] [dig_clk dig_det] kinvo_digital_in
 aen [en_d] [dig_en] kinvo_digital_en
