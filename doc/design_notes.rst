@@ -231,8 +231,10 @@ Wakephase stopped at a digital event on the step grid
    same deck cut short to 50 or 60 ns, a maximum step of 3, 3.9 or 5 ps ran through, a delay of
    0.99 or 1.01 ns passed the event (and stopped at the run's own end of 50 ns, itself on the
    grid), and a delay of 1.0037 ns ran through to 60.002 ns. Gear integration, minbreak and a
-   slower bridge edge stopped at the same time. The delay is now 1.0037 ns, a whole number of
-   neither 3 nor 4 ps steps.
+   slower bridge edge stopped at the same time. Every delay of the bridges and of the
+   co-simulation is now a fraction of a picosecond off a whole number (10.3 ps at the inputs,
+   56.3 ps for a rising EN and 1.0004 ns through the wrapper), so no event falls a whole number
+   of steps after another event or a source's corner.
 
 Class-C operating point
 -----------------------
