@@ -16,10 +16,11 @@ that the tank swings, and the sequencer asserts READY after a hold of four refer
 Figures in this document name the run that made them and say whether they come from the
 extracted core, the schematic or the Verilog-A model. The CI run of 2026-12-24 is the
 ``.ci/run`` on a clean clone with an empty HOME on an 8-core host of AMD EPYC (Zen 1, 2 GHz),
-which runs ``signoff run`` on each configuration and the review benches (``make review``). In the
-extracted runs kinvo_core (pair, tail, varactor and bank) is simulated from its layout, extracted
-by Magic with capacitance only and with its parallel fingers merged, while the detector, the
-buffers, the sequencer and the bench parts stay schematic. The tank-loss rows of the layout
+which runs ``signoff run`` on each configuration and the review bench osc (``make review``). In
+the extracted runs kinvo_core (pair, tail, varactor and bank) is simulated from its layout,
+extracted by Magic with capacitance only and with its parallel fingers merged, while the
+detector, the buffers and the bench parts stay schematic and the sequencer's digital wrapper is
+co-simulated from its RTL with the kit's functional cell models. The tank-loss rows of the layout
 section use Magic's resistance extraction of the core alone.
 
 Ports
@@ -84,7 +85,7 @@ requirements that the benches assume:
      - reason
    * - rejection of VDDA
      - at most 0.2 V/V
-     - keeps supply pushing under 40 MHz/V (pushvarb bench)
+     - keeps supply pushing under 40 MHz/V (push bench, row pushing_vvarb_tracking)
    * - noise density at 1 MHz
      - at most 7 nV/rtHz
      - keeps its share of the phase noise under that of the tank
@@ -97,15 +98,48 @@ pulled to VSSA, the bank's bottom-plate bias is off, the buffers break their fee
 crowbar path, and CLK_REF is stopped by a kit clock-gate cell (sky130_fd_sc_hd__dlclkp_1) ahead
 of the sequencer and the comparator clock.
 
+The sequencer sits in a digital wrapper of kit cells, placed beside the analog macro:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - instance
+     - cell
+     - function
+   * - en_buffer, det_buffer
+     - buf_1
+     - input buffers
+   * - clock_gate
+     - dlclkp_1
+     - CLK_REF gated by EN
+   * - comparator_gate
+     - dlclkp_1
+     - comparator clock gated by DET_CLK_EN
+   * - comparator_buffer
+     - buf_2
+     - DET_CLK
+   * - bias_driver, bias_inverter
+     - buf_4, inv_4
+     - BIAS_EN, BIAS_ENB
+   * - clock_enable_driver, ready_driver, timeout_driver
+     - buf_2
+     - DET_CLK_EN, READY, TIMEOUT
+
 EN enables the bias at once, without a synchroniser, because a synchroniser would spend up to two
 reference cycles of the wake-up budget. The gated reference clock starts at the first rising edge
 of CLK_REF after EN. The state machine leaves reset through a two-flop synchroniser and starts
-the comparator clock. DET is resynchronised by two flops that are reset with the state machine.
+the comparator clock. DET is resynchronised by two flops that leave reset one edge after the
+state machine, on the comparator's first decision.
 READY is asserted once DET has been high for four consecutive reference cycles, and the hold
 restarts whenever DET falls. TIMEOUT is asserted when READY has not been asserted 64 reference
-cycles after reset release, whatever DET does. READY and TIMEOUT hold until EN falls. The
-comparator clock stops once either is asserted, so no comparator kick reaches the tank of a
-qualified clock.
+cycles after reset release, whatever DET does. READY and TIMEOUT hold until EN falls.
+
+DET_CLK is CLK_REF after the two clock gates. Each gate's latch follows its enable only while its
+clock is low, so DET_CLK carries whole pulses only, the first on the third gated edge and the
+last on the edge of READY or TIMEOUT. The comparator's latch is held clear while DET_CLK_EN is
+low, so that last decision never reaches DET, and no comparator clock reaches the tank of a
+qualified clock. If EN falls while CLK_REF is high, DET_CLK stays high until CLK_REF falls.
 
 The detector's SR latch is reset-dominant and held clear while its clock is disabled, so a DET
 left from an earlier enable can never start the hold.
@@ -119,10 +153,12 @@ Wake-up timing
 
 Enable to READY is counted in edges of the gated reference clock, whose first edge is the first
 rising edge of CLK_REF after EN. The state machine is released on the second edge, the
-comparator's first decision follows at once, the DET synchroniser takes two more edges and the
-hold four, so a tank that swings before release gives READY on the eighth edge. The tank reaches
-90% of its swing at most 65.4 ns after EN (startup row, ss_hot), before release, so enable to
-READY is set by the reference clock and by the phase of EN against CLK_REF.
+comparator makes its first decision on the third, when the DET synchroniser leaves reset, DET
+passes the synchroniser by the fifth edge, and the hold of four ends on the ninth. A tank that
+swings before the third edge therefore gives READY on the ninth edge, and TIMEOUT comes on edge
+66. The tank reaches 90% of its swing at most 64.5 ns after EN (startup row, ss_hot), before the
+first decision, so enable to READY is set by the reference clock and by the phase of EN against
+CLK_REF.
 
 .. list-table::
    :header-rows: 1
@@ -134,23 +170,36 @@ READY is set by the reference clock and by the phase of EN against CLK_REF.
    * - first gated edge, 0 to 31.25 ns after EN
      - 1
      - 0
-   * - release of the state machine, first comparator decision
+   * - release of the state machine
      - 2
      - 31.25
+   * - first comparator decision
+     - 3
+     - 62.5
    * - DET through its synchroniser
-     - 4
-     - 93.75
+     - 5
+     - 125
    * - end of the four-cycle hold, READY
-     - 8
-     - 218.75
+     - 9
+     - 250
+
+At tt, EN must lead a CLK_REF rise by at least 0.39 ns for the EN clock gate to pass that edge
+(a deck of the kit's buf_1 and dlclkp_1 with the routed EN load, EN stepped in 1 ps), and an EN
+that leads by less waits for the next edge. The slowest phase is therefore EN just inside that
+window. At tt EN to READY is 282.8 ns with EN 0.38 ns before an edge, 282.2 ns with EN 0.2 ns
+after an edge (the phase of every wake row) and 252.1 ns with EN 1 ns before an edge (wakephase
+bench), from ``signoff sim`` at 0.38 ns and the CI run of 2026-12-24 for the other two (extracted
+core). The slowest phase costs 0.6 ns more than the rows' phase, so the rows keep theirs.
 
 .. image:: wake.png
    :alt: EN, tank amplitude, DET and READY against time at tt
 
 The figure shows the wake bench's nominal run at tt in the CI run of 2026-12-24 (``make
-doc/wake.png``), with EN raised 0.2 ns after a rising edge of CLK_REF. Every wake row is run at
-that phase, the one that costs the most. READY follows EN by 251.1 ns there, and by
-221.0 ns with EN raised 1 ns before an edge (wakephase bench, ``make review``, tt).
+doc/wake.png``), with EN raised 0.2 ns after a rising edge of CLK_REF. DET falls at READY,
+because the comparator's latch is cleared when DET_CLK_EN falls. The tank's cycle-by-cycle
+frequency after READY stays within 0.0011% of its final frequency at every corner
+(f_excursion_pct of the wake bench), so no comparator clock kicks the tank once READY is
+asserted.
 
 Results
 -------
@@ -182,66 +231,66 @@ high) and ff_hot (1.98 V, 85 C, res low, cap high).
      - extracted
    * - highest frequency of the band (MHz)
      - at least 2500
-     - 2686.1
+     - 2685.9
      - 2796.8
      - 2576.8
-     - 2587.4
+     - 2587.2
      - extracted
    * - least overlap of adjacent codes (MHz)
      - at least 20
-     - 78.3
+     - 78.2
      - 90.1
      - 70.3
      - 66.7
      - extracted
    * - single-ended tank amplitude, least over the amp cases (V)
      - at least 0.4
-     - 0.661
-     - 0.745
-     - 0.565
-     - 0.592
+     - 0.659
+     - 0.743
+     - 0.562
+     - 0.591
      - extracted
    * - start-up to 90% of final amplitude (ns)
      - at most 500
-     - 60.9
+     - 60.4
      - 54.7
-     - 65.4
+     - 64.5
      - 53.1
      - extracted
    * - enable to READY (ns)
      - at most 500
-     - 251.1
-     - 251.2
-     - 251.2
-     - 251.0
+     - 282.2
+     - 282.3
+     - 282.2
+     - 282.2
      - extracted
    * - frequency at READY against final (%)
      - at most 0.1
-     - 0.0042
-     - 0.0004
-     - 0.0004
-     - 0.0005
+     - 0.019
+     - 0.020
+     - 0.024
+     - 0.015
      - extracted
    * - CKP frequency, VTUNE 0.9 V, code nearest 2.44 GHz (MHz)
      - 2380 to 2500
-     - 2463.5
-     - 2445.3
-     - 2410.6
-     - 2417.0
+     - 2463.4
+     - 2445.2
+     - 2410.5
+     - 2416.9
      - extracted
    * - supply pushing, VTUNE 0.9 V (MHz/V)
      - at most 40
      - 5.0
-     - 0.02
+     - 0.03
      - 9.7
      - 6.4
      - extracted
    * - supply pushing, VVARB following VDDA by 0.2 V/V (MHz/V)
      - at most 40 (own row)
-     - 23.6
+     - 23.7
      - 28.5
-     - 18.7
-     - 21.3
+     - 18.8
+     - 21.4
      - extracted
    * - buffer self-bias loop phase margin (deg)
      - at least 60
@@ -252,13 +301,29 @@ high) and ff_hot (1.98 V, 85 C, res low, cap high).
      - schematic
    * - model frequency against the transistors, VTUNE 0.9 V, worst code (%)
      - at most 1
-     - 0.159
-     - 0.102
-     - 0.070
-     - 0.138
+     - 0.105
+     - 0.091
+     - 0.032
+     - 0.065
+     - model against extracted
+   * - model frequency against the transistors, codes 0, 4 and 7 at VTUNE 0.2 and 1.6 V (%)
+     - at most 1 (own row)
+     - 0.42
+     - 0.32
+     - 0.47
+     - 0.53
+     - model against extracted
+   * - model KVCO against the transistors, VTUNE 0.9 V (%)
+     - at most 10 (own row)
+     - 4.9
+     - 1.3
+     - 8.7
+     - 8.2
      - model against extracted
 
-At ss_cold the push bench's two supplies, 0.1 V apart, give frequencies 0.002 MHz apart.
+The frequency at READY is the larger of its error against the run's own end, 150 ns after READY
+(at most 0.0003%), and against the settled frequency of a kicked run at the same code.
+At ss_cold the push bench's two supplies, 0.1 V apart, give frequencies 0.003 MHz apart.
 
 Rows judged at one corner:
 
@@ -272,7 +337,7 @@ Rows judged at one corner:
      - source
    * - supply current at tt, oscillating and ready (mA)
      - at most 14
-     - 8.71 (8.61 with the schematic core, ``make supply-schematic``)
+     - 8.72 (8.61 with the schematic core, ``make supply-schematic``)
      - extracted
    * - power-down current at ff_hot, sequencer excluded (uA)
      - at most 2
@@ -280,15 +345,39 @@ Rows judged at one corner:
      - extracted
    * - enable to READY under mismatch, worst of 8 samples at tt (ns)
      - at most 500
-     - 251.1
+     - 282.2
      - extracted
    * - frequency at READY under mismatch, worst of 8 samples at tt (%)
      - at most 0.1
-     - 0.0037
+     - 0.020
+     - extracted
+   * - enable to READY with EN 1 ns before an edge, tt (ns)
+     - at most 500 (own row)
+     - 252.1
+     - extracted
+   * - frequency at READY with EN 1 ns before an edge, tt (%)
+     - at most 0.1 (own row)
+     - 0.019
+     - extracted
+   * - second enable to READY after an enable cut with DET set, tt (ns)
+     - at most 500 (own row)
+     - 274.3
+     - extracted
+   * - READY after the second enable's swing, tt (ns)
+     - at least 125 (own row)
+     - 232.6
+     - extracted
+   * - DET when the first enable is cut, tt (V)
+     - at least 0.9 (own row)
+     - 1.8
      - extracted
    * - detector threshold, worst of 30 mismatch samples at tt (V)
      - at most 0.36 (own row)
-     - 0.309
+     - 0.300
+     - schematic
+   * - bank step from code 3 to 4 over the mean step, tt
+     - 0.8 to 1.2 (own row)
+     - 1.006
      - schematic
    * - failed checks of the sequencer's logic bench
      - 0
@@ -298,22 +387,26 @@ Rows judged at one corner:
      - 0
      - 0
      - RTL
-   * - routing and antenna violations of the sequencer
+   * - failed checks of the logic bench on the routed netlist
+     - 0 (own row)
+     - 0
+     - routed netlist
+   * - routing and antenna violations of the digital wrapper
      - 0
      - 0
      - OpenROAD, sky130hd
-   * - worst setup and hold slack of the sequencer, slow and fast, 5% derate (ns)
+   * - worst setup and hold slack of the digital wrapper, slow and fast, 5% derate (ns)
      - at least 0
-     - 4.414 and 0.158
+     - 3.762 and 0.156
      - OpenROAD, sky130hd
    * - antenna violations of the drawn core (Magic)
      - at most 0 (own row)
      - 0
      - layout
 
-The detector threshold must stay under the least amplitude, 0.565 V at ss_hot. The same 30
-samples run at ss_hot gave a worst threshold of 0.347 V on the first drawn core, whose detector
-is unchanged.
+The detector threshold must stay under the least amplitude, 0.562 V at ss_hot. Before the detector's clock-gating
+devices moved to the digital wrapper, the 30 samples run at ss_hot gave a worst threshold of
+0.347 V. That run was not repeated since.
 
 Model against transistors
 -------------------------
@@ -351,7 +444,7 @@ them as a model card, ``kinvo_vco.mod``, in its run folder.
 
 The tank capacitance per side is a fixed part, the load of the buffers and the detector, the bank
 capacitance of the code and the varactor's C(VTUNE), a falling tanh with its own centre and
-width. The frequency is that of the lumped coil (2 nH differential, 3.07 ohm series loss in all)
+width that describes the varactor branch at the oscillation amplitude. The frequency is that of the lumped coil (2 nH differential, 3.07 ohm series loss in all)
 with this capacitance, times a large-signal ratio that varies linearly with VDDA. The
 differential amplitude is k times the tail current times Rp, where Rp is the coil's parallel loss
 at the frequency in parallel with the loss of the rest of the tank, and the tail current also
@@ -362,57 +455,111 @@ limit of the pair and no start-up, so it gives the settled oscillation only.
 The model bench (``python3 -m kinvo.model model``, bench ``model`` in ``signoff/kinvo.toml``)
 measures the parameters on the analog macro with the extracted core at the same corner. AC runs
 at the operating point, with the coil's own response taken out of the differential admittance,
-give the capacitance of every code at VTUNE 0.9 V, of code 0 at VTUNE 0 to 1.8 V in 0.2 V steps,
-and of every code at a supply 0.1 V off nominal. The same runs with the bias source off give the
-tank loss without the pair's negative conductance, and a run of the core without the buffers and
-the detector gives their load. Two transients at the code nearest 2.44 GHz, at supplies 0.1 V
-either side of nominal (0.1 and 0.2 V below it at ff_hot), give the ratio, its supply slope and
-k. The model is then held against transients of the analog macro at VTUNE 0.9 V and nominal
-supply for all eight codes, from which no parameter is fitted. Every transient starts at the
-operating point with the bias on, its tank is kicked with 2 pC at 0.5 ns, and it ends at 60 ns.
-Its frequency is taken from the interpolated zero crossings of the last 16 cycles, and its
-amplitude from the last 10 ns. The transistors'
-pushing is taken between the nominal run and the fitting run 0.1 V away.
+give the capacitance of every code at VTUNE 0.9 V and of code 0 at VTUNE 0 to 1.8 V in 0.1 V
+steps. The same runs with the bias source off give the tank loss without the pair's negative
+conductance, and a run of the core without the buffers and the detector gives their load.
 
-The model bench of the CI run of 2026-12-24 gives, at each corner, the model against the extracted
-core (row model_freq, at most 1%):
+The VTUNE sweep also records the voltage of the varactor gates against that of the tank. The
+tank capacitance falls linearly with this ratio, and the slope is the coupling capacitance
+(1.86 pF per side at tt), from which the capacitance of the gate node at each VTUNE follows. The
+gate swings by about 0.5 V, more than twice the width of the small-signal curve, so the model's
+C(VTUNE) is the capacitance of the branch at the fundamental. It is worked out for the
+single-ended amplitude of the fitting transients, with the gate held at its bias on average by
+its resistor, and the tanh is fitted to it.
+
+Two transients at the code nearest 2.44 GHz, with AC runs at the same two supplies, give the
+large-signal ratio, its supply slope, the supply coefficients of the capacitance and the tail
+current, and k. The fitting supplies lie 0.05 V either side of nominal, moved 0.1 V inwards
+where one would leave 1.62 to 1.98 V, so every run is inside the supply range and none shares a
+supply with the runs that judge the pushing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 20 25 25
+   :widths: 25 25 25 25
 
    * - corner
-     - code nearest 2.44 GHz
-     - frequency error, worst code
-     - amplitude, model / transistors (V)
+     - nominal (V)
+     - fitting supplies (V)
+     - pushing judged between (V)
+   * - tt
+     - 1.80
+     - 1.75, 1.85
+     - 1.80, 1.90
+   * - ss_cold, ss_hot
+     - 1.62
+     - 1.67, 1.77
+     - 1.62, 1.72
+   * - ff_hot
+     - 1.98
+     - 1.83, 1.93
+     - 1.98, 1.88
+
+No parameter is fitted from the transients that judge the model. The eight codes at VTUNE 0.9 V
+and nominal supply give the row model_freq. Codes 0, 4 and 7 at VTUNE 0.2 and 1.6 V give the
+project's own row model_freq_ends (at most 1%). The fitted code at VTUNE 0.8 and 1.0 V gives the
+transistors' KVCO at 0.9 V as the frequency difference over 0.2 V, held against the model's
+difference between the same points of its DC sweep (own row model_kvco, at most 10%). A run of
+the fitted code at the second pushing supply and its nominal run give the transistors' pushing,
+and the model's is taken between the same supplies. The amplitude is compared at the seven codes
+that the fit does not use, and the worst is given. Every transient starts at the operating point
+with the bias on, its tank is kicked with 2 pC at 0.5 ns, and it ends at 60 ns. Its frequency is
+taken from the interpolated zero crossings of the last 16 cycles, and its amplitude from the last
+10 ns.
+
+The model bench of the CI run of 2026-12-24 gives, at each corner, the model against the
+extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 13 15 10 14 16 14
+
+   * - corner
+     - code
+     - model_freq
+     - model_freq_ends
+     - model_kvco
+     - KVCO, model / transistors (MHz/V)
+     - amplitude, model / transistors (V), code
      - pushing, model / transistors (MHz/V)
    * - tt
      - 3
-     - 0.159%, code 0
-     - 0.838 / 0.839
-     - 2.9 / 2.9
+     - 0.105%, code 0
+     - 0.42%, code 7 at 1.6 V
+     - 4.9%
+     - 155 / 163
+     - 0.726 / 0.691, 7
+     - 2.8 / 2.9
    * - ss_cold
-     - 7
-     - 0.102%, code 0
-     - 0.779 / 0.780
-     - 4.3 / 4.4
+     - 6
+     - 0.091%, code 0
+     - 0.32%, code 7 at 1.6 V
+     - 1.3%
+     - 162 / 164
+     - 0.792 / 0.780, 7
+     - 2.9 / 2.7
    * - ss_hot
      - 1
-     - 0.070%, code 5
-     - 0.817 / 0.819
-     - 10.5 / 9.7
+     - 0.032%, code 7
+     - 0.47%, code 7 at 1.6 V
+     - 8.7%
+     - 155 / 170
+     - 0.643 / 0.591, 7
+     - 9.0 / 9.7
    * - ff_hot
      - 1
-     - 0.138%, code 5
-     - 0.858 / 0.862
-     - 6.7 / 6.4
+     - 0.065%, code 4
+     - 0.53%, code 7 at 1.6 V
+     - 8.2%
+     - 148 / 161
+     - 0.669 / 0.615, 7
+     - 6.5 / 6.4
 
-The error is largest away from the code nearest 2.44 GHz, where the large-signal ratio is
-fitted, because the transistors' ratio varies across the codes. The model's pushing is within
-9% of the transistors' at every corner, and above it at ss_hot and ff_hot. The transistors'
-pushing here is read between the nominal run and the fitting run, as the push bench reads it
-between two runs of 100 ns, but at the model bench's own code and supplies, so it differs from
-the push row.
+The model's KVCO is below the transistors' at every corner, and its frequency at the tuning ends
+is 0.1 to 0.5% low. The branch calculation alone, without the tanh, gives a KVCO 5 to 8% low, and
+the tanh's shape error moves this by up to 6% either way. The rest was not traced. The computed
+gate swing agrees with a transistor run within 1%, and neither the tank's own waveform nor the
+energy integral of the nonlinear tank in place of the fundamental moves the KVCO by more than
+1.5%. The model's amplitude is up to 9% above the transistors' at code 7.
 
 Tuning
 ------
@@ -425,14 +572,13 @@ into ``build/signoff/curves`` and draws the figure with ``doc/plot_tuning.py``. 
 .. image:: tuning.png
    :alt: model tuning curves of the eight codes at tt with the band edges at every corner
 
-KVCO at VTUNE 0.9 V falls from 350 MHz/V (code 0) to 232 MHz/V (code 7) at tt, from 544 to
-375 MHz/V at ss_cold, from 282 to 183 MHz/V at ss_hot and from 247 to 158 MHz/V at ff_hot. The
-varactor curve is the small-signal C(VTUNE) at the operating point and the ratio is fitted at
-VTUNE 0.9 V, so the row judges the model there only. At the band edges the model stays within
-0.7% of the tune bench on the extracted core: code 7 at 0.2 V gives 2320.6 MHz at ss_cold
-against 2324.3 MHz for tune_low, and code 0 at 1.6 V gives 2594.4 MHz at ss_hot against 2576.8 MHz
-for tune_high. The figure is drawn from the model bench's CSVs of the CI run of 2026-12-24 with
-``python3 doc/plot_tuning.py doc/tuning.png build/signoff/kinvo/spec/model``.
+KVCO at VTUNE 0.9 V falls from 190 MHz/V (code 0) to 126 MHz/V (code 7) at tt, from 229 to
+157 MHz/V at ss_cold, from 168 to 108 MHz/V at ss_hot and from 160 to 102 MHz/V at ff_hot. At the
+band edges the model stays within 0.3% of the tune bench on the extracted core: code 7 at 0.2 V
+gives 2317.9 MHz at ss_cold against 2324.3 MHz for tune_low, and code 0 at 1.6 V gives 2571.8 MHz
+at ss_hot against 2576.8 MHz for tune_high. The figure is drawn from the model bench's CSVs of
+the CI run of 2026-12-24 with ``python3 doc/plot_tuning.py doc/tuning.png
+build/signoff/kinvo/spec/model``.
 
 .. image:: amplitude.png
    :alt: model amplitude of the eight codes over VTUNE at tt, with the transistors' amp cases
@@ -458,7 +604,7 @@ outside the row and is given beside it.
      - current
      - note
    * - VDDA
-     - 32.1 nA
+     - 32.2 nA
      - leakage of the core, detector and buffers
    * - IBIAS (bench source on VDDA)
      - 7.9 nA
@@ -472,12 +618,15 @@ outside the row and is given beside it.
    * - sum, sequencer excluded (limit 2 uA)
      - 0.041 uA
      - powerdown_current
-   * - VDDD, sequencer, clock gate and drivers
-     - 0.29 uA
-     - the clock-gate cell's own clock input toggles with CLK_REF
+   * - VDDD, the wrapper's input buffers and drivers
+     - 0.0012 uA
+     - leakage of the kit cells at the wrapper's pins
 
-Without the clock gate the VDDD current was 1.45 uA in the same bench, because CLK_REF clocked
-the sequencer's input buffers. Stopping CLK_REF in power-down brings VDDD to the cells' leakage.
+The wrapper's clock gates and flops are co-simulated from their Verilog models, so the VDDD
+figure holds only the kit cells at its pins, which are transistors. Before the wrapper, with the
+clock gate as a transistor cell, VDDD drew 0.29 uA, because the gate's own clock input toggles
+with CLK_REF, and 1.45 uA without the gate, because CLK_REF clocked the sequencer's input
+buffers.
 
 Device stress
 -------------
@@ -497,13 +646,13 @@ from the amp bench of the CI run of 2026-12-24 on the extracted core (codes 0 an
      - ff_hot
    * - pair drain to gate, peak
      - 2.34
-     - 2.05
-     - 1.91
-     - 2.56
+     - 2.04
+     - 1.90
+     - 2.55
    * - pair drain to source, peak
      - 2.20
      - 2.09
-     - 1.95
+     - 1.94
      - 2.31
    * - tank node, peak
      - 2.80
@@ -517,18 +666,18 @@ from the amp bench of the CI run of 2026-12-24 on the extracted core (codes 0 an
      - 2.37
    * - varactor gate to source and drain, peak
      - 1.90
-     - 1.89
+     - 1.88
      - 1.87
      - 1.90
    * - off bank switch drain to body, peak
      - 1.50
      - 1.37
-     - 1.35
+     - 1.34
      - 1.60
    * - off bank switch drain to source, peak
      - 1.21
      - 1.12
-     - 1.09
+     - 1.08
      - 1.24
    * - off bank plate, lowest
      - -0.021
@@ -536,9 +685,9 @@ from the amp bench of the CI run of 2026-12-24 on the extracted core (codes 0 an
      - -0.023
      - -0.021
    * - pair saturation margin at the gate peak
-     - -0.45
-     - -0.59
-     - -0.53
+     - -0.46
+     - -0.58
+     - -0.52
      - -0.23
    * - tail node when the swing passes 10 mV
      - 0.34
@@ -547,7 +696,7 @@ from the amp bench of the CI run of 2026-12-24 on the extracted core (codes 0 an
      - 0.35
 
 The pair's drain to gate and the varactor's gate to body exceed the 1.8 V rating at every corner,
-most at ff_hot (2.56 V), and the varactor's gate to body peaks at tt (2.39 V). The saturation margin is Vds - (Vgs - Vth) at the gate peak, with Vth
+most at ff_hot (2.55 V), and the varactor's gate to body peaks at tt (2.391 V, 2.386 V at ss_cold). The saturation margin is Vds - (Vgs - Vth) at the gate peak, with Vth
 from a grounded-source probe, so it is pessimistic by the tail's body effect. The pair is in
 triode at its current peak on the large-swing codes, most at ss_cold, where the amplitude follows
 the supply. The off bank plates stay within 23 mV of ground at enable, so the switches' junctions

@@ -443,8 +443,10 @@ Replica of two fingers
    instances, drawn as one island with a shared drain.
 
 Extraction six times slower to simulate
-   Magic extracts every finger as its own transistor: 821 devices in kinvo_core against about 120
-   instances in the schematic. The amp bench at tt took about seven times its schematic CPU time,
+   Magic extracts every finger as its own transistor: 821 devices in the first drawn kinvo_core
+   against about 120 instances in the schematic. The redrawn core extracts to 946 instances (891
+   transistors, 22 MIMs and 33 resistors), which the merge brings to 137 (extraction of the CI
+   run of 2026-12-24). The amp bench at tt took about seven times its schematic CPU time,
    and the nominal wake run would have passed CI's limit. ``layout/merge_fingers.py`` now merges
    the fingers of one width that share every terminal into one instance with m = N and the kit's
    mult = N, which scales its mismatch as for N fingers. Merging into one wider device with nf = N
@@ -637,6 +639,202 @@ Flow steps out of order under make test
    the flow's steps ran in parallel and out of order. ``flow/run.py`` now starts the flow's make
    without MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES. The failure was reproduced and the
    fix shown by running the flow bench from a ``make -j2`` recipe.
+
+Do-not-touch marks in the flow
+   Marks set on the wrapper's cells before the power grid made global_connect skip them
+   (ODB-0383). On the clock gates and a clock buffer they stopped clock tree synthesis
+   (ODB-0370), and timing-driven placement removed the unmarked clock buffers. Only the port
+   buffers and drivers are now marked, in ``flow/keep_cells.tcl`` after the power grid, the
+   wrapper has no clock buffer of its own, and the flow bench checks that every wrapper cell
+   reaches the routed netlist.
+
+Co-simulation outputs low at the operating point
+   d_cosim starts every output low, so an output that is high in reset stays low at the
+   operating point until the first input event. The pd bench then found the macro biased
+   (1.42 uA at tt against 0.0013 uA) because BIAS_ENB came from the wrapper. BIAS_ENB is now
+   made from BIAS_EN by the kit's inv_4 after the bridge.
+
+Arguments of vlnggen
+   ``-D`` options and ``--top-module`` given to ``ngspice vlnggen`` were taken by ngspice
+   itself. Verilator's arguments must follow ``--``, and the library is named after the first
+   ``.v`` file, here the kit's ``primitives.v``, so the Makefile renames it.
+
+Stale DET sampled on the comparator's first edge
+   With the comparator clock gated by a clock-gate cell, the first decision moved to edge 3,
+   the edge of the DET synchroniser's first sample, and in the logic bench's stale-DET cases a
+   DET left from the last enable gave READY on edge 8. The DET synchroniser now leaves reset
+   from a third run_sync stage, one edge later, and READY comes on edge 9.
+
+Setup window of the EN clock gate
+   The first sweep of EN against CLK_REF counted the gate's own GATE pin on top of the routed
+   27 fF, which already holds it, and put the window's edge at 0.408 ns. Corrected, EN must lead
+   the edge by 0.390 ns at tt, and the EN bridge's rise delay (56.3 ps) is set from it.
+
+Model
+-----
+
+KVCO of the model from its small-signal C(VTUNE)
+   With the varactor fitted to small-signal AC capacitance, the model's KVCO at VTUNE 0.9 V was
+   281 MHz/V against 163 MHz/V for the transistors at tt, far outside the 10% row. The
+   varactor's gate swings about 0.5 V, more than twice the 0.2 V width of its small-signal
+   C(VTUNE). The model bench now reads the coupling MIM and the gate node's capacitance from the
+   ratio of the gate's AC voltage to the tank's, works out the branch's capacitance at the
+   fundamental for the fitting runs' swing, and fits the tanh to that. The second attempt met
+   the row at every corner (``signoff sim`` of each corner). The rest of the error, the model's
+   KVCO 5 to 8% low before the tanh fit, was not traced. The computed gate swing agreed with a
+   transistor run within 1%, and neither the tank's harmonics nor an energy-integral frequency
+   nor the 60 ns settling moved the KVCO by more than 1.5%.
+
+Shorter model transients
+   With its transients cut from 60 to 40 ns the model bench took about a third less CPU time,
+   but model_kvco at ss_hot rose from 8.70% to 9.79% against the 10% row (``signoff sim``, a
+   copy of the project). The model's transients stay at 60 ns.
+
+CPU time of the benches
+-----------------------
+
+``.ci/run`` on a clean clone took 289 CPU-minutes at the start of the work of 2026-12-24, more
+than the 3 CPU-hours that a 2-core host can run in CI's two hours. Each bench was run alone at tt
+with ``/usr/bin/time signoff sim signoff/kinvo.toml BENCH --corner tt -j 1`` (user plus system,
+CPU-seconds, on the 8-core host of AMD EPYC with other work beside it), before the changes and
+after them. The last column multiplies the CPU time at tt by the runs that ``make test`` makes, so
+it leaves out the slower corners, the build and the contention of a full run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - bench
+     - runs in make test
+     - before, CPU-s a run
+     - after, CPU-s a run
+     - after, CPU-s in make test
+   * - wake, nominal run
+     - 4
+     - 676
+     - 220
+     - 880
+   * - wake, mismatch sample
+     - 8
+     - not measured alone
+     - 229
+     - 1832
+   * - wakephase
+     - 1
+     - 404
+     - 214
+     - 214
+   * - rewake
+     - 1
+     - 405
+     - 324
+     - 324
+   * - det
+     - 30 samples
+     - 62
+     - 43
+     - 1290
+   * - amp
+     - 4 (8 with the coil fault)
+     - 238
+     - 174
+     - 696
+   * - tune
+     - 4
+     - 309
+     - 195
+     - 780
+   * - model
+     - 4
+     - 224
+     - 411
+     - 1644
+   * - push (with pushvarb before)
+     - 4
+     - 268
+     - 80
+     - 320
+   * - classc
+     - 4
+     - 94
+     - 96
+     - 384
+   * - tankc
+     - 1, and 1 under its fault
+     - 47
+     - 48
+     - 96
+   * - pn
+     - 1
+     - 57
+     - 61
+     - 61
+   * - osc (make review)
+     - 1
+     - 18
+     - 18
+     - 18
+   * - bufloop
+     - 4
+     - 4
+     - 4
+     - 16
+   * - pd
+     - 1, and 1 under its fault
+     - 10
+     - 10
+     - 20
+   * - seq
+     - 1, and 1 under its fault
+     - 1
+     - 1.5
+     - 3
+   * - flow
+     - 1
+     - 71
+     - 86
+     - 86
+   * - antenna
+     - 1
+     - 11
+     - 10
+     - 10
+   * - signoff/core.toml, whole
+     - 1
+     - 189
+     - not measured again
+     - 189
+   * - signoff/core_rc.toml, whole
+     - 1
+     - 222
+     - not measured again
+     - 222
+
+The sum of the last column is about 9,100 CPU-s. ``.ci/run`` on a clean clone of the changed code
+took 9,753 CPU-s (162.5 CPU-minutes) and 1568 s of wall time. The steps, largest first:
+
+- The code search's first guess of the large-signal ratio was stale, so every searched bench ran
+  its long transient twice at tt. A kicked run of 60 ns now sets the ratio (Every searched bench
+  ran its transient twice).
+- The nominal wake runs end 150 ns past READY instead of 400 ns, with the settled frequency of
+  the search's kicked run as a second reference for the frequency at READY, and the wake's noise
+  seed is a PWL current that ends 150 ns after EN. Without the noise source the first 60 ns of a
+  wake run took 20.9 CPU-s against 27.5 CPU-s with it.
+- The coil fault reran amp at four corners. The fault in the bank that replaces it reruns tankc
+  at tt.
+- push and pushvarb share their run at nominal supply, and read 60 ns after the kick instead of
+  100 ns. Their drift over the last 20 ns is 0.89 MHz in each run at tt, so the pushing moved from
+  4.973 to 4.966 MHz/V and the tracked case from 23.60 to 23.73 MHz/V.
+- tune reads 40 ns after the kick instead of 60 ns. At tt its figures moved by at most 0.3 MHz,
+  with a drift over the last 20 ns of 0.50 MHz.
+- amp ends at 120 ns instead of 150 ns, as the core bench does. At tt the amplitude read 0.3% less
+  and the start-up 0.5 ns sooner.
+- The detector's runs end at 70 ns (Detector runs that end before 60 ns), and rewake stops 10 ns
+  after READY.
+
+The model bench doubled, because it now judges the model on transients that the fit does not use.
+Its transients stay at 60 ns (Shorter model transients). No row's run and no mismatch sample was
+dropped.
 
 Corner crossings
 ----------------

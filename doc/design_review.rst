@@ -4,9 +4,10 @@ Design review
 The plan was reviewed against the specification before design work, by reading and hand
 calculation. A second reading of the plan added S1 and S2. The table keeps each fault found, what
 was done about it and the run that covers it. Bench names are those of ``signoff/kinvo.toml``.
-The benches tankc, rewake, osc and wakephase carry no row, so ``signoff run`` does not run them.
-``make review``, part of ``make test`` and so of CI, runs each of them at tt and prints its
-figures. det carries the project's own mismatch row and runs in ``signoff run``. Capacitances in the fix column are from the
+The benches tankc, rewake and wakephase carry the project's own rows and run in ``signoff
+run``, at tt. osc carries no row, and ``make review``, part of ``make test`` and so of CI, runs it
+at tt and prints its figures. det carries the project's own mismatch row and runs in ``signoff
+run``. Capacitances in the fix column are from the
 tankc bench at tt on the schematic (``signoff sim signoff/kinvo.toml tankc --corner tt``); the
 failing cases keep the figures of the review's hand calculation.
 
@@ -25,16 +26,17 @@ failing cases keep the figures of the review's hand calculation.
      - breaks tune rows
      - Step budgeted as C_on - C_off: 0.268 pF unit, 0.068 pF off, 0.200 pF step; fixed MIM
        1.93 pF per side.
-     - tune at every corner; tankc (``make review``, tt) prints cunit_on_pf, cunit_off_pf, step_pf
-       and the bank per code
+     - tune at every corner; tankc (tt) prints cunit_on_pf, cunit_off_pf, step_pf and the bank per
+       code, and its row bank_msb_step holds the step from code 3 to 4 within 0.8 to 1.2 of the
+       mean step
    * - R2
      - The span relied on the small-signal varactor swing and an 11% MIM corner without its edge
        term. ss_cold then bottomed at 2.385 GHz and an overlap fell to 24 MHz.
      - breaks tune_low, erodes overlap
      - Code 4 centred near 2.42 GHz, varactor swing of at least 0.40 pF per side after
        large-signal averaging, MIM corners taken from the kit with their edge term.
-     - tune at every corner; tankc (``make review``, tt) prints cvar_02_pf, cvar_09_pf, cvar_16_pf
-       and cvar_swing_pf
+     - tune at every corner; tankc (tt) prints cvar_02_pf, cvar_09_pf, cvar_16_pf and
+       cvar_swing_pf
    * - R3
      - A seed at EN decays with the 1 ns tank time constant before the pair has gain, and
        start-up is then set by solver residue.
@@ -42,7 +44,9 @@ failing cases keep the figures of the review's hand calculation.
      - Every transient whose start-up is judged is seeded by a trrandom tank noise current
        running from time zero, with the density 4kT/Rp taken at Rp = 500 ohm and at -40 C in the
        decks (the corner's temperature in the wake commands), so it stays under the thermal noise
-       of any tank here. The tune and push benches and the model's transients judge no start-up.
+       of any tank here. In the wake commands the same samples are drawn from the run's seed into
+       a PWL current that ends 150 ns after EN, past every start-up, because the 40 ps samples
+       cost about 30% of the run's time. The tune and push benches and the model's transients judge no start-up.
        They start at the operating point with the bias on and kick the tank once with a 2 pC
        current pulse (``benches/kicked_on.sp``), and each prints its frequency drift over its
        last 20 ns.
@@ -77,15 +81,16 @@ failing cases keep the figures of the review's hand calculation.
      - VVARB = 1.2 V put the varactor midpoint near VTUNE 0.5 V.
      - degrades margin
      - VVARB is 1.65 V from the bench. Varactor gate stress is reported.
-     - tankc (``make review``, tt); amp prints var_vg_max_v and var_vgs_max_v
+     - tankc (tt); amp prints var_vg_max_v and var_vgs_max_v
    * - R9
      - A DET left set by an earlier enable starts the hold at once, so READY rises whether or
        not the tank restarted.
      - false READY
      - Reset-dominant SR latch cleared while the comparator clock is disabled; DET
        synchronisers reset with the state machine; hold restarts when DET falls.
-     - rewake (``make review``, tt): the first enable is cut with DET set, and it prints
-       det_at_cut_v, t_rewake_ns and ready_after_swing_ns; det (``signoff run``, tt, 30
+     - rewake (tt): the first enable is cut with DET set, and the rows rewake_stale_det,
+       rewake_time and rewake_after_swing hold det_at_cut_v, t_rewake_ns and ready_after_swing_ns;
+       det (``signoff run``, tt, 30
        mismatch samples) prints det_clear_ok. seq (logic bench) cuts an enable mid-hold with DET
        left set and expects TIMEOUT from a silent tank, and READY on the normal edge from one that
        restarts.
@@ -109,20 +114,22 @@ failing cases keep the figures of the review's hand calculation.
      - Maximum step 4 ps, noise seed sampled every 40 ps, mismatch wake runs end 150 ns after
        READY, planted faults aim at short benches. Later, after CI passed its two-hour limit on a
        slower host, the benches that judge no start-up were kicked at the operating point and the
-       nominal wake tail cut to 400 ns (doc/design_notes.rst, CI past its two-hour limit).
-     - CI wall time in README.md
+       nominal wake tail cut to 400 ns (doc/design_notes.rst, CI past its two-hour limit). The
+       CPU time was brought under 3 hours by the steps in doc/design_notes.rst (CPU time of the
+       benches).
+     - CI wall and CPU time in README.md; CPU time per bench in doc/design_notes.rst
    * - S1
      - The wake bench took its final frequency 150 ns after READY, so a drift with a 300 ns
        time constant would pass the 0.1% row.
      - hides wake_freq misses
-     - The nominal wake run at each corner goes on 400 ns past READY and takes its final
-       frequency there. Mismatch samples stop 150 ns after READY; the nominal run prints
-       f_err_short_pct, the error that a 150 ns end would have reported, as the bound on what
-       they miss. The tail was first 2 us and then 1 us. In a 1 us run at tt (``signoff sim``,
-       extracted core) the frequency 0, 150, 300, 400 and 1000 ns past READY stayed within
-       0.004% (2439.65 to 2439.73 MHz), so 400 ns was kept to shorten CI.
-       With it the CI run of 2026-12-23 gives f_err_pct 0.0028, 0.0004, 0.0007 and 0.0004% at
-       tt, ss_cold, ss_hot and ff_hot, and f_err_short_pct 0.0032, 0.0007, 0.0005 and 0.0009%.
+     - The nominal wake run at each corner went on 400 ns past READY (first 2 us, then 1 us)
+       and took its final frequency there. In a 1 us run at tt (``signoff sim``, extracted core)
+       the frequency 0, 150, 300, 400 and 1000 ns past READY stayed within 0.004%. Since the CPU
+       work of 2026-12-24 every wake run ends 150 ns past READY, and the frequency at READY is
+       also held against the settled frequency of a kicked run of the analog macro at the same
+       code, which starts with every bias at its operating point, so a drift of any time
+       constant shows. The row's figure is the larger of the two errors (f_err_final_pct,
+       f_err_settled_pct). At tt the kicked run sits about 0.015% above the wake run's own end.
      - wake at every corner
    * - S2
      - A DET that rises once and then drops, or toggles, gives neither READY nor TIMEOUT.
@@ -191,7 +198,8 @@ rows on the extracted core.
      - false miss and false figure
      - Each pin's signed mean over four whole reference periods, magnitudes summed, every current
        on one wrdata line and summed in the post (kinvo.measure.mean_over, with its tests).
-     - pd at ff_hot: 0.041 uA (VDDA 32 nA, IBIAS 7.9 nA, VTUNE 0.75 nA, CODE and VVARB under 1 pA)
+     - pd at ff_hot, CI run of 2026-12-24: 0.041 uA (VDDA 32.2 nA, IBIAS 7.9 nA, VTUNE 1.2 nA,
+       CODE and VVARB under 1 pA)
    * - C5
      - In power-down CLK_REF still clocks the sequencer.
      - product claim
@@ -204,20 +212,21 @@ rows on the extracted core.
      - VVARB is ideal in every bench, yet moves the frequency about -114 MHz/V.
      - integration requirement missing
      - The datasheet's port table asks of VVARB's source at most 0.2 V/V of VDDA and at most
-       7 nV/rtHz at 1 MHz. The bench pushvarb repeats the push run with VVARB following the supply
-       step by 0.2 V/V (VVARB 0.2 V/V of the supply step away from nominal in the second run),
-       under the project's own row pushing_vvarb_tracking (at most 40 MHz/V at every corner).
-     - pushvarb at every corner; at tt in the CI run of 2026-12-23 (extracted core) 19.8 MHz/V
-       against 10.2 MHz/V with an ideal VVARB
+       7 nV/rtHz at 1 MHz. The push bench runs the stepped supply a second time with VVARB
+       following the step by 0.2 V/V, under the project's own row pushing_vvarb_tracking (at most
+       40 MHz/V at every corner).
+     - push at every corner; at tt in the CI run of 2026-12-24 (extracted core) 23.7 MHz/V
+       against 5.0 MHz/V with an ideal VVARB
    * - C7
      - Every wake run raises EN 8 ns after a reference edge.
      - hides a worst case (small)
      - The wake rows raise EN 0.2 ns after a rising edge of CLK_REF, so the gated clock's first
-       edge comes almost a whole period later. The bench wakephase (``make review``, tt) raises EN
-       1 ns before an edge, the quickest phase. The logic bench raises EN at five phases.
-     - wake at every corner and wakephase at tt. At tt (``signoff sim``, extracted core)
-       t_ready_ns is 251.1 ns after an edge and 221.0 ns before one (243.3 ns at the old
-       phase); seq (logic bench): READY on the eighth edge at every phase
+       edge comes almost a whole period later. The bench wakephase raises EN 1 ns before an edge,
+       the quickest phase, under the project's own rows wake_time_early_enable and
+       wake_freq_early_enable (tt). The logic bench raises EN at five phases.
+     - wake at every corner and wakephase at tt, CI run of 2026-12-24 (extracted core):
+       t_ready_ns 282.2 ns after an edge and 252.1 ns before one; seq (logic bench): READY on the
+       ninth edge at every phase
    * - C8
      - The detector threshold is untrimmed and had not been run under mismatch.
      - risks wake rows
@@ -231,10 +240,11 @@ Review of the drawn core
 
 The drawn core was read as a layout, with its extraction run with and without Magic's wire
 resistance. D1 to D5 concern the layout and are mended in ``layout/kinvo_core.py`` and the
-core's subcircuits. D6 to D12 (the model's comparison, the planted fault in the IP, the
-sequencer's boundary cases and gated clocks, and the review benches) are not mended yet. The
-figures below are from ``signoff run`` of ``signoff/core_rc.toml`` and ``signoff/core.toml`` on
-the redrawn core unless a row says otherwise. How the core got there is in the design notes (Tank
+core's subcircuits. D6 to D12 concern the model, the planted faults, the sequencer and the
+review benches, and are mended in the benches, the RTL and its wrapper. The figures of D1 to D5
+are from ``signoff run`` of ``signoff/core_rc.toml`` and ``signoff/core.toml`` on the redrawn
+core, and those of D6 to D12 from the CI run of 2026-12-24 (every configuration, extracted core)
+unless a row says otherwise. How the core got there is in the design notes (Tank
 loss in the drawn core).
 
 .. list-table::
@@ -293,4 +303,74 @@ loss in the drawn core).
      - A dummy gate at both ends of each reference device, shorted to the strip it shares, with
        one implant across the references and the output halves.
      - LVS (``signoff/core.toml``); wake mismatch rows in the CI run
+   * - D6
+     - The model's pushing and amplitude were compared with the very transistor runs they were
+       fitted from, the slow corners fitted at 1.52 V, and the model was judged at VTUNE 0.9 V
+       only.
+     - a check that cannot fail
+     - Fitting transients 0.05 V either side of nominal, moved 0.1 V inwards where one would
+       leave 1.62 to 1.98 V. Pushing judged between nominal and 0.1 V away, amplitude at the
+       seven codes the fit does not use. Codes 0, 4 and 7 at VTUNE 0.2 and 1.6 V and the KVCO of
+       the fitted code at 0.9 V (0.8 and 1.0 V runs) are judged by the project's own rows
+       model_freq_ends (at most 1%) and model_kvco (at most 10%). The first attempt missed
+       model_kvco by far (281 against 163 MHz/V at tt), because the varactor gate swings about
+       0.5 V, more than twice the width of its small-signal C(VTUNE). The model's C(VTUNE) is now
+       the varactor branch's capacitance at the fundamental for the fitting runs' swing.
+     - model at every corner: model_freq 0.032 to 0.105% (worst at tt), model_freq_ends 0.32 to 0.53% (worst at ff_hot, code 7 at VTUNE 1.6 V), model_kvco 1.3 to 8.7% (worst at ss_hot)
+   * - D7
+     - The planted fault that moved a model figure patched the bench's coil, not the IP.
+     - the fault requirement unmet
+     - Fault bank_bit2_unit (``tests/faults/bank_bit2_unit.patch``): one bit-2 unit MIM left out
+       a side in the schematic and in the layout alike, so LVS still matches. The coil fault was
+       removed.
+     - Caught by the project's own row bank_msb_step (tankc, step from code 3 to 4 at least 0.8 of
+       the mean step): -0.347 LSB under the fault against 1.006 without it. The model bench under the
+       fault (``signoff sim``, tt, a copy of the project with the patch) gave c_bank_code4_pf
+       0.457 against 0.682 pF and code 4 above code 3 in frequency (2443.1 against 2428.0 MHz);
+       ``signoff run --only lvs`` of ``signoff/core.toml`` on that copy passed
+   * - D8
+     - The pair's drain to gate and the varactor's gate to body exceed the 1.8 V rating by
+       design, because the amplitude is unregulated.
+     - reliability
+     - Not mended. An amplitude-regulated mode is planned for it.
+     - amp stress figures from enable, in the datasheet's stress table
+   * - D9
+     - READY and TIMEOUT on the same edge were never tested, and two slips (the age test ahead of
+       the hold test, ``if`` for ``else if``) passed the logic bench.
+     - a slip escapes
+     - Two boundary cases, READY on edge 66 and TIMEOUT on edge 66 (a tank starting 1863.75 ns
+       and one period later after EN).
+     - seq: each slip, applied once to a copy, gave 2 failures (READY at edge 0 and TIMEOUT at
+       66 against READY expected at 66; READY and TIMEOUT both high)
+   * - D10
+     - The comparator clock was CLK_REF ANDed with DET_CLK_EN, so the first and last decisions
+       could be runts.
+     - glitch into the tank
+     - A kit clock gate (sky130_fd_sc_hd__dlclkp_1) in the digital wrapper gates the comparator
+       clock, so it carries whole pulses only, the first on edge 3. The DET synchroniser leaves
+       reset on that edge, one stage later, so READY comes on edge 9. The wake bench prints the
+       tank's largest cycle frequency excursion after READY (f_excursion_pct).
+     - wake at every corner: READY on edge 9, t_ready_ns 282.2 ns at tt, excursion at most
+       0.0011%; seq: number of comparator pulses and runts checked in every case
+   * - D11
+     - The clock gate and the port cells existed only in the SPICE netlist, so no timing check
+       covered them and the routed netlist was never simulated.
+     - timing unverified
+     - ``rtl/kinvo_digital.sv`` instantiates the kit's buffers, both clock gates and the drivers
+       around the sequencer. The flow places and routes it with the gates' enable checks, the
+       wake benches co-simulate it, and the flow bench runs the logic bench on the routed netlist
+       under the project's own row logic_routed. At tt EN must lead a CLK_REF rise by 0.39 ns for
+       the gate to pass it (an ngspice deck of the kit's buf_1 and dlclkp_1 with the routed load):
+       with EN 0.38 ns before an edge READY came at 282.78 ns against 282.19 ns for the rows'
+       phase, so the rows keep their phase.
+     - flow: 0 violations, setup slack 3.762 ns, hold slack 0.156 ns, gate enable setup
+       3.890 ns, routed failures 0; seq 0 failures
+   * - D12
+     - The review benches rewake and wakephase were printed but judged nothing.
+     - a check that cannot fail
+     - Own rows at tt in ``signoff/kinvo.toml``: rewake_stale_det (DET still set at the cut),
+       rewake_time (at most 500 ns), rewake_after_swing (at least 125 ns, the hold of four
+       periods), wake_time_early_enable and wake_freq_early_enable.
+     - rewake: DET 1.8 V at the cut, READY 274.3 ns after the second enable and 232.6 ns after the
+       swing; wakephase: 252.1 ns, 0.0192%
 

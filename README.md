@@ -24,61 +24,79 @@ READY after a hold of four reference cycles.
 
 ## Results
 
-The redrawn core's column comes from the CI run of 2026-12-24, the `.ci/run` on a clean clone with
-an empty HOME on an 8-core host of AMD EPYC (Zen 1, 2 GHz) (`signoff run` of `signoff/kinvo.toml`,
+The figures come from the CI run of 2026-12-24, the `.ci/run` on a clean clone with an empty HOME
+on an 8-core host of AMD EPYC (Zen 1, 2 GHz) (`signoff run` of `signoff/kinvo.toml`,
 `signoff/core.toml` and `signoff/core_rc.toml`). In it kinvo_core is simulated from its layout,
 extracted by Magic with capacitance only and with its parallel fingers merged, while the
-detector, the buffers, the sequencer and the bench parts stay schematic. signoff labels such rows
-"on the schematic" because some of their cells are. The rows of `signoff/core_rc.toml` use
-Magic's resistance extraction of the core alone. The first drawn core's column comes from the CI
-run of 2026-12-23 on the layout before it was redrawn for its wiring resistance. Each entry is the
-worst over tt, ss_cold, ss_hot and ff_hot (and 8 or 30 mismatch samples at tt where the row has
-them), with its corner. Every row at every corner is in doc/datasheet.rst.
+detector, the buffers and the bench parts stay schematic and the digital wrapper is
+co-simulated from its RTL. signoff labels such rows "on the schematic" because some of their
+cells are. The rows of `signoff/core_rc.toml` use Magic's resistance extraction of the core
+alone. Each entry is the worst over tt, ss_cold, ss_hot and ff_hot (and 8 or 30 mismatch samples
+at tt where the row has them), with its corner. Every row at every corner is in doc/datasheet.rst.
 
-| row | limit | redrawn core | first drawn core | status |
-|---|---|---|---|---|
-| tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2324.3 MHz, ss_cold | 2326.5 MHz, ss_cold | met |
-| tune_high, highest frequency | at least 2500 MHz | 2576.8 MHz, ss_hot | 2636.3 MHz, ss_hot | met |
-| tune_overlap, adjacent codes | at least 20 MHz | 66.7 MHz, ff_hot | 69.7 MHz, ff_hot | met |
-| amplitude, single-ended peak | at least 0.4 V | 0.565 V, ss_hot | 0.535 V, ss_hot | met |
-| startup, seed to 90% amplitude | at most 500 ns | 65.4 ns, ss_hot | 65.3 ns, ss_hot | met |
-| wake_time, enable to READY | at most 500 ns | 251.2 ns, ss_cold | 251.2 ns, ss_cold | met |
-| wake_freq, frequency at READY against final | at most 0.1% | 0.0042%, tt | 0.0028%, tt | met |
-| wake_time_mismatch | at most 500 ns | 251.1 ns, tt | 251.1 ns, tt | met |
-| wake_freq_mismatch | at most 0.1% | 0.0037%, tt | 0.0030%, tt | met |
-| function_tt, CKP frequency | 2380 to 2500 MHz | 2463.5 MHz | 2439.7 MHz | met |
-| function, CKP frequency | 2380 to 2500 MHz | 2410.6 to 2463.5 MHz | 2439.7 to 2462.3 MHz | met |
-| supply_current | at most 14 mA | 8.71 mA, tt | 8.66 mA, tt | met |
-| powerdown_current | at most 2 uA | 0.041 uA, ff_hot | 0.041 uA, ff_hot | met |
-| pushing | at most 40 MHz/V | 9.7 MHz/V, ss_hot | 24.2 MHz/V, ss_hot | met |
-| pushing_vvarb_tracking (own row), VVARB following VDDA by 0.2 V/V | at most 40 MHz/V | 28.5 MHz/V, ss_cold | 19.8 MHz/V, tt | met |
-| buffer_loop, phase margin | at least 60 deg | 71.3 deg, ss_cold | 71.3 deg, ss_cold | met |
-| det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.309 V, tt | 0.309 V, tt | met |
-| model_freq, model against the extracted core, worst code | at most 1% | 0.159%, tt | 0.357%, ss_hot | met |
-| logic_bench, failed checks of the sequencer bench (RTL) | 0 | 0 | 0 | met |
-| logic_reset, unknown outputs after reset in Icarus (RTL) | 0 | 0 | 0 | met |
-| flow_violations, routing and antenna (OpenROAD, sky130hd) | 0 | 0 | 0 | met |
-| flow_setup and flow_hold, worst slack, slow and fast, 5% derate | at least 0 ns | 4.414 and 0.158 ns | 4.414 and 0.158 ns | met |
-| core_amplitude (signoff/core.toml), fingers merged | at least 0.4 V | 0.562 V, ss_hot | 0.533 V, ss_hot | met |
-| tank_q_code0 and tank_q_code7 (own rows, signoff/core_rc.toml) | at least 50 | 64.1, ff_hot, and 51.9, ss_hot | 3.6, ff_hot, and 3.0, ss_hot (not yet a row) | met |
-| startup_margin_low and startup_margin_high (own rows, signoff/core_rc.toml) | at least 1.8 | 1.92 and 2.94, ss_hot | 0.63 and 0.83, ss_hot (not yet a row) | met |
-| antenna_violations (own row), Magic's antenna check of the core | 0 | 0 | 1 (not yet a row) | met |
-| phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.8 dBc/Hz, tt | -125.3 dBc/Hz, tt | met, estimate |
-| classc_gain (stretch) | at least 2 dB | 0.16 dB, ss_cold | 0.60 dB, ss_cold | missed |
+| row | limit | figure | status |
+|---|---|---|---|
+| tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2324.3 MHz, ss_cold | met |
+| tune_high, highest frequency | at least 2500 MHz | 2576.8 MHz, ss_hot | met |
+| tune_overlap, adjacent codes | at least 20 MHz | 66.7 MHz, ff_hot | met |
+| amplitude, single-ended peak | at least 0.4 V | 0.562 V, ss_hot | met |
+| startup, seed to 90% amplitude | at most 500 ns | 64.5 ns, ss_hot | met |
+| wake_time, enable to READY | at most 500 ns | 282.3 ns, ss_cold | met |
+| wake_freq, frequency at READY against final | at most 0.1% | 0.024%, ss_hot | met |
+| wake_time_mismatch | at most 500 ns | 282.2 ns, tt | met |
+| wake_freq_mismatch | at most 0.1% | 0.020%, tt | met |
+| function_tt, CKP frequency | 2380 to 2500 MHz | 2463.4 MHz | met |
+| function, CKP frequency | 2380 to 2500 MHz | 2410.5 to 2463.4 MHz | met |
+| supply_current | at most 14 mA | 8.72 mA, tt | met |
+| powerdown_current | at most 2 uA | 0.041 uA, ff_hot | met |
+| pushing | at most 40 MHz/V | 9.7 MHz/V, ss_hot | met |
+| pushing_vvarb_tracking (own row), VVARB following VDDA by 0.2 V/V | at most 40 MHz/V | 28.5 MHz/V, ss_cold | met |
+| buffer_loop, phase margin | at least 60 deg | 71.3 deg, ss_cold | met |
+| det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.300 V, tt | met |
+| model_freq, model against the extracted core, VTUNE 0.9 V, worst code | at most 1% | 0.105%, tt | met |
+| model_freq_ends (own row), codes 0, 4 and 7 at VTUNE 0.2 and 1.6 V | at most 1% | 0.528%, ff_hot | met |
+| model_kvco (own row), KVCO at VTUNE 0.9 V | at most 10% | 8.70%, ss_hot | met |
+| bank_msb_step (own row), step from code 3 to 4 over the mean step, tt | 0.8 to 1.2 | 1.006 | met |
+| wake_time_early_enable and wake_freq_early_enable (own rows), EN 1 ns before an edge, tt | 500 ns, 0.1% | 252.1 ns, 0.019% | met |
+| rewake_stale_det, rewake_time and rewake_after_swing (own rows), second enable after one cut with DET set, tt | DET at least 0.9 V, at most 500 ns, at least 125 ns | 1.8 V, 274.3 ns, 232.6 ns | met |
+| logic_bench, failed checks of the sequencer bench (RTL) | 0 | 0 | met |
+| logic_reset, unknown outputs after reset in Icarus (RTL) | 0 | 0 | met |
+| logic_routed (own row), failed checks of the logic bench on the routed netlist | 0 | 0 | met |
+| flow_violations, routing and antenna (OpenROAD, sky130hd) | 0 | 0 | met |
+| flow_setup and flow_hold, worst slack, slow and fast, 5% derate | at least 0 ns | 3.762 and 0.156 ns | met |
+| core_amplitude (signoff/core.toml), fingers merged | at least 0.4 V | 0.562 V, ss_hot | met |
+| tank_q_code0 and tank_q_code7 (own rows, signoff/core_rc.toml) | at least 50 | 64.1 and 51.9 | met |
+| startup_margin_low and startup_margin_high (own rows, signoff/core_rc.toml) | at least 1.8 | 1.92 and 2.94 | met |
+| antenna_violations (own row), Magic's antenna check of the core | 0 | 0 | met |
+| phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.8 dBc/Hz, tt | met, estimate |
+| classc_gain (stretch) | at least 2 dB | 0.16 dB, ss_cold | missed |
 
-The four planted faults are caught in the same run: det_sink_gate (powerdown_current),
-coil_loss_per_half (amplitude), seq_hold_short (logic_bench) and pair_gate_caps (LVS of
-signoff/core.toml).
+The four planted faults are caught in the same run: det_sink_gate (powerdown_current, 67.3 uA),
+bank_bit2_unit (bank_msb_step, -0.347), seq_hold_short (logic_bench, 38 failures) and
+pair_gate_caps (LVS of signoff/core.toml). bank_bit2_unit leaves one bit-2 MIM out a side in the
+schematic and the layout alike. A run of the model bench at tt on a copy of the project with it
+(`signoff sim`) gave the model's bank capacitance of code 4 as 0.457 pF against 0.682 pF.
 
-The buffer loop and detector rows simulate blocks that are not drawn, so both columns give the
-same figure. The supply current is also judged on the schematic core by `make
+Against the CI run of the same day before these changes, READY comes one reference edge later
+(282.2 against 251.1 ns at tt), because the comparator clock now passes a clock-gate cell and
+takes its first decision on edge 3. wake_freq is now the larger of the error against the run's
+own end and against the settled frequency of a kicked run at the same code, which sits about
+0.015 to 0.024% above the wake run, so it reads 0.015 to 0.024% where it read 0.0004 to 0.0042%.
+The amp bench ends at 120 ns instead of 150 ns and reads at most 0.5% less amplitude. The
+detector lost its two clock-gating devices, and the same 30 mismatch seeds now give other
+thresholds (worst 0.300 against 0.309 V). The model
+is fitted from supplies inside the range and its varactor from the large-signal branch, so
+model_freq moved from 0.159 to 0.105%.
+
+The supply current is also judged on the schematic core by `make
 supply-schematic`, which runs the wake bench at tt with `--schematic`. That netlist has no wire
 loads on the drawn blocks, because they were removed when the core was extracted. It gave
 8.61 mA (run of 2026-12-24 on this machine).
 
 The redraw made the centring capacitance floating, which takes its 1.9 pF per side out of the
 tank's common-mode capacitance. The common-mode resonance itself was not simulated. At tt the amp, push,
-classc and pn benches moved as follows, first drawn core against redrawn core: least amplitude
+classc and pn benches moved as follows, first drawn core (CI run of 2026-12-23) against redrawn
+core (first CI run of 2026-12-24, amp runs of 150 ns): least amplitude
 0.638 to 0.661 V, pushing 10.2 to 5.0 MHz/V, class-C gain 0.80 to 0.33 dB and the phase-noise
 estimate -125.3 to -125.8 dBc/Hz. The class-C gain is 0.33, 0.16, 0.39 and 0.54 dB at tt,
 ss_cold, ss_hot and ff_hot on the redrawn core. The row is a stretch row and stays missed: the
@@ -140,12 +158,20 @@ the same merged netlist for its row.
 
 ### Sequencer
 
-The sequencer (`rtl/kinvo_seq.sv`, 16 flops) is placed and routed from its RTL by the stock
-OpenROAD flow on sky130hd. `flow/run.py` runs the flow under `build/flow` with `flow/config.mk`
-and the constraints in `flow/kinvo_seq.sdc`, and the command bench `flow` prints its figures. The
-flow repairs timing at a slow and a fast corner together, with a 5% derate on cells and nets,
-early and late, and a hold margin of 0.1 ns. A figure that is missing from the flow's reports or
-cannot be read fails the bench.
+The sequencer (`rtl/kinvo_seq.sv`, 17 flops) sits in a digital wrapper, `rtl/kinvo_digital.sv`,
+that instantiates the kit's cells around it: buf_1 input buffers on EN and DET, a clock gate
+(sky130_fd_sc_hd__dlclkp_1) on CLK_REF enabled by EN, a second clock gate on the comparator clock
+enabled by DET_CLK_EN with a buf_2 driving DET_CLK, and the output drivers (buf_4 for BIAS_EN,
+inv_4 for BIAS_ENB, buf_2 for DET_CLK_EN, READY and TIMEOUT). The wrapper is placed and routed
+from its RTL by the stock OpenROAD flow on sky130hd. `flow/run.py` runs the flow under
+`build/flow` with `flow/config.mk` and the constraints in `flow/kinvo_seq.sdc`, and the command
+bench `flow` prints its figures. The port buffers and drivers are kept as instantiated
+(`flow/keep_cells.tcl`), and the flow builds the clock tree behind the gates. The flow repairs
+timing at a slow and a fast corner together, with a 5% derate on cells and nets, early and late,
+and a hold margin of 0.1 ns. Each clock gate's enable is checked by the cell's own setup and
+hold arcs. After the flow, the bench runs the logic bench on the routed netlist with the kit's
+Verilog cell models in Icarus. A figure that is missing from the flow's reports or cannot be
+read fails the bench.
 
 | corner | Liberty | reason |
 |---|---|---|
@@ -155,32 +181,39 @@ cannot be read fails the bench.
 | port | constraint |
 |---|---|
 | CLK_REF | 31.25 ns (32 MHz), uncertainty 0.25 ns for setup and 0.05 ns for hold |
-| EN, DET | asynchronous, at most 5 ns from the port to the synchroniser or to BIAS_EN, hold and removal not timed |
+| EN, DET | asynchronous, at most 5 ns from the port to the clock gate, the synchronisers or BIAS_EN and BIAS_ENB, hold and removal not timed |
 | DET_CLK_EN, READY, TIMEOUT | output delay of a third of the period (10.42 ns), 0 ns for hold |
-| every input | driven by sky130_fd_sc_hd__buf_1, as the macro's input buffers do |
+| every input | driven by sky130_fd_sc_hd__buf_1 |
 | every output | 10 fF load |
 
-The state machine's reset comes from the run_sync pair on CLK_REF, so its recovery and removal
-are timed as ordinary paths. The die is 55.9 um square with 2,191 um2 of core at 31% utilization
-after synthesis. One run of `signoff sim signoff/kinvo.toml flow` took 53 s on 2 threads.
+The state machine's reset comes from the run_sync chain on the gated clock, so its recovery and
+removal are timed as ordinary paths. The die is 59.1 um square.
 
-| row | limit | figure |
+| row | limit | figure, CI run of 2026-12-24 |
 |---|---|---|
 | flow_violations, routing and antenna violations after detailed routing | at most 0 | 0 |
-| flow_setup, worst setup slack | at least 0 ns | 4.414 ns, slow, DET to det_sync |
-| flow_hold, worst hold slack | at least 0 ns | 0.158 ns, fast, det_sync and run_sync second stages |
+| flow_setup, worst setup slack | at least 0 ns | 3.762 ns, slow, EN to BIAS_EN |
+| flow_hold, worst hold slack | at least 0 ns | 0.156 ns, fast, synchroniser second stages |
+| logic_routed (own row), failed checks of the logic bench on the routed netlist | 0 | 0 |
 
-The setup figure is set by the 5 ns bound on the asynchronous inputs. The paths clocked by
-CLK_REF have 16.8 ns to spare at the slow corner.
+The EN clock gate's enable has 3.890 ns of setup slack at the slow corner against the 5 ns bound.
+The setup figure is set by that bound on the asynchronous inputs. No LVS of the wrapper is run,
+because the flow's `make lvs` fails as installed.
 
-No LVS of the sequencer is run, because the flow's `make lvs` fails as installed.
+The wake benches co-simulate the wrapper through d_cosim and Verilator, with the kit's
+functional cell models. The cells at the macro's pins are repeated as kit SPICE cells at the
+bridges, so no ideal source drives the analog macro. The bridges and the co-simulation add
+10.3 ps at the inputs, 56.3 ps for a rising EN (the EN clock gate's setup at tt, which its
+Verilog model lacks) and 1.0004 ns through the wrapper (its delay at tt in the routed netlist).
 
 ## Model
 
 `model/kinvo_vco.va` is the Verilog-A model of the oscillator for the synthesizer's simulations,
 compiled by OpenVAF (`make osdi`, part of `make build`). The command bench `model` fits it at each
 corner from AC and transient runs of the analog macro with the extracted core, and holds it
-against transients of the eight codes at VTUNE 0.9 V for the row model_freq. `make curves` runs
+against transients of the eight codes at VTUNE 0.9 V for the row model_freq, of codes 0, 4 and 7
+at VTUNE 0.2 and 1.6 V for the own row model_freq_ends and of the KVCO at 0.9 V for the own row
+model_kvco, none of which the fit uses. `make curves` runs
 it at the four corners and draws `doc/tuning.png`. The model, its fit and its results are
 described in doc/datasheet.rst.
 
@@ -193,39 +226,35 @@ Icarus Verilog and the sky130A PDK in `$PDK_ROOT`. Only the last line `SIGNOFF P
 
 ```
 make                   # builds the sequencer, the core's GDS and its extraction, runs the macro at tt
-make test              # pytest, then signoff run on each configuration in signoff/ beside make review
+make test              # pytest, then signoff run on each configuration in signoff/ beside make review (osc)
 make supply-schematic  # supply current at tt with the schematic core, judged beside the extracted one
 make crossings         # short block benches at the corner crossings, outside CI
 make curves            # model bench at four corners, then doc/tuning.png
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). `.ci/run` on a
-clean clone with an empty HOME took 2649 s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) and
+clean clone with an empty HOME took 1568 s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) and
 exited 0, with `SIGNOFF PASS` for `signoff/core.toml`, `signoff/core_rc.toml` and
-`signoff/kinvo.toml`. That run used 289 CPU-minutes in all (user plus system, `.ci/run` with the
-build and the Python installs). The CI figures of this README and of the datasheet come from that
-run. A `make test` of the same code in a working copy on this machine took 2347 s and 250
-CPU-minutes, and gave the same figures to the digits given here. Either is over the 3 CPU-hours
-that a 2-core CI host can run within its two-hour limit, so CI needs a host with more cores until
-the benches are shortened.
+`signoff/kinvo.toml`. It used 9753 CPU-seconds (162.5 CPU-minutes, user plus system, `.ci/run`
+whole with the build and the Python installs, so `make test` alone used less). The CI figures of
+this README and of the datasheet come from that run. On a 2-core host the same CPU time gives
+at least 81 minutes of wall time, within CI's two hours. The run before the CPU work of the same
+day took 289 CPU-minutes.
 
-The configuration `signoff/core_rc.toml` adds Magic's resistance extraction of the core and the
-tankloss bench's AC runs at four corners, about 4 CPU-minutes. The previous design's `.ci/run`
-on a clean clone took 2126 s of wall time on the same kind of host.
-
-An earlier design passed in 2570 s on a faster 8-core host. On the slower one the same benches
-ran for 5431 s, and the project's CI stopped its next run at the limit of two hours. The benches that
-judge no start-up (tune, push, pushvarb and the model's transients) now start at the operating
-point and kick the tank, the nominal wake runs end 400 ns past READY instead of 1 us, the core
-configuration simulates the merged extraction, and ngspice uses KLU (doc/design_notes.rst, CI
-past its two-hour limit). The first `.ci/run` with these changes took 2446 s, with every row
-met. It had no phase-noise figure, because ngspice runs no noise analysis with KLU, so the pn
-bench now selects the Sparse solver itself.
+The CPU time was brought under 3 hours without dropping a row's run or a mismatch sample. The
+code search measures the large-signal ratio with a kicked run, so every searched bench runs its
+own transient once (the stale first guess had doubled wake and push at tt). Push and its VVARB
+case share the run at nominal supply. Tune and push read 40 and 60 ns after a kick from the
+operating point, amp ends at 120 ns, the detector's runs end after their two settled decisions,
+the wake runs end 150 ns past READY with the settled frequency of a kicked run as a second
+reference, and the wake's noise seed ends 150 ns after EN. The coil fault, which reran amp at
+four corners, is replaced by a fault in the bank caught at tt. The CPU time of every bench and
+what each step saved are in doc/design_notes.rst, section CPU time of the benches.
 
 The wall time is still over the 30 minutes that CI aims at. The 8 wake mismatch samples, the
-nominal wake run of each corner, the 30 detector mismatch samples and the amplitude runs with
-their rerun under the coil fault make up most of it. They judge start-up or wake-up from the
-tank's noise, so they keep their length. No row's run was taken out of CI.
+nominal wake run of each corner, the model bench at four corners and the 30 detector mismatch
+samples make up most of it. The wake runs judge wake-up from the tank's noise, so they keep their
+length.
 
 `signoff run signoff/kinvo.toml --release` was tried once, on 2026-12-23 before the model bench
 was merged. Its verdict was `SIGNOFF FAIL`, with model_freq the only failure (no bench named
@@ -233,40 +262,46 @@ model then) and every other row met.
 
 ### Sequencer bench
 
-The command bench `seq` (`python3 -m kinvo.seq`, no corner) compiles the sequencer RTL with Icarus
-(`iverilog -g2012`) twice. The logic bench, `tb/kinvo_seq_tb.sv`, drives it with
-`tb/kinvo_analog_model.sv`, a model of the macro in which the tank swings a set time after
-BIAS_EN and the comparator reports it 2 ns after each rising edge of its gated clock (CLK_REF and
-DET_CLK_EN), through a latch held clear while DET_CLK_EN is low. Each failed check prints a line
-starting with `FAIL` and its case, and the bench ends with the line `logic bench: N failures in M
-checks`. The reset test, `tb/kinvo_seq_reset.sv`, judges every output bit after EN falls and ends with `reset test:
-N unknown outputs in M samples`. The bench prints the two counts as `failures` and
-`reset_unknowns`, and exits non-zero if a compile or a run fails or a summary is missing or does
-not match the lines above it.
+The command bench `seq` (`python3 -m kinvo.seq`, no corner) compiles the digital wrapper and the
+sequencer RTL with the kit's functional cell models in Icarus (`iverilog -g2012`) twice. The
+logic bench, `tb/kinvo_seq_tb.sv`, drives it with `tb/kinvo_analog_model.sv`, a model of the
+macro in which the tank swings a set time after BIAS_EN and the comparator reports it 2 ns after
+each rising edge of DET_CLK, through a latch held clear while DET_CLK_EN is low. Each failed
+check prints a line starting with `FAIL` and its case, and the bench ends with the line `logic
+bench: N failures in M checks`. The reset test, `tb/kinvo_seq_reset.sv`, judges every output bit
+after EN falls and ends with `reset test: N unknown outputs in M samples`. The bench prints the
+two counts as `failures` and `reset_unknowns`, and exits non-zero if a compile or a run fails or
+a summary is missing or does not match the lines above it. The flow bench runs the same logic
+bench on the routed netlist (the power-up case that forces the RTL's flops is left out there).
 
-Edges are counted from the first CLK_REF rise after EN. Release takes two, the DET synchroniser
-two more and the hold four, so a tank already swinging gives READY on edge 8, and TIMEOUT comes
-on edge 66, 64 cycles after release.
+Edges are counted from the first CLK_REF rise after EN. Release takes two, the comparator's first
+whole clock pulse comes on the third, the DET synchroniser takes two more and the hold four, so
+a tank already swinging gives READY on edge 9, and TIMEOUT comes on edge 66.
 
 | case | expected |
 |---|---|
-| normal wake, EN at five phases of CLK_REF | READY on edge 8, within eight periods of EN |
+| normal wake, EN at five phases of CLK_REF | READY on edge 9, within nine periods of EN |
 | normal wake, tank swinging 100 ns after EN | READY on edge 10 |
-| DET left high from an enable cut mid-hold | TIMEOUT on edge 66 from a silent tank, READY on edge 8 or 10 from a restart, as without the stale DET |
+| DET left high from an enable cut mid-hold | TIMEOUT on edge 66 from a silent tank, READY on edge 9 or 10 from a restart, as without the stale DET |
 | EN without CLK_REF for 10 us | BIAS_EN high with no DET_CLK_EN, READY or TIMEOUT, then a normal wake once the clock starts |
 | EN high while VDDD ramps | READY and TIMEOUT unknown with the clock running, and a sample state with READY set gives READY with no DET until EN falls |
-| DET low for one decision after three high | the hold restarts, READY on edge 12 |
+| DET low for one decision after three high | the hold restarts, READY on edge 13 |
 | DET low at every fourth decision | TIMEOUT on edge 66, no READY |
 | a single DET pulse | TIMEOUT on edge 66, no READY |
 | DET never | TIMEOUT on edge 66, no READY |
-| EN low for 10 ns two counts into the hold | all outputs low at once, READY on edge 8 of the next enable |
+| EN low for 10 ns two counts into the hold | all outputs low at once, READY on edge 9 of the next enable |
 | READY or TIMEOUT, then DET changes | held until EN falls, and cleared by EN with CLK_REF stopped |
+| tank swinging 1863.75 ns after EN | READY on edge 66, no TIMEOUT |
+| tank swinging one period later | TIMEOUT on edge 66, no READY |
 
-Every case also checks that BIAS_EN follows EN, that DET_CLK_EN is high from release until READY
-or TIMEOUT only, that READY and TIMEOUT are never high together, and that no output is unknown.
-The two cases that break the datasheet's rules (no CLK_REF, EN high at power-up) expect what the
-RTL does, and the rules stand for that reason. The planted fault `seq_hold_short`
-(`tests/faults/seq_hold_short.patch`) compares the hold one count short and gives 20 failures.
+Every case also checks that BIAS_EN follows EN and BIAS_ENB is its inverse, that DET_CLK_EN is
+high from release until READY or TIMEOUT only, that DET_CLK gives one whole pulse on every edge
+from the third to READY or TIMEOUT and no runt, that READY and TIMEOUT are never high together,
+and that no output is unknown. The two cases that break the datasheet's rules (no CLK_REF, EN
+high at power-up) expect what the RTL does, and the rules stand for that reason. The planted
+fault `seq_hold_short` (`tests/faults/seq_hold_short.patch`) compares the hold one count short
+and gives 38 failures. Two slips applied once to a copy, the age test placed ahead of the hold
+test and `if` in place of `else if`, each gave 2 failures in the case of READY on edge 66.
 
 ## Datasheet
 
@@ -289,13 +324,14 @@ device stress against the 1.8 V rating, the phase-noise estimate and the class-C
 | spice/kinvo_analog.sp, kinvo.sp | levels above the core, with wire-load estimates for the undrawn blocks |
 | layout/kinvo_core.py, merge_fingers.py, plot_core.py | core layout, finger merge of its extraction, its picture |
 | spice/coil.sp, psc_in.sp, ibias_src.sp | bench parts: coil, TSPC prescaler input, bias source |
-| rtl/kinvo_seq.sv, kinvo_seq_cosim.sv | sequencer and its one-vector wrapper for d_cosim |
-| flow/ | OpenROAD flow configuration, constraints and bench script of the sequencer |
+| rtl/kinvo_seq.sv, kinvo_digital.sv, kinvo_seq_cosim.sv | sequencer, its wrapper of kit cells, and the one-vector wrapper for d_cosim |
+| flow/ | OpenROAD flow configuration, constraints, kept cells and bench script of the digital wrapper |
 | benches/ | ngspice decks and their shared fixture |
 | kinvo/ | measurements (product code), the posts of the decks (benches.py), the code search and the command benches wake, push, classc, seq, model and antenna |
 | tb/ | sequencer logic bench, its model of the macro, and the Icarus reset test |
 | model/kinvo_vco.va | Verilog-A model of the oscillator, for OpenVAF |
 | doc/plot_tuning.py, doc/plot_wake.py | figures of the model's tuning curves and of a wake-up, for the datasheet |
 | signoff/ | sign-off configurations (kinvo.toml, core.toml, core_rc.toml), the locked limits and the pending list |
+| tests/ | pytest cases of the measurements and scripts, their inputs in tests/cases, and the planted faults in tests/faults |
 | benches/crossings.toml | crossing corners for `make crossings`, outside CI |
 | doc/design_review.rst, doc/design_notes.rst | review table and design failures with their fixes |
