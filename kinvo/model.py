@@ -24,7 +24,7 @@ import numpy as np
 
 from kinvo import measure
 from kinvo.deck import ROOT, command_main, run
-from kinvo.search import FIRST_RATIO, STEP, TARGET, VTUNE, params
+from kinvo.search import FIRST_RATIO, STEP, TARGET, VTUNE, kicked, params
 
 CODES = range(8)
 VTUNES = tuple(round(0.2 * step, 1) for step in range(10))
@@ -39,12 +39,6 @@ END_VTUNES = (0.2, 1.6)
 END_CODES = (0, 4, 7)
 KVCO_STEP = 0.1
 
-# a transient starts from the operating point with its tank kicked (benches/kicked_on.sp). The
-# frequency settles with a time constant of about 20 ns, so at STOP it still moves by a few
-# hundredths of a percent over DRIFT_WINDOW (f_drift_pct), far below the model's 1% row
-STOP = 60e-9
-AMP_WINDOW = 10e-9
-DRIFT_WINDOW = 20e-9
 
 
 # tank from the AC runs
@@ -425,30 +419,6 @@ def core_run(corner):
 
 # transistor transients
 
-def transient(corner, name, code, vdda, vtune=VTUNE):
-    """Differential frequency, swing and drift of the analog macro, kicked at its operating point."""
-    body = "\n".join([params(code, vtune), f".include {ROOT}/benches/kicked_on.sp"])
-    control = f"""
-set wr_singlescale
-set wr_vecnames
-save v(tankp) v(tankn)
-alter vdda dc = {vdda}
-tran 1p {STOP} 0 {STEP}
-let vdiff = v(tankp) - v(tankn)
-wrdata {name}.dat vdiff v(tankp)
-"""
-    folder = run(corner, name, body, control)
-    data = measure.load(folder / f"{name}.dat")
-    time, diff = data["time"], data["vdiff"]
-    end = time[-1]
-    freq, drift = measure.settled_frequency(time, diff, DRIFT_WINDOW)
-    return {
-        "freq": freq,
-        "amp": measure.amplitude(time, data["v(tankp)"], end - AMP_WINDOW, end),
-        "drift_pct": abs(drift) / freq * 100,
-    }
-
-
 # the compiled model
 
 def model_runs(corner, model, push_code, judge):
@@ -587,7 +557,7 @@ def fit(corner):
     i_fitting = [found[f"fit{index}_c{code}"][1] for index in range(2)]
 
     # the varactor at the swing of the fitting transients
-    fitting = [transient(corner, f"fit{index}", code, vdda) for index, vdda in enumerate(supplies)]
+    fitting = [kicked(corner, f"fit{index}", code, vdda) for index, vdda in enumerate(supplies)]
     amplitude = float(np.mean([run["amp"] for run in fitting]))
     branch = [large_signal_branch(vtune, amplitude, c_couple, fine, c_gate) for vtune in LARGE_VTUNES]
     varactor = fit_varactor(LARGE_VTUNES, branch)
@@ -663,12 +633,12 @@ def bench(corner):
     write_curves(corner.folder / f"tuning_{corner.name}.csv", corner.name, curves)
 
     # transistor runs, none of them fitted to
-    transistors = {c: transient(corner, f"tran_code{c}", c, corner.vdd) for c in CODES}
-    pushing = transient(corner, "push", code, judge[1])
-    ends = {(c, vtune): transient(corner, f"end_code{c}_{millivolts(vtune)}", c, corner.vdd, vtune)
+    transistors = {c: kicked(corner, f"tran_code{c}", c, corner.vdd) for c in CODES}
+    pushing = kicked(corner, "push", code, judge[1])
+    ends = {(c, vtune): kicked(corner, f"end_code{c}_{millivolts(vtune)}", c, corner.vdd, vtune)
             for c in END_CODES for vtune in END_VTUNES}
     sides = (round(VTUNE - KVCO_STEP, 3), round(VTUNE + KVCO_STEP, 3))
-    gains = [transient(corner, f"kvco_{millivolts(vtune)}", code, corner.vdd, vtune) for vtune in sides]
+    gains = [kicked(corner, f"kvco_{millivolts(vtune)}", code, corner.vdd, vtune) for vtune in sides]
     runs = list(transistors.values()) + [pushing] + list(ends.values()) + gains
 
     # frequency at VTUNE 0.9 V

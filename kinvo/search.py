@@ -22,8 +22,11 @@ CODES = range(8)
 
 # large-signal frequency over the small-signal resonance, 1.011 at tt on the redrawn core
 FIRST_RATIO = 1.011
+# A kicked transient settles with a time constant of about 20 ns, so at KICKED_STOP its frequency
+# still moves by a few hundredths of a percent over SETTLE
 KICKED_STOP = 60e-9
 SETTLE = 20e-9
+AMP_WINDOW = 10e-9
 
 
 def params(code=4, vtune=VTUNE, ton=1e-9, tpush=1.0, dpush=0.0):
@@ -91,20 +94,28 @@ def nearest(resonance, ratio):
     return int(np.argmin(np.abs(resonance * ratio - TARGET)))
 
 
-def kicked(corner, code):
-    """Settled frequency of the analog macro at a code, kicked at its operating point."""
-    body = "\n".join([params(code), f".include {ROOT}/benches/kicked_on.sp"])
+def kicked(corner, name, code, vdda, vtune=VTUNE):
+    """Differential frequency, swing and drift of the analog macro, kicked at its operating point."""
+    body = "\n".join([params(code, vtune), f".include {ROOT}/benches/kicked_on.sp"])
     control = "\n".join([
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(tankp) v(tankn)",
+        f"alter vdda dc = {vdda}",
         f"tran 1p {KICKED_STOP} 0 {STEP}",
         "let vdiff = v(tankp) - v(tankn)",
-        f"wrdata kicked_code{code}.dat vdiff",
+        f"wrdata {name}.dat vdiff v(tankp)",
     ])
-    folder = run(corner, f"kicked_code{code}", body, control)
-    data = measure.load(folder / f"kicked_code{code}.dat")
-    return measure.settled_frequency(data["time"], data["vdiff"], SETTLE)[0]
+    folder = run(corner, name, body, control)
+    data = measure.load(folder / f"{name}.dat")
+    time, diff = data["time"], data["vdiff"]
+    end = time[-1]
+    freq, drift = measure.settled_frequency(time, diff, SETTLE)
+    return {
+        "freq": freq,
+        "amp": measure.amplitude(time, data["v(tankp)"], end - AMP_WINDOW, end),
+        "drift_pct": abs(drift) / freq * 100,
+    }
 
 
 def calibrated(corner, resonance):
@@ -113,7 +124,7 @@ def calibrated(corner, resonance):
     code = nearest(resonance, FIRST_RATIO)
     settled = {}
     while code not in settled:
-        settled[code] = kicked(corner, code)
+        settled[code] = kicked(corner, f"kicked_code{code}", code, corner.vdd)["freq"]
         code = nearest(resonance, settled[code] / resonance[code])
     return code, settled
 
@@ -129,7 +140,7 @@ def searched(corner, transient):
         ratio = tried[code][1] / resonance[code]
         code = nearest(resonance, ratio)
     if code not in settled:
-        settled[code] = kicked(corner, code)
+        settled[code] = kicked(corner, f"kicked_code{code}", code, corner.vdd)["freq"]
     figures = dict(tried[code][0])
     figures["code"] = code
     figures["f_ac_mhz"] = resonance[code] * 1e-6
