@@ -840,7 +840,8 @@ Corner crossings
 ----------------
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's
-ranges allow beyond the four sign-off corners, last on the redrawn core on 2026-12-24, with
+ranges allow beyond the four sign-off corners, last on 2026-12-24 after the tune and det runs
+were shortened and the detector's clock gating moved to the digital wrapper, with
 ``make crossings`` (``signoff sim benches/crossings.toml BENCH --corner
 ff_hot_low,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot --samples 0``). Slow and cold is the sign-off corner ss_cold. osc, tankc, det and bufloop simulate
 their blocks' schematics; tune and pd simulate the extracted core (merged fingers) inside the
@@ -886,6 +887,12 @@ schematic macro.
      - 0.144
      - 0.219
      - 0.218
+   * - tankc step_msb_lsb (0.8 to 1.2)
+     - 1.005
+     - 1.008
+     - 1.009
+     - 1.005
+     - 1.005
    * - det det_thr_v (V)
      - 0.272
      - 0.234
@@ -905,11 +912,11 @@ schematic macro.
      - 2095.6
      - 2098.3
    * - tune f_high_mhz (at least 2500)
-     - 2585.4
-     - 2796.9
+     - 2585.2
+     - 2796.8
      - 2788.0
-     - 2595.7
-     - 2586.1
+     - 2595.3
+     - 2585.8
    * - tune overlap_mhz (at least 20)
      - 67.1
      - 90.1
@@ -923,7 +930,9 @@ schematic macro.
      - 0.001
      - 0.041
 
-Every block worked at every crossing and no row was missed, so no crossing was added as a row.
+Every block worked at every crossing and no row was missed, so no crossing was added as a row. The
+bank's step from code 3 to 4 stays within 1.005 to 1.009 of the mean step at every crossing, as
+at tt (1.006), which is why its row runs at tt alone.
 The tightest figures are the buffer loop's phase margin at ss_low_cold (70.2 degrees against 60)
 and the detector threshold at ff_high_hot (0.328 V, under the 0.36 V that the mismatch row allows
 at tt). On the redrawn core tune_low reaches 2326.0 MHz at ss_low_hot, 54 MHz under its limit,

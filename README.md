@@ -110,7 +110,7 @@ not a periodic noise analysis.
 
 Outside CI, each block's shortest bench was run once at five corner crossings (fast and hot at
 low supply, and slow or fast devices against the opposite res and cap corners at both temperature
-ends) with `make crossings`, last on the redrawn core on 2026-12-24. Every block worked and no
+ends) with `make crossings`, last on 2026-12-24 after the changes of the CI run above. Every block worked and no
 row was missed there. The table is in
 doc/design_notes.rst, section Corner crossings.
 
