@@ -811,7 +811,8 @@ it leaves out the slower corners, the build and the contention of a full run.
      - 222
 
 The sum of the last column is about 9,100 CPU-s. ``.ci/run`` on a clean clone of the changed code
-took 9,753 CPU-s (162.5 CPU-minutes) and 1568 s of wall time. The steps, largest first:
+took 9,753 CPU-s (162.5 CPU-minutes) and 1568 s of wall time, and a second one, after a change
+that left every figure the same, 10,496 CPU-s (174.9 CPU-minutes) and 1639 s. The steps, largest first:
 
 - The code search's first guess of the large-signal ratio was stale, so every searched bench ran
   its long transient twice at tt. A kicked run of 60 ns now sets the ratio (Every searched bench

@@ -232,14 +232,17 @@ make crossings         # short block benches at the corner crossings, outside CI
 make curves            # model bench at four corners, then doc/tuning.png
 ```
 
-`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). `.ci/run` on a
-clean clone with an empty HOME took 1568 s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) and
+`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). The last `.ci/run`
+on a clean clone with an empty HOME took 1639 s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) and
 exited 0, with `SIGNOFF PASS` for `signoff/core.toml`, `signoff/core_rc.toml` and
-`signoff/kinvo.toml`. It used 9753 CPU-seconds (162.5 CPU-minutes, user plus system, `.ci/run`
-whole with the build and the Python installs, so `make test` alone used less). The CI figures of
-this README and of the datasheet come from that run. On a 2-core host the same CPU time gives
-at least 81 minutes of wall time, within CI's two hours. The run before the CPU work of the same
-day took 289 CPU-minutes.
+`signoff/kinvo.toml`. It used 10,496 CPU-seconds (174.9 CPU-minutes, user plus system, `.ci/run`
+whole with the build and the Python installs, so `make test` alone used less). The run before
+it, of the same benches before the code search and the model bench shared one kicked transient,
+gave every figure the same and took 1568 s and 9,753 CPU-seconds (162.5 CPU-minutes), so the
+CPU time of one run varies by several percent on this host. The CI figures of this README and of
+the datasheet come from these runs. On a 2-core host 175 CPU-minutes give at least 88 minutes of
+wall time, within CI's two hours, but with little margin to the 3 CPU-hours. The run before the
+CPU work of the same day took 289 CPU-minutes.
 
 The CPU time was brought under 3 hours without dropping a row's run or a mismatch sample. The
 code search measures the large-signal ratio with a kicked run, so every searched bench runs its
