@@ -40,7 +40,6 @@ END_CODES = (0, 4, 7)
 KVCO_STEP = 0.1
 
 
-
 # tank from the AC runs
 
 def impedance(data):
