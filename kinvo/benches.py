@@ -40,46 +40,52 @@ def tune(folder, settle=20e-9):
 POSTS["tune"] = tune
 
 
-def amp(folder, enable=1e-9, coil=2e-9):
+AMP_FILES = tuple(f"amp_b{bit}_v{vtune}.dat" for bit in (0, 1) for vtune in ("0.2", "1.6"))
+AMP_NETS = {"gate": "v(xdut.xcore.xpair_gatep)", "tail": "v(xdut.xcore.tail)", "vargate": "v(xdut.xcore.xvar_gatep)",
+            "plate_p": "v(xdut.xcore.xbank_b0p)", "plate_n": "v(xdut.xcore.xbank_b0n)"}
+
+
+def amp(folder, enable=1e-9, coil=2e-9, files=AMP_FILES, nets=AMP_NETS):
+    """Amplitude, start-up and stress of codes 0 and 7 at both ends of the tuning range. Without
+    a coil the tank's capacitance is not worked out."""
     cases = []
-    for bit in (0, 1):
-        for vtune in ("0.2", "1.6"):
-            data = _read(folder, f"amp_b{bit}_v{vtune}.dat")
-            time = data["time"]
-            tankp, tankn = data["v(tankp)"], data["v(tankn)"]
-            diff = tankp - tankn
-            end = time[-1]
-            final = time >= end - 20e-9
-            freq = measure.frequency(time, diff, end - 20e-9)
-            started, _ = measure.start_time(time, diff, enable, 1 / freq)
-            supply = data["isupply"]
-            biased = measure.edge(time, supply, 0.9 * supply[final].mean(), enable)
-            growing = measure.edge(time, np.abs(diff), 0.01, enable)
-            before = (time >= growing - 1e-9) & (time < growing)
-            gate, tail = data["v(xdut.xcore.xpair_gatep)"], data["v(xdut.xcore.tail)"]
-            vargate = data["v(xdut.xcore.xvar_gatep)"]
-            plate_p, plate_n = data["v(xdut.xcore.xbank_b0p)"], data["v(xdut.xcore.xbank_b0n)"]
-            peak = np.argmax(np.where(final, gate, -np.inf))
-            threshold = data["v(vth_probe)"][peak]
-            woken = time >= enable
-            cases.append({
-                "amp_v": measure.amplitude(time, tankp, end - 20e-9, end),
-                "t_start_ns": started * 1e9,
-                "t_bias_ns": (biased - enable) * 1e9,
-                "tank_pf": 2 / ((2 * np.pi * freq) ** 2 * coil) * 1e12,
-                "tail_start_v": tail[before].mean(),
-                "pair_vds_at_gate_peak_v": tankp[peak] - tail[peak],
-                "pair_vgs_at_gate_peak_v": gate[peak] - tail[peak],
-                "pair_sat_margin_v": tankp[peak] - gate[peak] + threshold,
-                "pair_vdg_max_v": np.max((tankp - gate)[woken]),
-                "pair_vds_max_v": np.max((tankp - tail)[woken]),
-                "tank_max_v": np.max(tankp[woken]),
-                "var_vg_max_v": np.max(vargate[woken]),
-                "var_vgs_max_v": np.max((vargate - data["v(vtune)"])[woken]),
-                "switch_vd_max_v": np.max(np.maximum(plate_p, plate_n)[woken]),
-                "switch_vds_max_v": np.max(np.abs(plate_p - plate_n)[woken]),
-                "switch_plate_min_v": np.min(np.minimum(plate_p, plate_n)[woken]),
-            })
+    for name in files:
+        data = _read(folder, name)
+        time = data["time"]
+        tankp, tankn = data["v(tankp)"], data["v(tankn)"]
+        diff = tankp - tankn
+        end = time[-1]
+        final = time >= end - 20e-9
+        freq = measure.frequency(time, diff, end - 20e-9)
+        started, _ = measure.start_time(time, diff, enable, 1 / freq)
+        supply = data["isupply"]
+        biased = measure.edge(time, supply, 0.9 * supply[final].mean(), enable)
+        growing = measure.edge(time, np.abs(diff), 0.01, enable)
+        before = (time >= growing - 1e-9) & (time < growing)
+        gate, tail, vargate = (data[nets[net]] for net in ("gate", "tail", "vargate"))
+        plate_p, plate_n = data[nets["plate_p"]], data[nets["plate_n"]]
+        peak = np.argmax(np.where(final, gate, -np.inf))
+        threshold = data["v(vth_probe)"][peak]
+        woken = time >= enable
+        cases.append({
+            "amp_v": measure.amplitude(time, tankp, end - 20e-9, end),
+            "t_start_ns": started * 1e9,
+            "t_bias_ns": (biased - enable) * 1e9,
+            "tail_start_v": tail[before].mean(),
+            "pair_vds_at_gate_peak_v": tankp[peak] - tail[peak],
+            "pair_vgs_at_gate_peak_v": gate[peak] - tail[peak],
+            "pair_sat_margin_v": tankp[peak] - gate[peak] + threshold,
+            "pair_vdg_max_v": np.max((tankp - gate)[woken]),
+            "pair_vds_max_v": np.max((tankp - tail)[woken]),
+            "tank_max_v": np.max(tankp[woken]),
+            "var_vg_max_v": np.max(vargate[woken]),
+            "var_vgs_max_v": np.max((vargate - data["v(vtune)"])[woken]),
+            "switch_vd_max_v": np.max(np.maximum(plate_p, plate_n)[woken]),
+            "switch_vds_max_v": np.max(np.abs(plate_p - plate_n)[woken]),
+            "switch_plate_min_v": np.min(np.minimum(plate_p, plate_n)[woken]),
+        })
+        if coil:
+            cases[-1]["tank_pf"] = 2 / ((2 * np.pi * freq) ** 2 * coil) * 1e12
     worst = {"amp_v": min, "tank_pf": min, "tail_start_v": min, "pair_vds_at_gate_peak_v": min,
              "pair_sat_margin_v": min, "switch_plate_min_v": min}
     figures = {name: worst.get(name, max)(case[name] for case in cases) for name in cases[0]}

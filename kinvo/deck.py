@@ -12,6 +12,7 @@ from kinvo.measure import MeasureError, print_figures
 ROOT = Path(__file__).resolve().parent.parent
 # kinvo_core comes from signoff as a cell, extracted or schematic; a copy pasted here would replace it
 LEVELS = ("spice/kinvo_analog.sp", "spice/kinvo.sp")
+LEVELS_TX = ("spice/kinvo_analog_tx.sp",)
 BENCH_PARTS = ("spice/ibias_src.sp",)
 BOLTZMANN = 1.380649e-23
 
@@ -41,8 +42,8 @@ class Corner:
         return self.temp + 273.15
 
 
-def levels():
-    text = "\n".join((ROOT / name).read_text() for name in LEVELS + BENCH_PARTS)
+def levels(names=LEVELS):
+    text = "\n".join((ROOT / name).read_text() for name in names + BENCH_PARTS)
     return re.sub(r"\$ROOT\b", str(ROOT), text)
 
 
@@ -67,13 +68,13 @@ if {mark} < {limit * 0.999}
 end"""
 
 
-def run(corner, name, body, control):
+def run(corner, name, body, control, above=LEVELS):
     """Write NAME.sp in the run folder, simulate it and return the folder."""
     text = "\n".join([
         f"kinvo {name} at {corner.name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        levels(),
+        levels(above),
         body,
         ".control",
         "set num_threads=1",

@@ -1,5 +1,5 @@
-.subckt ibias_src VDDA IBIAS
-iref nref 0 100u
+.subckt ibias_src VDDA IBIAS current=100u
+iref nref 0 {current}
 
 * reference branch cascoded like the output so both mirror devices see the same drain voltage
 xmref nrs nref VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 ad=58 as=58 pd=411.6 ps=411.6

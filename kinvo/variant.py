@@ -1,0 +1,239 @@
+"""Benches of the transformer variant: its tuning range beside the base design's, and the
+modes of its coupled tanks.
+
+The tune bench runs the tune deck's control section on the variant at every corner, and at tt
+on the base design too, so both ranges come from the same kind of run.
+
+AC runs at the operating point give each mode's impedance across the tank and its small-signal
+loop gain, the pair's -G over the tank's G at the mode's resonance with the pair biased. Start-ups
+from the tank's noise at the band ends and at the code whose second mode sits nearest three times
+the tank frequency must land in the intended mode. The band-end start-ups are the amp bench's
+four cases, so the same runs give the amplitude and start-up figures.
+"""
+
+import copy
+
+import numpy as np
+
+from kinvo import benches, measure, search
+from kinvo.deck import LEVELS, LEVELS_TX, ROOT, command_main, run
+
+MAIN_BAND = (1.5e9, 4e9)
+OTHER_BAND = (4e9, 15e9)
+SWEEP = "ac dec 500 1.5g 15g"
+VTUNE_MID = 0.9
+STOP = 120e-9
+STEP = 4e-12
+ENABLE = 1e-9
+CODES = range(8)
+# codes 0 and 7 at both ends of the tuning range, as in the amp bench
+AMP_CASES = ((0, 0.2), (0, 1.6), (7, 0.2), (7, 1.6))
+
+
+def tune_runs():
+    """The tune deck's control section, without its own .control lines and thread setting."""
+    text = (ROOT / "benches/tune_runs.sp").read_text()
+    lines = [line for line in text.splitlines()
+             if line.strip() not in (".control", ".endc", "set num_threads=1")]
+    return "\n".join(lines)
+
+
+def tuning(corner, variant):
+    """The tune deck's figures for the variant or the base design, in a folder of their own."""
+    corner = copy.copy(corner)
+    corner.folder = corner.folder / ("variant" if variant else "base")
+    corner.folder.mkdir(exist_ok=True)
+    suffix = "_tx" if variant else ""
+    body = "\n".join([
+        ".param vtune=0.2 tpush=1 dpush=0 b0=0 b1=0 b2=0",
+        f".include {ROOT}/benches/fixture{suffix}.sp",
+        f".include {ROOT}/benches/kicked_on{suffix}.sp",
+    ])
+    folder = run(corner, "tune", body, tune_runs(), LEVELS_TX if variant else LEVELS)
+    return benches.tune(folder)
+
+
+def tune(corner):
+    figures = tuning(corner, True)
+    figures["range_mhz"] = figures["f_high_mhz"] - figures["f_low_mhz"]
+    if corner.name == "tt":
+        base = tuning(corner, False)
+        figures["base_range_mhz"] = base["f_high_mhz"] - base["f_low_mhz"]
+        figures["base_f_low_mhz"] = base["f_low_mhz"]
+        figures["base_f_high_mhz"] = base["f_high_mhz"]
+        figures["range_ratio"] = figures["range_mhz"] / figures["base_range_mhz"]
+    return figures
+
+
+def params(code, vtune):
+    bits = " ".join(f"b{bit}={code >> bit & 1}" for bit in range(3))
+    return (f".param vtune={vtune} ton={ENABLE} tpush=1 dpush=0 unbiased=0 {bits}\n"
+            f".include {ROOT}/benches/fixture_tx.sp\n"
+            f".include {ROOT}/benches/analog_on_tx.sp")
+
+
+def alter(code, vtune):
+    return [f"alterparam vtune={vtune}"] + [f"alterparam b{bit}={code >> bit & 1}" for bit in range(3)]
+
+
+def inner(corner, net):
+    """A net inside the core: dotted on the schematic, flattened on an extraction."""
+    hierarchical = ".subckt kinvo_pair" in open(corner.netlist).read().lower()
+    block, name = net.split("/")
+    return f"xdut.xcore.{block}.{name}" if hierarchical else f"xdut.xcore.{block}_{name}"
+
+
+def ac_runs(corner):
+    """Tank impedance of every code at mid-range unbiased, and of the band ends biased and not."""
+    body = "\n".join([
+        params(0, VTUNE_MID),
+        "* the pair is unbiased with its reference input shorted",
+        "runbias ibias 0 {1 + (1 - unbiased) * 1e12}",
+        "idrive tankn tankp dc 0 ac 1",
+    ])
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn)"]
+    cases = [(code, VTUNE_MID, 1) for code in CODES]
+    for code, vtune in AMP_CASES:
+        cases += [(code, vtune, 1), (code, vtune, 0)]
+    cases += [(code, VTUNE_MID, 0) for code in CODES]
+    for code, vtune, unbiased in cases:
+        control += alter(code, vtune) + [
+            f"alterparam unbiased={unbiased}",
+            "reset",
+            SWEEP,
+            "let z = v(tankp) - v(tankn)",
+            f"wrdata {ac_name(code, vtune, unbiased)}.dat real(z) imag(z)",
+        ]
+    return run(corner, "mode_ac", body, "\n".join(control), LEVELS_TX)
+
+
+def ac_name(code, vtune, unbiased):
+    return f"mode_ac_c{code}_v{vtune}_{'off' if unbiased else 'on'}"
+
+
+def admittance(folder, code, vtune, unbiased):
+    data = measure.load(folder / f"{ac_name(code, vtune, unbiased)}.dat")
+    return data["frequency"], measure.admittance(data["real(z)"], data["imag(z)"])
+
+
+def other_mode(freq, unbiased, biased):
+    """The other mode's frequency and the largest loop gain over its band. The loop gain is
+    |1 - Yb/Yu|, the pair's admittance against the unbiased tank's, whose largest magnitude
+    bounds the loop gain of any mode in the band. The mode sits at the band's largest local
+    peak of impedance; one damped into no peak is placed where the loop gain is largest."""
+    band = (freq >= OTHER_BAND[0]) & (freq <= OTHER_BAND[1])
+    freq, unbiased = freq[band], unbiased[band]
+    loop = np.abs(1 - biased[band] / unbiased) if biased is not None else None
+    magnitude = np.abs(1 / unbiased)
+    peaks = [index for index in range(1, len(freq) - 1)
+             if magnitude[index - 1] < magnitude[index] > magnitude[index + 1]]
+    if peaks:
+        index = max(peaks, key=lambda index: magnitude[index])
+        point = search.peak(freq[index - 1:index + 2], magnitude[index - 1:index + 2])
+    elif loop is not None:
+        point = freq[int(np.argmax(loop))]
+    else:
+        raise measure.MeasureError("the other mode shows no peak")
+    return point, (loop.max() if loop is not None else None)
+
+
+def modes(folder, code, vtune):
+    """Frequency, impedance and loop gain of the intended mode and of the other one."""
+    freq, unbiased = admittance(folder, code, vtune, 1)
+    check, biased = admittance(folder, code, vtune, 0)
+    if not np.array_equal(freq, check):
+        raise measure.MeasureError("the sweeps differ")
+    band = (freq >= MAIN_BAND[0]) & (freq <= MAIN_BAND[1])
+    main = search.peak(freq[band], np.abs(1 / unbiased[band]))
+    other, loop = other_mode(freq, unbiased, biased)
+    found = {}
+    for mode, point in (("main", main), ("other", other)):
+        found[f"f_{mode}_mhz"] = point * 1e-6
+        found[f"z_{mode}_ohm"] = abs(1 / measure.at(freq, unbiased, point))
+    g_unbiased = measure.at(freq, unbiased, main).real
+    g_biased = measure.at(freq, biased, main).real
+    found["gain_main"] = measure.startup_margin(g_biased, g_unbiased, 0.0)
+    found["gain_other"] = loop
+    found["other_over_main"] = other / main
+    return found
+
+
+def middle_code(folder):
+    """The code at mid-range whose second mode sits nearest three times its first."""
+    ratios = []
+    for code in CODES:
+        freq, unbiased = admittance(folder, code, VTUNE_MID, 1)
+        band = (freq >= MAIN_BAND[0]) & (freq <= MAIN_BAND[1])
+        main = search.peak(freq[band], np.abs(1 / unbiased[band]))
+        ratios.append(other_mode(freq, unbiased, None)[0] / main)
+    return int(np.argmin(np.abs(np.array(ratios) - 3))), ratios
+
+
+def tran_name(code, vtune):
+    return f"mode_tran_c{code}_v{vtune}"
+
+
+def startups(corner, cases):
+    """Start-ups from the seed; the tank's noise runs throughout, as in the amp bench."""
+    nets = {"gate": inner(corner, "xpair/gatep"), "tail": "xdut.xcore.tail", "vargate": "varp",
+            "plate_p": inner(corner, "xbank/b0p"), "plate_n": inner(corner, "xbank/b0n")}
+    nets = {key: f"v({net})" for key, net in nets.items()}
+    body = "\n".join([
+        params(0, 0.2),
+        search.seed(corner),
+        "* threshold probe of the amp bench",
+        "xvth vth_probe vth_probe 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+        "ivth 0 vth_probe dc 2u",
+    ])
+    vectors = " ".join(["v(tankp) v(tankn)"] + [nets[key] for key in ("gate", "tail", "vargate")]
+                       + ["v(vtune)", nets["plate_p"], nets["plate_n"]])
+    control = ["set wr_singlescale", "set wr_vecnames",
+               f"save {vectors} i(vmeas_vdda) i(vmeas_ibias) v(vth_probe)"]
+    for code, vtune in cases:
+        control += alter(code, vtune) + [
+            "reset",
+            f"tran 1p {STOP} 0 {STEP}",
+            "let isupply = i(vmeas_vdda) + i(vmeas_ibias)",
+            f"wrdata {tran_name(code, vtune)}.dat {vectors} isupply v(vth_probe)",
+        ]
+    return run(corner, "mode_tran", body, "\n".join(control), LEVELS_TX), nets
+
+
+def mode(corner):
+    folder = ac_runs(corner)
+    middle, ratios = middle_code(folder)
+    cases = list(AMP_CASES) + [(middle, VTUNE_MID)]
+    found = {case: modes(folder, *case) for case in cases}
+    folder, nets = startups(corner, cases)
+
+    files = [f"{tran_name(*case)}.dat" for case in AMP_CASES]
+    figures = benches.amp(folder, ENABLE, coil=None, files=files, nets=nets)
+    misses = 0
+    for (code, vtune), case in found.items():
+        data = measure.load(folder / f"{tran_name(code, vtune)}.dat")
+        time = data["time"]
+        diff = data["v(tankp)"] - data["v(tankn)"]
+        started = measure.frequency(time, diff, time[-1] - 20e-9)
+        tag = f"code{code}_v{str(vtune).replace('.', '')}"
+        figures[f"f_start_{tag}_mhz"] = started * 1e-6
+        for name, value in case.items():
+            figures[f"{name}_{tag}"] = value
+        # a start-up in the intended mode runs near that mode's small-signal resonance
+        if abs(started * 1e-6 / case["f_main_mhz"] - 1) > 0.1:
+            misses += 1
+
+    figures["middle_code"] = middle
+    figures["middle_other_over_main"] = ratios[middle]
+    figures["mode_misses"] = misses
+    figures["z_main_min_ohm"] = min(case["z_main_ohm"] for case in found.values())
+    figures["z_other_max_ohm"] = max(case["z_other_ohm"] for case in found.values())
+    figures["gain_main_min"] = min(case["gain_main"] for case in found.values())
+    figures["gain_other_max"] = max(case["gain_other"] for case in found.values())
+    return figures
+
+
+BENCHES = {"tune": tune, "mode": mode}
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(command_main(BENCHES, sys.argv))
