@@ -6,7 +6,7 @@ CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/kinvo_digital.so
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all build cosim osdi curves layout extracted typical supply-schematic test pytest signoff review crossings clean
+.PHONY: all build cosim osdi curves layout extracted typical supply-schematic test pytest signoff review crossings signoff-tx clean
 
 all: typical
 
@@ -82,6 +82,11 @@ crossings: build
 	    --out build/signoff/crossings.$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	  grep "^$$bench " build/crossings/$$bench.log; \
 	done; exit $$status
+
+# the transformer variant's full sign-off with the locked rows, outside CI
+signoff-tx: build
+	mkdir -p build/signoff-tx
+	set -o pipefail; $(SIGNOFF) run benches/kinvo_tx_full.toml 2>&1 | tee build/signoff-tx/run.log
 
 # klayout.db comes from the machine's $PYTHON_EXE, or from pip where that is unset
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)

@@ -19,6 +19,8 @@ set wr_vecnames
 * inner nets of the extracted core by their flat names (xpair/gatep becomes xpair_gatep)
 save v(tankp) v(tankn) v(xdut.xcore.xpair_gatep) v(xdut.xcore.tail) v(xdut.xcore.xvar_gatep) v(vtune)
 + v(xdut.xcore.xbank_b0p) v(xdut.xcore.xbank_b0n) i(vmeas_vdda) i(vmeas_ibias) v(vth_probe)
+* no frequency is judged here, so a maximum step of 9.7 ps (43 points a cycle, off the 4 ps grid)
+* holds the amplitude and start-up time in about half the time of a 4 ps step
 foreach vt 0.2 1.6
   foreach bit 0 1
     alterparam vtune = $vt
@@ -26,7 +28,7 @@ foreach vt 0.2 1.6
     alterparam b1 = $bit
     alterparam b2 = $bit
     reset
-    tran 1p 120n 0 4p
+    tran 1p 120n 0 9.7p
     let isupply = i(vmeas_vdda) + i(vmeas_ibias)
     wrdata amp_b{$bit}_v{$vt}.dat v(tankp) v(tankn) v(xdut.xcore.xpair_gatep) v(xdut.xcore.tail)
     + v(xdut.xcore.xvar_gatep) v(vtune) v(xdut.xcore.xbank_b0p) v(xdut.xcore.xbank_b0n) isupply v(vth_probe)

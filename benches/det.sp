@@ -29,13 +29,14 @@ xload det 0 0 vlogic vlogic det_buffered sky130_fd_sc_hd__buf_1
 set num_threads=1
 set failed = 0
 
-* Each run ends after the decisions at 33.25 and 64.5 ns. The first decision, at 2 ns, comes
+* A maximum step of 9.7 ps gives 43 points a tank cycle, off the clock's 4 ps grid. Each run ends
+* after the decisions at 33.25 and 64.5 ns. The first decision, at 2 ns, comes
 * before the rectified level has settled and can only read low.
 
 * below threshold
 alterparam amp = 0.15
 reset
-tran 4p 70n
+tran 4p 70n 0 9.7p
 let det_max = -1
 meas tran det_max max v(det) from=2n to=70n
 let det_low_ok = (det_max lt 0.9) * (det_max gt -0.5)
@@ -50,7 +51,7 @@ echo "idet_ua = $&idet_ua"
 alterparam amp = 0.45
 alterparam tclear = 70n
 reset
-tran 4p 120n
+tran 4p 120n 0 9.7p
 let det_max = -1
 meas tran det_max max v(det) from=2n to=70n
 let after = -1
@@ -74,7 +75,7 @@ repeat 5
   set middle = "$&middle"
   alterparam amp = $middle
   reset
-  tran 4p 70n
+  tran 4p 70n 0 9.7p
   let det_max = -1
   meas tran det_max max v(det) from=2n to=70n
   if det_max lt -0.5

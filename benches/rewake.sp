@@ -22,11 +22,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tankp) v(tankn) v(en) v(ready) v(xdut.det)
-* a 4 ps step stopped at 34 ns with a timestep too small on the extracted core
+* a 4 ps step stopped at 34 ns with a timestep too small on the extracted core; no frequency is
+* judged here, so the step is 9.7 ps
 * the run stops 10 ns after READY rises, and at 620 ns if it never does
 stop when v(ready) > 0.9
 stop when time > 620n
-tran 1p 620n 0 3p
+tran 1p 620n 0 9.7p
 let tready = time[length(time) - 1]
 if tready < 619n
   delete all

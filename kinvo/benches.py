@@ -162,7 +162,8 @@ def pn(folder, offset=1e6, coil=2e-9, isf_rms_squared=0.5):
     """Hajimiri-Lee estimate with the stationary noise of the operating point.
 
     The equivalent tank noise current comes from .noise at the small-signal
-    resonance, the charge swing from the transient amplitude.
+    resonance, the charge swing from the transient amplitude. Without a coil
+    (the transformer variant) the tank's capacitance comes from the AC run.
     """
     impedance = _read(folder, "pn_ac.dat")
     noise = _read(folder, "pn_noise.dat")
@@ -173,7 +174,13 @@ def pn(folder, offset=1e6, coil=2e-9, isf_rms_squared=0.5):
     amp = measure.amplitude(time, diff, end - 20e-9, end)
     resonance = impedance["frequency"][np.argmax(impedance["zdiff"])]
     density = np.interp(resonance, noise["frequency"], noise["inoise_spectrum"]) ** 2
-    charge = amp / ((2 * np.pi * freq) ** 2 * coil)
+    if coil:
+        charge = amp / ((2 * np.pi * freq) ** 2 * coil)
+    else:
+        # the capacitance that stores the tank's energy, half the slope of its susceptance
+        omega = 2 * np.pi * impedance["frequency"]
+        susceptance = measure.admittance(impedance["real(z)"], impedance["imag(z)"]).imag
+        charge = amp * 0.5 * np.interp(2 * np.pi * resonance, omega, np.gradient(susceptance, omega))
     phase = isf_rms_squared * density / (2 * charge ** 2 * (2 * np.pi * offset) ** 2)
     return {
         "pn_1mhz_dbc": 10 * np.log10(phase),
@@ -184,6 +191,7 @@ def pn(folder, offset=1e6, coil=2e-9, isf_rms_squared=0.5):
 
 
 POSTS["pn"] = pn
+POSTS["pn_tx"] = lambda folder: pn(folder, coil=None)
 
 
 def tankloss(folder, point=2.44e9, choke=1e-6):

@@ -9,7 +9,8 @@ import sys
 
 from kinvo import measure
 from kinvo.benches import classc
-from kinvo.deck import command_main, run
+from kinvo import deck
+from kinvo.deck import command_main, on_variant, run
 from kinvo.search import analog, params
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -67,9 +68,11 @@ def tail_capacitors(text, top="kinvo_core", nets=("tail", "vssa")):
     return found
 
 
-def run_classc(corner, stop=120e-9, step=4e-12):
+def run_classc(corner, stop=120e-9, step=9.7e-12):
+    """Amplitudes with and without the tail capacitors. No frequency is judged, so the step is
+    9.7 ps, 43 points a cycle."""
     with open(corner.netlist) as handle:
-        capacitors = tail_capacitors(handle.read())
+        capacitors = tail_capacitors(handle.read(), deck.DESIGN.core)
     cut = "\n".join(f"alter @c.xdut.xcore.{path}.c1[capacitance] = 1e-18" for path in capacitors)
     body = "\n".join([params(4), analog(corner)])
     control = f"""
@@ -90,7 +93,7 @@ wrdata classc_without.dat vdiff i(vmeas_vdda)
     return figures
 
 
-BENCHES = {"classc": run_classc}
+BENCHES = {"classc": run_classc, "classc_tx": on_variant(run_classc)}
 
 if __name__ == "__main__":
     sys.exit(command_main(BENCHES, sys.argv))

@@ -10,11 +10,33 @@ from pathlib import Path
 from kinvo.measure import MeasureError, print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-# kinvo_core comes from signoff as a cell, extracted or schematic; a copy pasted here would replace it
-LEVELS = ("spice/kinvo_analog.sp", "spice/kinvo.sp")
-LEVELS_TX = ("spice/kinvo_analog_tx.sp",)
 BENCH_PARTS = ("spice/ibias_src.sp",)
 BOLTZMANN = 1.380649e-23
+
+
+class Design:
+    """The levels above the leaf blocks, the bench files and the top instance of one design.
+    The core comes from signoff as a cell, extracted or schematic; a copy pasted here would
+    replace it."""
+
+    def __init__(self, core, suffix, levels, top, vvarb_track):
+        self.core = core
+        self.suffix = suffix
+        self.levels = levels
+        self.top = top
+        # the rejection of VDDA that the VVARB source must reach
+        self.vvarb_track = vvarb_track
+
+    def bench(self, name):
+        return ROOT / "benches" / f"{name}{self.suffix}.sp"
+
+
+BASE = Design("kinvo_core", "", ("spice/kinvo_analog.sp", "spice/kinvo.sp"),
+              "xdut vdda 0 vddd en clk_ref ibias vvarb vtune code0 code1 code2 tankp tankn ckp ckn ready timeout kinvo", 0.2)
+TX = Design("kinvo_core_tx", "_tx", ("spice/kinvo_analog_tx.sp", "spice/kinvo_tx.sp"),
+            "xdut vdda 0 vddd en clk_ref ibias vtune code0 code1 code2 tankp tankn varp varn ckp ckn ready timeout kinvo_tx", 0.1)
+# the transformer variant's benches switch this before they build a deck
+DESIGN = BASE
 
 
 class Corner:
@@ -42,9 +64,25 @@ class Corner:
         return self.temp + 273.15
 
 
-def levels(names=LEVELS):
-    text = "\n".join((ROOT / name).read_text() for name in names + BENCH_PARTS)
-    return re.sub(r"\$ROOT\b", str(ROOT), text)
+def on_variant(bench):
+    """The bench, run on the transformer variant."""
+    def variant_bench(corner):
+        global DESIGN
+        DESIGN = TX
+        return bench(corner)
+    return variant_bench
+
+
+def levels(names=None):
+    """The level files' text, with their includes of project files written out."""
+    def expand(text):
+        text = re.sub(r"\$ROOT\b", str(ROOT), text)
+        return re.sub(r"(?im)^\.include\s+(\S+)$",
+                      lambda found: expand(Path(found.group(1)).read_text())
+                      if found.group(1).startswith(str(ROOT)) else found.group(0), text)
+
+    names = DESIGN.levels if names is None else names
+    return "\n".join(expand((ROOT / name).read_text()) for name in names + BENCH_PARTS)
 
 
 def tank_noise(corner, rp_ohm, step):
@@ -68,7 +106,7 @@ if {mark} < {limit * 0.999}
 end"""
 
 
-def run(corner, name, body, control, above=LEVELS):
+def run(corner, name, body, control, above=None):
     """Write NAME.sp in the run folder, simulate it and return the folder."""
     text = "\n".join([
         f"kinvo {name} at {corner.name}",

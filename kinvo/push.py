@@ -1,12 +1,9 @@
 import sys
 
 from kinvo import measure
-from kinvo.deck import ROOT, command_main, run
+from kinvo import deck
+from kinvo.deck import command_main, on_variant, run
 from kinvo.search import STEP, params, searched
-
-# the rejection of VDDA that VVARB's source must reach
-VVARB_TRACK = 0.2
-
 
 def push(corner, stop=60e-9, settle=20e-9):
     """Pushing between two settled states, one run at each supply.
@@ -14,16 +11,17 @@ def push(corner, stop=60e-9, settle=20e-9):
     Each run starts from the operating point at its supply, so the bias and
     the off-plate dividers start settled, and a kick starts the tank. The
     change of each run's frequency over its last settle seconds is printed.
-    A third run at the stepped supply moves VVARB by VVARB_TRACK of the step,
+    A third run at the stepped supply moves VVARB by the design's VVARB tracking of the step,
     as a bias source with finite supply rejection would, and shares the run
     at nominal supply with the first figure.
     """
     step = 0.1 if corner.vdd + 0.1 <= 1.98 + 1e-9 else -0.1
     after = corner.vdd + step
-    runs = (("before", corner.vdd, 0.0), ("after", after, 0.0), ("tracked", after, VVARB_TRACK * step))
+    track = deck.DESIGN.vvarb_track
+    runs = (("before", corner.vdd, 0.0), ("after", after, 0.0), ("tracked", after, track * step))
 
     def transient(code):
-        body = "\n".join([params(code), f".include {ROOT}/benches/kicked_on.sp"])
+        body = "\n".join([params(code), f".include {deck.DESIGN.bench('kicked_on')}"])
         control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn)"]
         for name, vdda, offset in runs:
             control += [
@@ -43,7 +41,7 @@ def push(corner, stop=60e-9, settle=20e-9):
             "push_mhz_v": measure.pushing(found["before"], found["after"], corner.vdd, after),
             "push_varb_mhz_v": measure.pushing(found["before"], found["tracked"], corner.vdd, after),
             "vdda_after_v": after,
-            "vvarb_track": VVARB_TRACK,
+            "vvarb_track": track,
         }
         for name, *_ in runs:
             figures[f"f_{name}_mhz"] = found[name] * 1e-6
@@ -53,7 +51,7 @@ def push(corner, stop=60e-9, settle=20e-9):
     return searched(corner, transient)
 
 
-BENCHES = {"push": push}
+BENCHES = {"push": push, "push_tx": on_variant(push)}
 
 if __name__ == "__main__":
     sys.exit(command_main(BENCHES, sys.argv))

@@ -11,7 +11,8 @@ moves the choice, which the kicked runs make rare.
 import numpy as np
 
 from kinvo import measure
-from kinvo.deck import ROOT, run, tank_noise
+from kinvo import deck
+from kinvo.deck import run, tank_noise
 
 TARGET = 2.44e9
 VTUNE = 0.9
@@ -32,11 +33,11 @@ AMP_WINDOW = 10e-9
 def params(code=4, vtune=VTUNE, ton=1e-9, tpush=1.0, dpush=0.0):
     bits = " ".join(f"b{bit}={code >> bit & 1}" for bit in range(3))
     return (f".param vtune={vtune} ton={ton} tpush={tpush} dpush={dpush} {bits}\n"
-            f".include {ROOT}/benches/fixture.sp")
+            f".include {deck.DESIGN.bench('fixture')}")
 
 
 def analog(corner):
-    return f"{seed(corner)}\n.include {ROOT}/benches/analog_on.sp"
+    return f"{seed(corner)}\n.include {deck.DESIGN.bench('analog_on')}"
 
 
 def seed(corner, stop=None):
@@ -59,7 +60,7 @@ def resonances(corner):
     """Small-signal differential resonance of the analog macro for every code."""
     body = "\n".join([
         params(),
-        f".include {ROOT}/benches/analog_on.sp",
+        f".include {deck.DESIGN.bench('analog_on')}",
         "iac tankp tankn dc 0 ac 1",
     ])
     control = ["set wr_singlescale", "set wr_vecnames"]
@@ -96,7 +97,7 @@ def nearest(resonance, ratio):
 
 def kicked(corner, name, code, vdda, vtune=VTUNE):
     """Differential frequency, swing and drift of the analog macro, kicked at its operating point."""
-    body = "\n".join([params(code, vtune), f".include {ROOT}/benches/kicked_on.sp"])
+    body = "\n".join([params(code, vtune), f".include {deck.DESIGN.bench('kicked_on')}"])
     control = "\n".join([
         "set wr_singlescale",
         "set wr_vecnames",

@@ -16,14 +16,15 @@ import copy
 import numpy as np
 
 from kinvo import benches, measure, search
-from kinvo.deck import LEVELS, LEVELS_TX, ROOT, command_main, run
+from kinvo.deck import BASE, ROOT, TX, command_main, run
 
 MAIN_BAND = (1.5e9, 4e9)
 OTHER_BAND = (4e9, 15e9)
-SWEEP = "ac dec 500 1.5g 15g"
+SWEEP = "ac dec 250 1.5g 15g"
 VTUNE_MID = 0.9
 STOP = 120e-9
-STEP = 4e-12
+# the amp bench's step: no frequency is judged to better than 10%
+STEP = 9.7e-12
 ENABLE = 1e-9
 CODES = range(8)
 # codes 0 and 7 at both ends of the tuning range, as in the amp bench
@@ -43,13 +44,13 @@ def tuning(corner, variant):
     corner = copy.copy(corner)
     corner.folder = corner.folder / ("variant" if variant else "base")
     corner.folder.mkdir(exist_ok=True)
-    suffix = "_tx" if variant else ""
+    design = TX if variant else BASE
     body = "\n".join([
         ".param vtune=0.2 tpush=1 dpush=0 b0=0 b1=0 b2=0",
-        f".include {ROOT}/benches/fixture{suffix}.sp",
-        f".include {ROOT}/benches/kicked_on{suffix}.sp",
+        f".include {design.bench('fixture')}",
+        f".include {design.bench('kicked_on')}",
     ])
-    folder = run(corner, "tune", body, tune_runs(), LEVELS_TX if variant else LEVELS)
+    folder = run(corner, "tune", body, tune_runs(), design.levels)
     return benches.tune(folder)
 
 
@@ -68,8 +69,8 @@ def tune(corner):
 def params(code, vtune):
     bits = " ".join(f"b{bit}={code >> bit & 1}" for bit in range(3))
     return (f".param vtune={vtune} ton={ENABLE} tpush=1 dpush=0 unbiased=0 {bits}\n"
-            f".include {ROOT}/benches/fixture_tx.sp\n"
-            f".include {ROOT}/benches/analog_on_tx.sp")
+            f".include {TX.bench('fixture')}\n"
+            f".include {TX.bench('analog_on')}")
 
 
 def alter(code, vtune):
@@ -104,7 +105,7 @@ def ac_runs(corner):
             "let z = v(tankp) - v(tankn)",
             f"wrdata {ac_name(code, vtune, unbiased)}.dat real(z) imag(z)",
         ]
-    return run(corner, "mode_ac", body, "\n".join(control), LEVELS_TX)
+    return run(corner, "mode_ac", body, "\n".join(control), TX.levels)
 
 
 def ac_name(code, vtune, unbiased):
@@ -196,7 +197,7 @@ def startups(corner, cases):
             "let isupply = i(vmeas_vdda) + i(vmeas_ibias)",
             f"wrdata {tran_name(code, vtune)}.dat {vectors} isupply v(vth_probe)",
         ]
-    return run(corner, "mode_tran", body, "\n".join(control), LEVELS_TX), nets
+    return run(corner, "mode_tran", body, "\n".join(control), TX.levels), nets
 
 
 def mode(corner):

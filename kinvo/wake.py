@@ -3,7 +3,8 @@ import sys
 import numpy as np
 
 from kinvo import measure
-from kinvo.deck import command_main, run, tran_until
+from kinvo import deck
+from kinvo.deck import command_main, on_variant, run, tran_until
 from kinvo.search import STEP, params, searched, seed
 
 # CLK_REF's first rising edge against EN. EN just after an edge waits almost a
@@ -41,7 +42,7 @@ def wake(corner, phase="after", tail=150e-9, limit=700e-9):
             "cready ready 0 10f",
             "ctimeout timeout 0 10f",
             seed(corner, stop=t_enable + SEED_WINDOW),
-            "xdut vdda 0 vddd en clk_ref ibias vvarb vtune code0 code1 code2 tankp tankn ckp ckn ready timeout kinvo",
+            deck.DESIGN.top,
         ])
         control = f"""
 set wr_singlescale
@@ -78,7 +79,7 @@ wrdata wake_code{code}.dat v(ckp) v(en) v(ready) v(timeout) v(tankp) v(tankn) v(
     return figures
 
 
-BENCHES = {"wake": wake, "phase": lambda corner: wake(corner, phase="before")}
+BENCHES = {"wake": wake, "phase": lambda corner: wake(corner, phase="before"), "wake_tx": on_variant(wake)}
 
 if __name__ == "__main__":
     sys.exit(command_main(BENCHES, sys.argv))

@@ -1,9 +1,0 @@
-kinvo tune of the transformer variant, eight codes at both ends of the tuning range
-.param vtune=0.2 tpush=1 dpush=0 b0=0 b1=0 b2=0
-.include $ROOT/spice/ibias_src.sp
-.include $ROOT/spice/kinvo_analog_tx.sp
-.include $ROOT/benches/fixture_tx.sp
-.include $ROOT/benches/kicked_on_tx.sp
-
-.include $ROOT/benches/tune_runs.sp
-.end
