@@ -14,7 +14,8 @@ kinvo core, oscillation with the lumped coil at the bottom of the band
 .control
 set num_threads=1
 save v(tankp) v(tankn)
-tran 1p 120n 0 4p
+* the amplitude is judged, so the amp bench's 9.7 ps step holds
+tran 1p 120n 0 9.7p
 
 * code 7 at VTUNE 0.2 V has the lowest frequency and so the least tank resistance
 let vdiff = v(tankp) - v(tankn)

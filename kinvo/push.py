@@ -20,10 +20,12 @@ def push(corner, stop=60e-9, settle=20e-9):
     track = deck.DESIGN.vvarb_track
     runs = (("before", corner.vdd, 0.0), ("after", after, 0.0), ("tracked", after, track * step))
 
-    def transient(code):
+    def transient(code, kicked):
+        # the search's kicked run at this code is the run at nominal supply
+        todo = [run for run in runs if run[0] != "before" or code not in kicked]
         body = "\n".join([params(code), f".include {deck.DESIGN.bench('kicked_on')}"])
         control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn)"]
-        for name, vdda, offset in runs:
+        for name, vdda, offset in todo:
             control += [
                 f"alterparam dvarb = {offset}",
                 "reset",
@@ -34,7 +36,9 @@ def push(corner, stop=60e-9, settle=20e-9):
             ]
         folder = run(corner, f"push_code{code}", body, "\n".join(control))
         found, drift = {}, {}
-        for name, *_ in runs:
+        if code in kicked:
+            found["before"], drift["before"] = kicked[code]["freq"], kicked[code]["drift"]
+        for name, *_ in todo:
             data = measure.load(folder / f"push_code{code}_{name}.dat")
             found[name], drift[name] = measure.settled_frequency(data["time"], data["vdiff"], settle)
         figures = {

@@ -115,38 +115,40 @@ def kicked(corner, name, code, vdda, vtune=VTUNE):
     return {
         "freq": freq,
         "amp": measure.amplitude(time, data["v(tankp)"], end - AMP_WINDOW, end),
+        "drift": drift,
         "drift_pct": abs(drift) / freq * 100,
     }
 
 
 def calibrated(corner, resonance):
     """The code nearest the target with the large-signal ratio of kicked runs applied, and the
-    settled frequency of every code that was kicked."""
+    kicked run of every code that was tried."""
     code = nearest(resonance, FIRST_RATIO)
     settled = {}
     while code not in settled:
-        settled[code] = kicked(corner, f"kicked_code{code}", code, corner.vdd)["freq"]
-        code = nearest(resonance, settled[code] / resonance[code])
+        settled[code] = kicked(corner, f"kicked_code{code}", code, corner.vdd)
+        code = nearest(resonance, settled[code]["freq"] / resonance[code])
     return code, settled
 
 
 def searched(corner, transient):
-    """Run transient(code) at the code nearest the target; it returns (figures, frequency in Hz).
-    The figures also give the settled frequency of a kicked run at the same code."""
+    """Run transient(code, kicked) at the code nearest the target, with the search's kicked runs
+    by code; it returns (figures, frequency in Hz). The figures also give the settled frequency
+    of a kicked run at the same code."""
     resonance = resonances(corner)
     code, settled = calibrated(corner, resonance)
     tried = {}
     while code not in tried:
-        tried[code] = transient(code)
+        tried[code] = transient(code, settled)
         ratio = tried[code][1] / resonance[code]
         code = nearest(resonance, ratio)
     if code not in settled:
-        settled[code] = kicked(corner, f"kicked_code{code}", code, corner.vdd)["freq"]
+        settled[code] = kicked(corner, f"kicked_code{code}", code, corner.vdd)
     figures = dict(tried[code][0])
     figures["code"] = code
     figures["f_ac_mhz"] = resonance[code] * 1e-6
     figures["f_ratio"] = tried[code][1] / resonance[code]
-    figures["f_ratio_kicked"] = settled[code] / resonance[code]
-    figures["f_settled_mhz"] = settled[code] * 1e-6
+    figures["f_ratio_kicked"] = settled[code]["freq"] / resonance[code]
+    figures["f_settled_mhz"] = settled[code]["freq"] * 1e-6
     figures["transients"] = len(tried)
     return figures

@@ -31,7 +31,7 @@ def wake(corner, phase="after", tail=150e-9, limit=700e-9):
     half = corner.vdd / 2
     t_enable = 10e-9
 
-    def transient(code):
+    def transient(code, kicked):
         body = "\n".join([
             params(code),
             "vddd vddd 0 {vdd}",
