@@ -12,6 +12,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vmeas_vdda) i(vmeas_ibias) i(vmeas_vvarb) i(vmeas_vtune) i(vcode0) i(vcode1) i(vcode2) i(vddd)
+* with KLU the transformer variant stopped at 0.1 ps with a timestep too small at ff_hot
+option sparse
 tran 10p 200n 0 100p
 wrdata pd.dat i(vmeas_vdda) i(vmeas_ibias) i(vmeas_vvarb) i(vmeas_vtune) i(vcode0) i(vcode1) i(vcode2) i(vddd)
 .endc

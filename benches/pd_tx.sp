@@ -5,8 +5,6 @@ kinvo pd of the transformer variant, idle current with EN low
 .include $ROOT/spice/kinvo_tx.sp
 .include $ROOT/benches/fixture_tx.sp
 
-* under reltol 1e-3 the transient stopped at 0.1 ps with a timestep too small at ff_hot
-.option reltol=1e-4
 xdut vdda 0 vddd en clk_ref ibias vtune code0 code1 code2 tankp tankn varp varn ckp ckn ready timeout kinvo_tx
 .include $ROOT/benches/pd_runs.sp
 .end

@@ -374,3 +374,64 @@ loss in the drawn core).
      - rewake: DET 1.8 V at the cut, READY 274.3 ns after the second enable and 232.6 ns after the
        swing; wakephase: 252.1 ns, 0.0192%
 
+
+Review of the transformer variant's plan
+----------------------------------------
+
+The plan of the transformer-decoupled varactor variant was reviewed by hand algebra and AC runs of
+an ideal coupled tank before the variant was designed. The variant's runs are those of
+``signoff/kinvo_tx.toml`` (short rows, in CI) and ``make signoff-tx`` (the full sign-off with the
+locked rows, outside CI); the figures are given in the datasheet's section on the variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The tuning depends on the primary inductance only through L1 C1, while the varactor's
+       swing grows with the square root of L1, so a step-up primary widens nothing and raises the
+       varactor's gate to body from 2.38 V towards 2.6 V. Gate to source and drain was not listed.
+     - breaks the variant's stress row
+     - Primary of 1 nH (Q = 8, k = 0.7) with 2.7 times the base varactor width. The first cut at
+       3 times the width, VVARB 1.65 V and 100 uA of IBIAS exceeded the base design's gate to
+       source and drain and the pair's drain to gate, so the variant takes IBIAS 85 uA and VVARB
+       1.35 V (design notes, Transformer variant).
+     - mode at every corner (own rows varactor_gate_body, varactor_gate_channel, pair_drain_gate,
+       each at most the base design's worst)
+   * - V2
+     - The start-up margin of 2 was priced at 2.44 GHz, while code 7 runs at 2.1 to 2.2 GHz,
+       where the coil loads the tank most.
+     - a row that fails on the schematic
+     - Margin taken at each case's own small-signal resonance, bar 1.8.
+     - startup_margin_low and startup_margin_high of ``signoff/core_tx_rc.toml`` on the
+       resistance extraction; gain_main of the mode bench on the schematic
+   * - V3
+     - A second full configuration with the locked rows would double CI beyond the two-hour
+       limit of a 2-core host.
+     - breaks CI
+     - CI runs the variant's short rows in ``signoff/kinvo_tx.toml`` (tune and mode at every
+       corner, the range ratio at tt); the full sign-off is ``make signoff-tx``, its run recorded
+       in the README.
+     - CI; ``make signoff-tx``
+   * - V4
+     - Twice the varactor span per code doubles the frequency's sensitivity to VVARB, so a VVARB
+       source that follows VDDA by 0.2 V/V breaks the pushing row.
+     - breaks pushing with a real VVARB
+     - The variant's VVARB source follows VDDA by at most 0.1 V/V and stays under 3.5 nV/rtHz at
+       1 MHz (the benches model it as 500 ohm). With VVARB at 1.35 V and no extra centring
+       capacitance the tracked pushing reached 42.1 MHz/V at ss_cold; the 2.7 times varactor and
+       a 6 um floating MIM pair bring it under the row.
+     - push of ``make signoff-tx`` with VVARB following VDDA by 0.1 V/V (own row
+       pushing_vvarb_tracking)
+   * - V5
+     - Without the series MIM the whole primary current crosses the varactor's wiring: 1 ohm
+       differential costs 0.36 mS with a 1 nH primary, against 0.03 mS per ohm in the base
+       design.
+     - loss budget
+     - The varactor's path held to 0.5 ohm differential on the resistance extraction.
+     - varactor_path_ohm of ``signoff/core_tx_rc.toml``

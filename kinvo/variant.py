@@ -1,8 +1,8 @@
 """Benches of the transformer variant: its tuning range beside the base design's, and the
 modes of its coupled tanks.
 
-The tune bench runs the tune deck's control section on the variant at every corner, and at tt
-on the base design too, so both ranges come from the same kind of run.
+The tune bench runs the tune deck's control section on the variant at every corner. Its range
+form also runs it at tt on the base design, so both ranges come from the same kind of run.
 
 AC runs at the operating point give each mode's impedance across the tank and its small-signal
 loop gain, the pair's -G over the tank's G at the mode's resonance with the pair biased. Start-ups
@@ -57,6 +57,12 @@ def tuning(corner, variant):
 def tune(corner):
     figures = tuning(corner, True)
     figures["range_mhz"] = figures["f_high_mhz"] - figures["f_low_mhz"]
+    return figures
+
+
+def tune_range(corner):
+    """The variant's tune figures, and at tt the base design's range beside its own."""
+    figures = tune(corner)
     if corner.name == "tt":
         base = tuning(corner, False)
         figures["base_range_mhz"] = base["f_high_mhz"] - base["f_low_mhz"]
@@ -233,7 +239,7 @@ def mode(corner):
     return figures
 
 
-BENCHES = {"tune": tune, "mode": mode}
+BENCHES = {"tune": tune, "tune_range": tune_range, "mode": mode}
 
 if __name__ == "__main__":
     import sys

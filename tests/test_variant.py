@@ -76,3 +76,28 @@ def test_modes_refuse_unequal_sweeps(tmp_path):
     (tmp_path / f"{variant.ac_name(0, 1.6, 0)}.dat").write_text("frequency real(z) imag(z)\n1e9 1 1\n2e9 1 1\n")
     with pytest.raises(measure.MeasureError):
         variant.modes(tmp_path, 0, 1.6)
+
+
+def test_phase_noise_takes_the_tank_capacitance_from_its_susceptance(tmp_path, monkeypatch):
+    from kinvo import benches
+    inductance, capacitance, loss = 2e-9, 2.1e-12, 1 / 300.0
+    freq = np.linspace(1.8e9, 3.2e9, 1401)
+    omega = 2 * np.pi * freq
+    impedance = 1 / (loss + 1j * omega * capacitance + 1 / (1j * omega * inductance))
+    with open(tmp_path / "pn_ac.dat", "w") as handle:
+        handle.write("frequency zdiff real(z) imag(z)\n")
+        for row in zip(freq, np.abs(impedance), impedance.real, impedance.imag):
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    with open(tmp_path / "pn_noise.dat", "w") as handle:
+        handle.write("frequency inoise_spectrum\n")
+        for value in freq:
+            handle.write(f"{value:.12e} 2e-11\n")
+    resonance = 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+    time = np.arange(0, 60e-9, 2e-12)
+    with open(tmp_path / "pn_tran.dat", "w") as handle:
+        handle.write("time vdiff\n")
+        for value in time:
+            handle.write(f"{value:.12e} {1.5 * np.sin(2 * np.pi * resonance * value):.12e}\n")
+    with_coil = benches.pn(tmp_path, coil=inductance)
+    without = benches.pn(tmp_path, coil=None)
+    assert without["pn_1mhz_dbc"] == pytest.approx(with_coil["pn_1mhz_dbc"], abs=0.05)
