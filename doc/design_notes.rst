@@ -938,3 +938,93 @@ The tightest figures are the buffer loop's phase margin at ss_low_cold (70.2 deg
 and the detector threshold at ff_high_hot (0.328 V, under the 0.36 V that the mismatch row allows
 at tt). On the redrawn core tune_low reaches 2326.0 MHz at ss_low_hot, 54 MHz under its limit,
 as at ss_cold. Push and wake were not run at the crossings.
+
+Transformer variant
+-------------------
+
+The variant's tank is a lumped transformer (``spice/xfmr.sp``): a 2 nH secondary with Q = 10 at
+2.44 GHz, a 1 nH primary with Q = 8 and k = 0.7 between the two. Each half of one winding couples
+equally to both halves of the other, so the common modes of the two windings are uncoupled. The
+pair, tail and bank files are the base design's, unchanged. Every figure below is from ``signoff
+sim`` at the corner named, on the schematic variant, with the tune bench's 16 kicked runs of 40 ns
+and the mode bench's five start-ups from the tank's noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - varactor width against the base design's (VVARB 1.65 V, IBIAS 100 uA)
+     - 2.0 times
+     - 2.4 times
+     - 3.0 times
+   * - band at tt (MHz)
+     - 2259.9 to 2969.9
+     - 2205.3 to 2944.3
+     - 2126.5 to 2908.3
+   * - range over the base design's 480.3 MHz
+     - 1.48
+     - 1.54
+     - 1.63
+
+The tuning depends on the primary only through L1 C1, so the width sets the band's centre and its
+range together, and the centre falls as the range grows. The first cut took three times the
+width, as planned.
+
+First cut over the base design's stress (tt)
+  At three times the width with VVARB 1.65 V and IBIAS 100 uA the varactor's gate to source and
+  drain reached 2.149 V and the pair's drain to gate 2.444 V, against the base design's 1.900 and
+  2.341 V at tt. The variant's tank has the higher impedance (282 to 379 ohm against 222 to
+  328 ohm), so the same current gives more swing (0.862 V least amplitude at tt against 0.659 V),
+  and the primary swings 0.70 V at VTUNE 0.2 V where the base varactor's gate swings 0.45 V
+  through its MIM. IBIAS 80 uA alone gave 2.016 and 2.225 V, VVARB 1.40 V alone gave 1.904 V of
+  gate to source and drain. The fix takes IBIAS 85 uA and VVARB 1.35 V: 1.760 V and 2.255 V at tt,
+  0.713 V of least amplitude.
+
+Function and tracked pushing at ss_cold
+  VVARB 0.3 V lower moves VTUNE 0.9 V up the varactor's C-V curve. The full sign-off's push bench
+  at ss_cold then found code 7 at 2528.3 MHz at VTUNE 0.9 V, over the function row's 2500 MHz,
+  and 42.1 MHz/V of pushing with VVARB following VDDA by 0.1 V/V. A floating centring MIM pair
+  across the tank, beside the bank's, lowers the band without the varactor's swing. Push at
+  ss_cold, code nearest 2.44 GHz at VTUNE 0.9 V:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 30 20 25 25
+
+     * - width, centring MIM halves
+       - range ratio at tt
+       - frequency at VTUNE 0.9 V (MHz)
+       - tracked pushing (MHz/V)
+     * - 3.0 times, none
+       - 1.61
+       - 2528.3
+       - 42.1
+     * - 3.0 times, 4.5 um
+       - not run
+       - 2484.3
+       - 36.5
+     * - 3.0 times, 6 um
+       - not run
+       - 2452.0
+       - 33.3
+     * - 2.7 times, 6 um
+       - 1.39
+       - 2466.2
+       - 29.4
+     * - 2.7 times, 7.5 um
+       - 1.31
+       - 2425.4
+       - 26.5
+
+  The variant takes 2.7 times the width (1134 um, 454 fingers a side) and 6 um halves, which
+  keep 0.09 of range ratio over the row's 1.3. Its least amplitude at ss_hot is 0.587 V.
+
+Power-down transient at ff_hot
+  The pd bench of the variant stopped at 0.1 ps with a timestep too small at ff_hot under KLU,
+  with reltol 1e-3 and with 1e-4 alike once the centring MIM was added. The pd bench now runs on
+  ngspice's sparse solver (``option sparse``), which gives the base design the same 0.0413 uA.
+
+Kicked runs settle more slowly
+  The variant's kicked tune runs drift 2.6 to 4.0 MHz over their last 20 ns at tt, against
+  0.5 MHz in the base design. The tune rows keep more than 100 MHz of margin, so the runs keep
+  their 40 ns.

@@ -6,8 +6,8 @@ form also runs it at tt on the base design, so both ranges come from the same ki
 
 AC runs at the operating point give each mode's impedance across the tank and its small-signal
 loop gain, the pair's -G over the tank's G at the mode's resonance with the pair biased. Start-ups
-from the tank's noise at the band ends and at the code whose second mode sits nearest three times
-the tank frequency must land in the intended mode. The band-end start-ups are the amp bench's
+from the tank's noise at the band ends and at the code and VTUNE whose second mode sits nearest
+three times the tank frequency must land in the intended mode. The band-end start-ups are the amp bench's
 four cases, so the same runs give the amplitude and start-up figures.
 """
 
@@ -22,6 +22,8 @@ MAIN_BAND = (1.5e9, 4e9)
 OTHER_BAND = (4e9, 15e9)
 SWEEP = "ac dec 250 1.5g 15g"
 VTUNE_MID = 0.9
+# where the second mode is searched for three times the first; it crosses between 0.6 and 0.9 V
+MIDDLE_VTUNES = (0.2, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.2, 1.6)
 STOP = 120e-9
 # the amp bench's step: no frequency is judged to better than 10%
 STEP = 9.7e-12
@@ -90,8 +92,8 @@ def inner(corner, net):
     return f"xdut.xcore.{block}.{name}" if hierarchical else f"xdut.xcore.{block}_{name}"
 
 
-def ac_runs(corner):
-    """Tank impedance of every code at mid-range unbiased, and of the band ends biased and not."""
+def ac_runs(corner, name, cases):
+    """Tank impedance of each (code, VTUNE, unbiased) case."""
     body = "\n".join([
         params(0, VTUNE_MID),
         "* the pair is unbiased with its reference input shorted",
@@ -99,10 +101,6 @@ def ac_runs(corner):
         "idrive tankn tankp dc 0 ac 1",
     ])
     control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn)"]
-    cases = [(code, VTUNE_MID, 1) for code in CODES]
-    for code, vtune in AMP_CASES:
-        cases += [(code, vtune, 1), (code, vtune, 0)]
-    cases += [(code, VTUNE_MID, 0) for code in CODES]
     for code, vtune, unbiased in cases:
         control += alter(code, vtune) + [
             f"alterparam unbiased={unbiased}",
@@ -111,7 +109,7 @@ def ac_runs(corner):
             "let z = v(tankp) - v(tankn)",
             f"wrdata {ac_name(code, vtune, unbiased)}.dat real(z) imag(z)",
         ]
-    return run(corner, "mode_ac", body, "\n".join(control), TX.levels)
+    return run(corner, name, body, "\n".join(control), TX.levels)
 
 
 def ac_name(code, vtune, unbiased):
@@ -165,15 +163,23 @@ def modes(folder, code, vtune):
     return found
 
 
-def middle_code(folder):
-    """The code at mid-range whose second mode sits nearest three times its first."""
-    ratios = []
+def middle_case(folder):
+    """The code and VTUNE whose second mode sits nearest three times the first, and the ratio."""
+    ratios = {}
     for code in CODES:
-        freq, unbiased = admittance(folder, code, VTUNE_MID, 1)
-        band = (freq >= MAIN_BAND[0]) & (freq <= MAIN_BAND[1])
-        main = search.peak(freq[band], np.abs(1 / unbiased[band]))
-        ratios.append(other_mode(freq, unbiased, None)[0] / main)
-    return int(np.argmin(np.abs(np.array(ratios) - 3))), ratios
+        for vtune in MIDDLE_VTUNES:
+            freq, unbiased = admittance(folder, code, vtune, 1)
+            band = (freq >= MAIN_BAND[0]) & (freq <= MAIN_BAND[1])
+            main = search.peak(freq[band], np.abs(1 / unbiased[band]))
+            try:
+                ratios[code, vtune] = other_mode(freq, unbiased, None)[0] / main
+            except measure.MeasureError:
+                # damped into no peak, so the mode has no frequency to cross
+                continue
+    if not ratios:
+        raise measure.MeasureError("no case shows a second mode")
+    case = min(ratios, key=lambda case: abs(ratios[case] - 3))
+    return case, ratios[case]
 
 
 def tran_name(code, vtune):
@@ -207,9 +213,12 @@ def startups(corner, cases):
 
 
 def mode(corner):
-    folder = ac_runs(corner)
-    middle, ratios = middle_code(folder)
-    cases = list(AMP_CASES) + [(middle, VTUNE_MID)]
+    grid = [(code, vtune, 1) for code in CODES for vtune in MIDDLE_VTUNES]
+    ends = [(code, vtune, unbiased) for code, vtune in AMP_CASES for unbiased in (1, 0)]
+    folder = ac_runs(corner, "mode_ac", grid + [case for case in ends if case not in grid])
+    middle, ratio = middle_case(folder)
+    ac_runs(corner, "mode_ac_middle", [(*middle, 0)] + ([] if (*middle, 1) in grid else [(*middle, 1)]))
+    cases = list(AMP_CASES) + ([middle] if middle not in AMP_CASES else [])
     found = {case: modes(folder, *case) for case in cases}
     folder, nets = startups(corner, cases)
 
@@ -229,8 +238,8 @@ def mode(corner):
         if abs(started * 1e-6 / case["f_main_mhz"] - 1) > 0.1:
             misses += 1
 
-    figures["middle_code"] = middle
-    figures["middle_other_over_main"] = ratios[middle]
+    figures["middle_code"], figures["middle_vtune_v"] = middle
+    figures["middle_other_over_main"] = ratio
     figures["mode_misses"] = misses
     figures["z_main_min_ohm"] = min(case["z_main_ohm"] for case in found.values())
     figures["z_other_max_ohm"] = max(case["z_other_ohm"] for case in found.values())

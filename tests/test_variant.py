@@ -60,15 +60,16 @@ def test_a_damped_other_mode_still_gets_a_loop_gain(tmp_path):
     assert found["gain_other"] == pytest.approx(np.max(PAIR * np.abs(resonator(300.0, 2.45e9, 12))[FREQ >= 4e9]), rel=1e-6)
 
 
-def test_middle_code_is_nearest_three_times(tmp_path):
-    expected = []
+def test_middle_case_is_nearest_three_times(tmp_path):
+    expected = {}
     for code in variant.CODES:
-        impedance = coupled(other=(40.0, 7.2e9 * (0.8 + 0.05 * code)))
-        write(tmp_path / f"{variant.ac_name(code, variant.VTUNE_MID, 1)}.dat", impedance)
-        expected.append(peak(impedance, 4e9, 15e9) / peak(impedance, 1.5e9, 4e9))
-    code, ratios = variant.middle_code(tmp_path)
-    assert code == int(np.argmin(np.abs(np.array(expected) - 3)))
-    assert ratios == pytest.approx(expected, rel=2e-3)
+        for index, vtune in enumerate(variant.MIDDLE_VTUNES):
+            impedance = coupled(other=(40.0, 7.2e9 * (0.8 + 0.03 * code + 0.02 * index)))
+            write(tmp_path / f"{variant.ac_name(code, vtune, 1)}.dat", impedance)
+            expected[code, vtune] = peak(impedance, 4e9, 15e9) / peak(impedance, 1.5e9, 4e9)
+    case, ratio = variant.middle_case(tmp_path)
+    assert case == min(expected, key=lambda case: abs(expected[case] - 3))
+    assert ratio == pytest.approx(expected[case], rel=2e-3)
 
 
 def test_modes_refuse_unequal_sweeps(tmp_path):
