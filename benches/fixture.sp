@@ -1,4 +1,4 @@
-.include sources.sp
+.include supplies.sp
 
 * bias current and varactor bias
 xibias vdda_bus ibias_out ibias_src
@@ -11,5 +11,11 @@ evarb vvarb_src vvarb_base vdda_bus vdda_src {track}
 vmeas_vvarb vvarb_src vvarb_in 0
 rvarb vvarb_in vvarb 1k
 
+.include controls.sp
+
 * coil
 xcoil tankp tankn vdda coil
+
+* prescaler inputs
+xpscp ckp qp vpsc 0 psc_in
+xpscn ckn qn vpsc 0 psc_in

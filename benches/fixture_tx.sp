@@ -1,4 +1,4 @@
-.include sources.sp
+.include supplies.sp
 
 * bias current and varactor bias
 * The variant's tank has the higher impedance, so 85 uA gives about the base design's swing and
@@ -14,5 +14,11 @@ evarb vvarb_src vvarb_base vdda_bus vdda_src {track}
 vmeas_vvarb vvarb_src vvarb_in 0
 rvarb vvarb_in vvarb 500
 
+.include controls.sp
+
 * transformer, the varactor's primary centre-tapped to VVARB
 xxfmr tankp tankn vdda varp varn vvarb xfmr
+
+* prescaler inputs
+xpscp ckp qp vpsc 0 psc_in
+xpscn ckn qn vpsc 0 psc_in

@@ -1,9 +1,3 @@
-* supplies
-vdda vdda_src 0 {vdd}
-vpush vdda_bus vdda_src pwl(0 0 {tpush} 0 {tpush + 1n} {dpush})
-vmeas_vdda vdda_bus vdda 0
-vpsc vpsc 0 {vdd}
-
 * tuning voltage
 vtune vtune_src 0 {vtune}
 vmeas_vtune vtune_src vtune_in 0
@@ -17,7 +11,3 @@ vcode1 code1_src 0 {b1 * vdd}
 rcode1 code1_src code1 1k
 vcode2 code2_src 0 {b2 * vdd}
 rcode2 code2_src code2 1k
-
-* prescaler inputs
-xpscp ckp qp vpsc 0 psc_in
-xpscn ckn qn vpsc 0 psc_in
