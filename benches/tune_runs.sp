@@ -12,7 +12,7 @@ foreach vt 0.2 1.6
         alterparam b1 = $b1v
         alterparam b2 = $b2v
         reset
-        tran 1p 40n 0 4p
+        tran 1p 30n 0 4p
         let vdiff = v(tankp) - v(tankn)
         wrdata tune_v{$vt}_c{$b2v}{$b1v}{$b0v}.dat vdiff
       end

@@ -793,3 +793,223 @@ The start-up margin is the pair's -G over the coil's and the unbiased core's G, 
 the case's own small-signal resonance with the coil. Magic's antenna check of the drawn core
 (bench antenna of ``signoff/kinvo.toml``) finds no violation. signoff itself runs no antenna
 rules.
+
+Transformer-decoupled variant
+-----------------------------
+
+The variant widens the tuning range by moving the varactor off the tank. The coil is replaced by
+a centre-tapped transformer outside the macro. The pair, the bank and the fixed MIMs sit on its
+secondary (centre tap at VDDA), and the varactor pair sits directly across its primary, gates on
+VARP and VARN and source and drain on VTUNE, with no coupling MIMs and no gate resistors. The
+primary's centre tap sets the varactor gates to VVARB. A capacitance C1 on the primary appears on
+the secondary as added inductance, L2 (1 + k^2 w^2 / (w1^2 - w^2)) with w1^2 = 1/(L1 C1), so the
+base design's loss of half the varactor's swing to its series MIM is avoided. The variant's core,
+kinvo_core_tx (``spice/kinvo_core_tx.sp``), holds the base design's pair, tail and bank
+unchanged, the varactor of ``spice/kinvo_var_tx.sp`` and a floating centring MIM pair of its own.
+The detector, the buffers and the sequencer are shared.
+
+The transformer is an assumption of the variant, modelled by ``spice/xfmr.sp``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - transformer
+     - value
+   * - secondary, differential
+     - 2 nH, Q = 10 at 2.44 GHz, centre tap at VDDA
+   * - primary, differential
+     - 1 nH, Q = 8 at 2.44 GHz, centre tap at VVARB
+   * - coupling between the windings
+     - k = 0.7, common modes uncoupled
+
+The ports differ from the base design's as follows. The other ports are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - port
+     - direction
+     - variant
+   * - VARP, VARN
+     - analog
+     - primary ends; the primary's centre tap is tied to the VVARB source
+   * - VVARB
+     - (transformer)
+     - 1.35 V at the primary's centre tap, not a macro pin; follows VDDA by at most 0.1 V/V and
+       stays under 3.5 nV/rtHz at 1 MHz (the benches model it as 500 ohm)
+   * - IBIAS
+     - input
+     - 85 uA, because the variant's tank has the higher impedance
+
+VVARB is 0.3 V lower than in the base design, so that the varactor's gate to source and drain
+stays under the base design's. The frequency moves with VVARB as with VTUNE, with the variant's
+larger KVCO, which is why its source must follow VDDA by at most 0.1 V/V.
+
+Results
+~~~~~~~
+
+CI runs the variant's short rows in ``signoff/kinvo_tx.toml``: the tune bench at every corner
+(16 kicked runs, the base design's tune deck), with the base design's tune runs beside it at tt
+for the range ratio, and the mode bench at every corner. The mode bench runs the amp bench's four
+start-ups from the tank's noise and one more at the code and VTUNE whose second mode lies nearest
+three times the tank frequency, and AC runs of the tank with the transformer at the same cases.
+The stress rows hold the variant to the base design's worst over the four corners in its amp
+bench. The figures below are from ``signoff run signoff/kinvo_tx.toml`` of 2026-12-24 on the
+schematic variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 12 12
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - lowest frequency of the band (MHz)
+     - at most 2380
+     - 2120.1
+     - 2219.2
+     - 2032.6
+     - 2030.0
+   * - highest frequency of the band (MHz)
+     - at least 2500
+     - 2790.0
+     - 2905.6
+     - 2651.8
+     - 2685.7
+   * - least overlap of adjacent codes (MHz)
+     - at least 20
+     - 204.0
+     - 248.5
+     - 165.8
+     - 164.6
+   * - range over the base design's, tt (own row)
+     - at least 1.3
+     - 1.395 (669.8 against 480.3 MHz)
+     -
+     -
+     -
+   * - least single-ended amplitude (V)
+     - at least 0.4
+     - 0.685
+     - 0.774
+     - 0.585
+     - 0.607
+   * - start-up to 90% of the amplitude (ns)
+     - at most 500
+     - 57.8
+     - 58.9
+     - 61.5
+     - 49.5
+   * - start-ups outside the intended mode (own row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - largest loop gain between 4 and 15 GHz (own row)
+     - at most 1
+     - 0.567
+     - 0.663
+     - 0.421
+     - 0.506
+   * - varactor gate to body, from enable (V, own row)
+     - at most 2.391
+     - 1.958
+     - 1.973
+     - 1.890
+     - 1.934
+   * - varactor gate to source and drain, from enable (V, own row)
+     - at most 1.900
+     - 1.756
+     - 1.768
+     - 1.688
+     - 1.733
+   * - pair drain to gate, from enable (V, own row)
+     - at most 2.554
+     - 2.275
+     - 1.982
+     - 1.919
+     - 2.518
+
+The stress limits are the base design's worst over the four corners in the amp bench of the CI
+run of 2026-12-24 (varactor gate to body 2.391 V and gate to source and drain 1.900 V at tt, pair
+drain to gate 2.554 V at ff_hot). The pair's drain to gate is the row with the least margin, at
+ff_hot. The kicked tune runs of the variant drift by up to 3.9 MHz over their last 20 ns, against
+0.5 MHz in the base design.
+
+Modes
+~~~~~
+
+The coupled tanks have two modes. The mode bench drives TANKP against TANKN with the transformer
+attached, at the operating point with the pair unbiased and biased. The intended mode is the
+impedance peak between 1.5 and 4 GHz, and its loop gain is the pair's -G over the tank's G
+there. The other mode is the largest impedance peak between 4 and 15 GHz. Where it is damped
+into no peak (code 7 at VTUNE 1.6 V) it has no frequency of its own, so its row takes the largest
+magnitude of the loop gain 1 - Yb/Yu anywhere in that band, which bounds the loop gain of any mode
+there. At tt the intended mode's impedance is at least 272 ohm and the other mode's at most 54 ohm
+at the five cases,
+and the other mode lies at 2.4 to 2.6 times the tank frequency at VTUNE 0.2 V and 3.4 to 3.9
+times at 0.9 V. It crosses three times the tank frequency between VTUNE 0.6 and 0.9 V at every
+code; the bench searches codes 0 to 7 at VTUNE 0.2, 0.5 to 0.9 V in 0.05 V steps, 1.2 and 1.6 V
+and takes the case nearest (code 4 at 0.75 V at tt, ratio 2.99), where the start-up from noise
+lands in the intended mode at 2394 MHz.
+
+Full sign-off
+~~~~~~~~~~~~~
+
+``make signoff-tx`` runs ``benches/kinvo_tx_full.toml``, the specification's locked rows on the
+variant with its own tune, amp (the mode bench), wake, pd, push, pn and classc benches and the
+shared buffer and sequencer benches. A second full configuration in CI would double its time, so
+it runs outside CI. The model row is not built for the variant, because the Verilog-A model has
+one tank with C(VTUNE) and the variant's coupled tanks are not modelled; it stands in
+``signoff/pending``. The run of 2026-12-24 (schematic variant) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - row
+     - limit
+     - worst, corner
+   * - wake_time, wake_time_mismatch
+     - at most 500 ns
+     - 282.25 ns, ss_cold; 282.2 ns
+   * - wake_freq, wake_freq_mismatch
+     - at most 0.1%
+     - 0.0123%, ss_hot; 0.0051%
+   * - function_tt, function
+     - 2380 to 2500 MHz
+     - 2458.0 MHz; 2440.5 to 2466.2 MHz
+   * - supply_current, tt
+     - at most 14 mA
+     - 7.53 mA
+   * - pushing
+     - at most 40 MHz/V
+     - 7.93 MHz/V, ff_hot
+   * - pushing_vvarb_tracking (own row), VVARB following VDDA by 0.1 V/V
+     - at most 40 MHz/V
+     - 29.4 MHz/V, ss_cold
+   * - buffer_loop
+     - at least 60 deg
+     - 71.3 deg, ss_cold
+   * - logic_bench, logic_reset, flow rows
+     - as the base design
+     - met
+   * - phase_noise at 1 MHz, estimate (stretch)
+     - at most -112 dBc/Hz
+     - -125.9 dBc/Hz, tt (base design -125.8)
+   * - classc_gain (stretch)
+     - at least 2 dB
+     - 0.77 dB, ss_cold (0.77 to 1.23 dB), missed
+   * - model_freq
+     - at most 1%
+     - not built (pending)
+
+The phase noise is estimated as for the base design. The tank's capacitance in the charge swing
+is half the slope of the tank's susceptance at the resonance, from the same AC run, because the
+variant has no single inductor to divide by.

@@ -826,7 +826,7 @@ that left every figure the same, 10,496 CPU-s (174.9 CPU-minutes) and 1639 s. Th
 - push and pushvarb share their run at nominal supply, and read 60 ns after the kick instead of
   100 ns. Their drift over the last 20 ns is 0.89 MHz in each run at tt, so the pushing moved from
   4.973 to 4.966 MHz/V and the tracked case from 23.60 to 23.73 MHz/V.
-- tune reads 40 ns after the kick instead of 60 ns. At tt its figures moved by at most 0.3 MHz,
+- tune reads 40 ns after the kick instead of 60 ns (30 ns since the transformer variant was added, see below). At tt its figures moved by at most 0.3 MHz,
   with a drift over the last 20 ns of 0.50 MHz.
 - amp ends at 120 ns instead of 150 ns, as the core bench does. At tt the amplitude read 0.3% less
   and the start-up 0.5 ns sooner.
@@ -1027,4 +1027,27 @@ Power-down transient at ff_hot
 Kicked runs settle more slowly
   The variant's kicked tune runs drift 2.6 to 4.0 MHz over their last 20 ns at tt, against
   0.5 MHz in the base design. The tune rows keep more than 100 MHz of margin, so the runs keep
-  their 40 ns.
+  their 40 ns in these runs. CI's tune runs were later cut to 30 ns (CPU time with the variant).
+
+Operating point and element order
+  Moving the bias sources after the tuning and code sources in the shared fixture, with no
+  element changed, made the wake's operating point fail its dynamic and true gmin steps in five
+  of eight mismatch samples at tt in a CI run (source stepping found it in four and failed in
+  one), while the same samples converged with the old order. The deck text was otherwise the
+  same, and the decks converged when run outside signoff's start-up file. The fixtures now keep
+  the old order: supplies, bias, tuning and code sources, the coil or transformer, the
+  prescaler inputs.
+
+CPU time with the variant
+  The variant's configuration adds its tune bench at four corners with the base design's tune at
+  tt, and its mode bench at four corners. A clean-clone CI run with it took 176.2 CPU-minutes
+  (10,571 CPU-s, 1831 s, on a host loaded by other work). Benches that judge no frequency now run
+  at a maximum step of 9.7 ps instead of 4 or 3 ps: det (four mismatch samples gave the same
+  thresholds in 44% of the CPU time), amp (0.6567 against 0.6592 V least amplitude at tt, 98
+  against 174 CPU-s), classc (0.330 dB at tt, 55 against 96 CPU-s), rewake (same times, 178
+  against 324 CPU-s), the core bench and the variant's start-ups. A whole 10 ps step stopped the
+  detector bench with a timestep too small, because it falls on the clock's edges. The push
+  bench takes its run at nominal supply from the code search's kicked run at the same code, which
+  is the same run. The tune runs end 30 ns after the kick instead of 40 ns: at tt f_low and the
+  overlap stayed the same, f_high moved by 0.2 MHz, the drift over the last 20 ns rose from 0.50
+  to 1.17 MHz, and the bench took 176 against 222 CPU-s.

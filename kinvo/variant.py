@@ -25,6 +25,8 @@ VTUNE_MID = 0.9
 # where the second mode is searched for three times the first; it crosses between 0.6 and 0.9 V
 MIDDLE_VTUNES = (0.2, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.2, 1.6)
 STOP = 120e-9
+# the middle case only shows its mode, which holds once the start-up is over (62 ns at ss_hot)
+STOP_MIDDLE = 90e-9
 # the amp bench's step: no frequency is judged to better than 10%
 STEP = 9.7e-12
 ENABLE = 1e-9
@@ -203,9 +205,10 @@ def startups(corner, cases):
     control = ["set wr_singlescale", "set wr_vecnames",
                f"save {vectors} i(vmeas_vdda) i(vmeas_ibias) v(vth_probe)"]
     for code, vtune in cases:
+        stop = STOP if (code, vtune) in AMP_CASES else STOP_MIDDLE
         control += alter(code, vtune) + [
             "reset",
-            f"tran 1p {STOP} 0 {STEP}",
+            f"tran 1p {stop} 0 {STEP}",
             "let isupply = i(vmeas_vdda) + i(vmeas_ibias)",
             f"wrdata {tran_name(code, vtune)}.dat {vectors} isupply v(vth_probe)",
         ]

@@ -114,6 +114,32 @@ ends) with `make crossings`, last on 2026-12-24 after the changes of the CI run 
 row was missed there. The table is in
 doc/design_notes.rst, section Corner crossings.
 
+## Transformer-decoupled variant
+
+A variant that widens the tuning range replaces the coil by a centre-tapped transformer (2 nH
+secondary with Q = 10, 1 nH primary with Q = 8, k = 0.7, outside the macro) and moves the
+varactor pair from the tank to the primary, with no coupling MIMs or gate resistors. Its core,
+kinvo_core_tx, holds the base design's pair, tail and bank unchanged, a varactor of 2.7 times the
+base width (`spice/kinvo_var_tx.sp`) and a floating centring MIM pair of its own. It takes VVARB
+at 1.35 V through the primary's centre tap and 85 uA of IBIAS, because its tank has the higher
+impedance. The datasheet's section on the variant gives its ports, figures and modes.
+
+CI runs the variant's short rows in `signoff/kinvo_tx.toml`, with the specification's limits
+where they apply and the project's own rows on the rest:
+
+| row | limit | figure | status |
+|---|---|---|---|
+| tune_low, tune_high, tune_overlap | at most 2380, at least 2500, at least 20 MHz | 2219.2 MHz (ss_cold), 2651.8 MHz (ss_hot), 164.6 MHz (ff_hot) | met |
+| tune_range_ratio (own row), range over the base design's, tt | at least 1.3 | 1.395 (669.8 against 480.3 MHz) | met |
+| amplitude, startup (mode bench, the amp bench's four start-ups) | at least 0.4 V, at most 500 ns | 0.585 V, 61.5 ns (ss_hot) | met |
+| mode_landing (own row), start-ups from noise outside the intended mode | 0 | 0 | met |
+| mode_other_gain (own row), loop gain between 4 and 15 GHz | at most 1 | 0.663, ss_cold | met |
+| varactor_gate_body, varactor_gate_channel, pair_drain_gate (own rows), from enable | the base design's 2.391, 1.900, 2.554 V | 1.973, 1.768 (ss_cold), 2.518 V (ff_hot) | met |
+
+The full sign-off of the variant with the locked rows, wake and mismatch included, is `make
+signoff-tx` (`benches/kinvo_tx_full.toml`), outside CI because it would double CI's time. The
+variant has no Verilog-A model yet, so its model_freq row stands in `signoff/pending`.
+
 ## Layout
 
 kinvo_core (pair, tail, varactor and bank) is drawn by one klayout.db script,
@@ -230,6 +256,7 @@ make test              # pytest, then signoff run on each configuration in signo
 make supply-schematic  # supply current at tt with the schematic core, judged beside the extracted one
 make crossings         # short block benches at the corner crossings, outside CI
 make curves            # model bench at four corners, then doc/tuning.png
+make signoff-tx        # full sign-off of the transformer variant, outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). The last `.ci/run`
@@ -324,17 +351,18 @@ device stress against the 1.8 V rating, the phase-noise estimate and the class-C
 | spice/kinvo_det.sp | rectifier, StrongARM comparator, reset-dominant SR latch |
 | spice/kinvo_buf.sp | AC-coupled self-biased inverter and squaring inverter |
 | spice/kinvo_core.sp | drawn core: pair, tail, varactor and bank |
-| spice/kinvo_analog.sp, kinvo.sp | levels above the core, with wire-load estimates for the undrawn blocks |
+| spice/kinvo_analog.sp, kinvo.sp, kinvo_seq_io.sp | levels above the core, with wire-load estimates for the undrawn blocks; the sequencer's bridges and port cells, shared by both designs |
+| spice/kinvo_var_tx.sp, kinvo_core_tx.sp, kinvo_analog_tx.sp, kinvo_tx.sp | transformer variant: varactor across the primary, its core and the levels above it |
 | layout/kinvo_core.py, merge_fingers.py, plot_core.py | core layout, finger merge of its extraction, its picture |
-| spice/coil.sp, psc_in.sp, ibias_src.sp | bench parts: coil, TSPC prescaler input, bias source |
+| spice/coil.sp, xfmr.sp, psc_in.sp, ibias_src.sp | bench parts: coil, the variant's transformer, TSPC prescaler input, bias source |
 | rtl/kinvo_seq.sv, kinvo_digital.sv, kinvo_seq_cosim.sv | sequencer, its wrapper of kit cells, and the one-vector wrapper for d_cosim |
 | flow/ | OpenROAD flow configuration, constraints, kept cells and bench script of the digital wrapper |
-| benches/ | ngspice decks and their shared fixture |
-| kinvo/ | measurements (product code), the posts of the decks (benches.py), the code search and the command benches wake, push, classc, seq, model and antenna |
+| benches/ | ngspice decks, their shared fixtures (the `_tx` files for the variant) and controls |
+| kinvo/ | measurements (product code), the posts of the decks (benches.py), the code search and the command benches wake, push, classc, seq, model, antenna and the variant's tune and mode (variant.py) |
 | tb/ | sequencer logic bench, its model of the macro, and the Icarus reset test |
 | model/kinvo_vco.va | Verilog-A model of the oscillator, for OpenVAF |
 | doc/plot_tuning.py, doc/plot_wake.py | figures of the model's tuning curves and of a wake-up, for the datasheet |
-| signoff/ | sign-off configurations (kinvo.toml, core.toml, core_rc.toml), the locked limits and the pending list |
+| signoff/ | sign-off configurations (kinvo.toml, core.toml, core_rc.toml, kinvo_tx.toml), the locked limits and the pending list |
 | tests/ | pytest cases of the measurements and scripts, their inputs in tests/cases, and the planted faults in tests/faults |
-| benches/crossings.toml | crossing corners for `make crossings`, outside CI |
+| benches/crossings.toml, kinvo_tx_full.toml | crossing corners for `make crossings`, and the variant's full sign-off for `make signoff-tx`, outside CI |
 | doc/design_review.rst, doc/design_notes.rst | review table and design failures with their fixes |
