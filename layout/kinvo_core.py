@@ -1189,17 +1189,21 @@ def place(top, cell, y):
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, grid(y))))
 
 
-def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach, pair_top):
-    cell = new_cell("kinvo_core")
-    edge = -72.0
-    y_pair = tail_info["bar"][3] + 0.5
-    y_var = grid(y_pair + pair.dbbox().top - var.dbbox().bottom + 1.2) / 1000
-    y_bank = grid(y_var + var.dbbox().top + 0.8) / 1000
+EDGE = -72.0
+
+
+def pair_y(tail_info):
+    return tail_info["bar"][3] + 0.5
+
+
+def core_frame(cell, tail, tail_info, pair, reach, bank, y_bank, top):
+    """Tail, pair and bank placed, with the tank buses from the pair to the top edge, the links
+    between tail and pair, the shared controls and supply down the left side, and their ports."""
+    edge = EDGE
+    y_pair = pair_y(tail_info)
     place(cell, tail, 0.0)
     place(cell, pair, y_pair)
-    place(cell, var, y_var)
     place(cell, bank, y_bank)
-    top = y_bank + bank.dbbox().top
     tank_bus(cell, y_pair + 5.5, top, sides=(-1, 1))
 
     # tail node and gate bias between tail and pair
@@ -1211,11 +1215,7 @@ def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach, pair_top):
         stack(cell, 1.2, y - 0.8, 2.8, y + 0.8, "m4", "m5")
     rect(cell, "via3", 1.9, tail_vgb - 0.1, 2.1, tail_vgb + 0.1)
     rect(cell, "m5", 1.2, tail_vgb - 0.8, 2.8, y_pair + 1.8)
-
-    # vssa through the rings
     rect(cell, "m1", -reach - 2.5, tail_info["top"] - 0.4, -reach - 1.5, y_pair + 0.6)
-    rect(cell, "m1", -reach + 0.5, y_pair + pair_top - 0.4, -reach + 1.5, y_var + var_ring[1] + 0.4)
-    rect(cell, "m1", -21.5, y_var + var_ring[3] - 0.3, -20.5, y_bank + 0.6)
 
     # shared controls and supply down the left side
     bank_track = {name: y_bank + 1.4 + 0.8 * index for index, name in enumerate(
@@ -1244,12 +1244,6 @@ def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach, pair_top):
     for name in ("IBIAS", "VBN"):
         hwire(cell, "m3", -38.0, edge, tail_track[name], 0.4)
 
-    # tuning and varactor bias
-    via(cell, -0.5, y_var + 2.5, "m2", "m3")
-    hwire(cell, "m3", -0.5, edge, y_var + 2.5, 0.4)
-    via(cell, -45.0, y_var - 2.3, "m2", "m3")
-    hwire(cell, "m3", -45.0, edge, y_var - 2.3, 0.4)
-
     # ports
     for name in ("EN", "ENB"):
         label(cell, "m3", name, edge, bank_track[name])
@@ -1257,12 +1251,32 @@ def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach, pair_top):
         label(cell, "m4", name, edge, bank_track[name])
     for name in ("IBIAS", "VBN"):
         label(cell, "m3", name, edge, tail_track[name])
-    label(cell, "m3", "VTUNE", edge, y_var + 2.5)
-    label(cell, "m3", "VVARB", edge, y_var - 2.3)
     label(cell, "m2", "VDDA", -66.0, 10.0)
     label(cell, "m1", "VSSA", -reach - 2.0, y_pair + 0.3)
     label(cell, "m5", "TANKP", -TANK_X, top - 1.0)
     label(cell, "m5", "TANKN", TANK_X, top - 1.0)
+
+
+def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach, pair_top):
+    cell = new_cell("kinvo_core")
+    edge = EDGE
+    y_pair = pair_y(tail_info)
+    y_var = grid(y_pair + pair.dbbox().top - var.dbbox().bottom + 1.2) / 1000
+    y_bank = grid(y_var + var.dbbox().top + 0.8) / 1000
+    place(cell, var, y_var)
+    core_frame(cell, tail, tail_info, pair, reach, bank, y_bank, y_bank + bank.dbbox().top)
+
+    # vssa through the rings
+    rect(cell, "m1", -reach + 0.5, y_pair + pair_top - 0.4, -reach + 1.5, y_var + var_ring[1] + 0.4)
+    rect(cell, "m1", -21.5, y_var + var_ring[3] - 0.3, -20.5, y_bank + 0.6)
+
+    # tuning and varactor bias
+    via(cell, -0.5, y_var + 2.5, "m2", "m3")
+    hwire(cell, "m3", -0.5, edge, y_var + 2.5, 0.4)
+    via(cell, -45.0, y_var - 2.3, "m2", "m3")
+    hwire(cell, "m3", -45.0, edge, y_var - 2.3, 0.4)
+    label(cell, "m3", "VTUNE", edge, y_var + 2.5)
+    label(cell, "m3", "VVARB", edge, y_var - 2.3)
     return cell
 
 
