@@ -91,11 +91,15 @@ signoff-tx: build
 # klayout.db comes from the machine's $PYTHON_EXE, or from pip where that is unset
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 LAYOUT := build/layout/kinvo_core.gds
+LAYOUT_TX := build/layout/kinvo_core_tx.gds
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(LAYOUT_TX)
 
 $(LAYOUT): layout/kinvo_core.py
 	$(LAYOUT_PYTHON) layout/kinvo_core.py
+
+$(LAYOUT_TX): layout/kinvo_core_tx.py layout/kinvo_var_tx.py layout/kinvo_core.py
+	$(LAYOUT_PYTHON) layout/kinvo_core_tx.py
 
 # committed picture of the drawn core, remade by hand after a layout change
 doc/kinvo_core.png: $(LAYOUT) layout/plot_core.py
@@ -111,12 +115,17 @@ doc/amplitude.png: doc/plot_amplitude.py
 
 # Magic's extraction with its parallel fingers merged, the netlist that the benches simulate
 EXTRACTED := build/extracted/kinvo_core_merged.spice
+EXTRACTED_TX := build/extracted/kinvo_core_tx_merged.spice
 
-extracted: $(EXTRACTED)
+extracted: $(EXTRACTED) $(EXTRACTED_TX)
 
 $(EXTRACTED): $(LAYOUT) layout/merge_fingers.py spice/kinvo_core.sp spice/kinvo_pair.sp spice/kinvo_tail.sp spice/kinvo_var.sp spice/kinvo_bank.sp
 	$(SIGNOFF) extract signoff/core.toml -D merged= kinvo_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/kinvo_core.spice $@
+
+$(EXTRACTED_TX): $(LAYOUT_TX) layout/merge_fingers.py spice/kinvo_core_tx.sp spice/kinvo_pair.sp spice/kinvo_tail.sp spice/kinvo_var_tx.sp spice/kinvo_bank.sp
+	$(SIGNOFF) extract signoff/core_tx.toml -D merged= kinvo_core_tx
+	$(PYTHON) layout/merge_fingers.py build/extracted/kinvo_core_tx.spice $@
 
 clean:
 	rm -rf build

@@ -1,4 +1,7 @@
-"""Command bench antenna: Magic's antenna check of the drawn core, which signoff does not run."""
+"""Command bench antenna: Magic's antenna check of a drawn core, which signoff does not run.
+
+usage: python3 -m kinvo.antenna [GDS CELL], the base core by default
+"""
 
 import os
 import re
@@ -44,15 +47,24 @@ def violations(log):
     return [(float(ratio), float(limit)) for ratio, limit in found]
 
 
-def main():
+def main(argv):
+    if len(argv) not in (1, 3):
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    gds, top = (argv[1], argv[2]) if len(argv) == 3 else (GDS, TOP)
+    # a named cell must be the one that the configuration extracts
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if len(argv) == 3 and netlist and not re.search(rf"(?im)^\.subckt\s+{re.escape(top)}\s", Path(netlist).read_text()):
+        print(f"antenna: {netlist} has no subcircuit {top}", file=sys.stderr)
+        return 1
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/antenna"))
     folder.mkdir(parents=True, exist_ok=True)
-    gds = Path(GDS).resolve()
+    gds = Path(gds).resolve()
     if not gds.is_file():
         print(f"antenna: {gds} is missing; run make layout", file=sys.stderr)
         return 1
     rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    (folder / "antenna.tcl").write_text(script(gds, TOP))
+    (folder / "antenna.tcl").write_text(script(gds, top))
     try:
         ran = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "antenna.tcl"],
                              cwd=folder, capture_output=True, text=True)
@@ -73,4 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -194,48 +194,105 @@ POSTS["pn"] = pn
 POSTS["pn_tx"] = lambda folder: pn(folder, coil=None)
 
 
+def swept(folder, name, vector="zcore", choke=None):
+    """Frequency and admittance of one AC run; two chokes in series across the network, when
+    given, are taken off exactly."""
+    data = _read(folder, f"{name}.dat")
+    freq = data["frequency"]
+    found = measure.admittance(data[f"real({vector})"], data[f"imag({vector})"])
+    if choke:
+        found = found - 1 / (2j * np.pi * freq * 2 * choke)
+    return freq, found
+
+
+def tank_q(freq, network, code, point):
+    value = measure.at(freq, network, point)
+    if value.real <= 0:
+        raise measure.MeasureError(f"code {code} without bias has a conductance of {value.real * 1e3:.3f} mS")
+    return {f"g_code{code}_ms": value.real * 1e3, f"q_code{code}": value.imag / value.real}
+
+
+def startup(freq, unbiased, biased, coil, tag):
+    """Start-up margin at the small-signal resonance of the biased network with the coil."""
+    resonance = measure.resonance(freq, (biased + coil).imag)
+    g_coil = measure.at(freq, coil, resonance).real
+    g_network = measure.at(freq, unbiased, resonance).real
+    g_biased = measure.at(freq, biased, resonance).real
+    return {
+        f"f_{tag}_mhz": resonance * 1e-6,
+        f"g_coil_{tag}_ms": g_coil * 1e3,
+        f"g_network_{tag}_ms": g_network * 1e3,
+        f"g_pair_{tag}_ms": (g_biased - g_network) * 1e3,
+        f"margin_{tag}": measure.startup_margin(g_biased, g_network, g_coil),
+    }
+
+
 def tankloss(folder, point=2.44e9, choke=1e-6):
     """Q of the core across the tank at one frequency, and the start-up margin of two cases,
     each at its own small-signal resonance with the coil.
 
     The bench's two chokes to VDDA sit in series across the tank and are taken off exactly.
     """
-    def swept(name, vector="zcore"):
-        data = _read(folder, f"tankloss_{name}.dat")
-        freq = data["frequency"]
-        found = measure.admittance(data[f"real({vector})"], data[f"imag({vector})"])
-        if vector == "zcore":
-            found = found - 1 / (2j * np.pi * freq * 2 * choke)
-        return freq, found
-
-    freq, coil = swept("coil", "zcoil")
+    freq, coil = swept(folder, "tankloss_coil", "zcoil")
     figures = {}
     for code in (0, 7):
-        check, network = swept(f"c{code}_v0.9_off")
+        check, network = swept(folder, f"tankloss_c{code}_v0.9_off", choke=choke)
         if not np.array_equal(check, freq):
             raise measure.MeasureError("the sweeps differ")
-        value = measure.at(freq, network, point)
-        if value.real <= 0:
-            raise measure.MeasureError(f"code {code} without bias has a conductance of {value.real * 1e3:.3f} mS")
-        figures[f"g_code{code}_ms"] = value.real * 1e3
-        figures[f"q_code{code}"] = value.imag / value.real
+        figures.update(tank_q(freq, network, code, point))
     for code, vtune in ((7, "0.2"), (0, "1.6")):
-        tag = f"code{code}_v{vtune.replace('.', '')}"
-        _, unbiased = swept(f"c{code}_v{vtune}_off")
-        _, biased = swept(f"c{code}_v{vtune}_on")
-        resonance = measure.resonance(freq, (biased + coil).imag)
-        g_coil = measure.at(freq, coil, resonance).real
-        g_network = measure.at(freq, unbiased, resonance).real
-        g_biased = measure.at(freq, biased, resonance).real
-        figures[f"f_{tag}_mhz"] = resonance * 1e-6
-        figures[f"g_coil_{tag}_ms"] = g_coil * 1e3
-        figures[f"g_network_{tag}_ms"] = g_network * 1e3
-        figures[f"g_pair_{tag}_ms"] = (g_biased - g_network) * 1e3
-        figures[f"margin_{tag}"] = measure.startup_margin(g_biased, g_network, g_coil)
+        _, unbiased = swept(folder, f"tankloss_c{code}_v{vtune}_off", choke=choke)
+        _, biased = swept(folder, f"tankloss_c{code}_v{vtune}_on", choke=choke)
+        figures.update(startup(freq, unbiased, biased, coil, f"code{code}_v{vtune.replace('.', '')}"))
     return figures
 
 
+def tankloss_tx(folder, point=2.44e9, choke=1e-6):
+    """Q of the transformer core alone across the tank, its chokes taken off, and the start-up
+    margin of two cases with the transformer in place of the chokes, so the tank's conductance
+    holds the transformer's and the varactor's loss."""
+    freq = None
+    figures = {}
+    for code in (0, 7):
+        check, network = swept(folder, f"tanklosstx_c{code}_v0.9_off", choke=choke)
+        if freq is not None and not np.array_equal(check, freq):
+            raise measure.MeasureError("the sweeps differ")
+        freq = check
+        figures.update(tank_q(freq, network, code, point))
+    for code, vtune in ((7, "0.2"), (0, "1.6")):
+        check, unbiased = swept(folder, f"tanklosstx_c{code}_v{vtune}_off_xfmr")
+        _, biased = swept(folder, f"tanklosstx_c{code}_v{vtune}_on_xfmr")
+        if not np.array_equal(check, freq):
+            raise measure.MeasureError("the sweeps differ")
+        figures.update(startup(freq, unbiased, biased, np.zeros_like(unbiased), f"code{code}_v{vtune.replace('.', '')}"))
+    return figures
+
+
+def varpath(folder, point=2.44e9, choke=1e-6):
+    """Series resistance of the varactor path between VARP and VARN, from the core's and from the
+    same devices alone. The devices' own loss is taken off as the core's extra capacitance
+    dilutes it: a series r across c, shunted to a total C at the port, reads r (c / C)^2 there."""
+    found = {}
+    for name in ("core", "devices"):
+        freq, admittance = swept(folder, "varpath", f"z{name}", choke)
+        value = measure.at(freq, admittance, point)
+        capacitance = value.imag / (2 * np.pi * point)
+        if capacitance <= 0:
+            raise measure.MeasureError(f"the {name} read {capacitance * 1e12:.3f} pF")
+        found[name] = ((1 / value).real, capacitance)
+    (r_core, c_core), (r_devices, c_devices) = found["core"], found["devices"]
+    return {
+        "r_core_ohm": r_core,
+        "r_devices_ohm": r_devices,
+        "c_core_pf": c_core * 1e12,
+        "c_devices_pf": c_devices * 1e12,
+        "path_ohm": r_core - r_devices * (c_devices / c_core) ** 2,
+    }
+
+
 POSTS["tankloss"] = tankloss
+POSTS["tankloss_tx"] = tankloss_tx
+POSTS["varpath"] = varpath
 
 
 def main(argv):

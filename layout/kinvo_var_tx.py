@@ -1,10 +1,10 @@
-from kinvo_core import TANK_W, TANK_X, cut_array, label, mirrored, mos, new_cell, rect, ring, via1_column
+from kinvo_core import cut_array, label, mirrored, mos, new_cell, rect, ring, via1_column
 
 VAR_TX_W, VAR_TX_L, VAR_TX_NF = 1260, 0.5, 504
 VAR_TX_ROWS = 12
 
-# rows start this far from the axis, which leaves the tank buses a clear channel
-VAR_TX_AXIS = 12.0
+# rows start this far from the axis, which leaves the tank buses a wide channel
+VAR_TX_AXIS = 34.0
 
 # Magic's resistance extraction takes a two-dimensional array of minimum-pitch cuts for far
 # fewer conductors than a single row of them, so cuts go in rows at least ROW_GAP apart.
@@ -19,9 +19,9 @@ TAP_SPACE = 0.16
 SHEET = 0.2
 
 
-def cut_rows(cell, name, size, space, x1, y1, x2, y2):
-    """Rows of cuts at the minimum pitch along x, at least ROW_GAP apart, centred in the box."""
-    pitch = size + max(space, ROW_GAP)
+def cut_rows(cell, name, size, space, x1, y1, x2, y2, gap=ROW_GAP):
+    """Rows of cuts at the minimum pitch along x, at least gap apart, centred in the box."""
+    pitch = size + max(space, gap)
     count = int((y2 - y1 - size) / pitch + 1e-6) + 1
     start = (y1 + y2 - (count - 1) * pitch - size) / 2
     for row in range(count):
@@ -76,16 +76,15 @@ def var_tx_half():
         taps.append(y1 + 0.16 + BAR + TAP_SPACE)
         for x in xs:
             via1_column(cell, x, y0 + SHEET, y1 - SHEET)
-            if x < x1:
-                rect(cell, "poly", x + 0.18, y0 - 0.16, x + 0.18 + VAR_TX_L, y0)
+        for x in xs[:-1]:
+            rect(cell, "poly", x + 0.18, y0 - 0.16, x + 0.18 + VAR_TX_L, y0)
 
         # sources and drains on met2 and met3 straight across the axis to the other half
         rect(cell, "m2", x0 - 0.2, y0 + SHEET, 0, y1 - SHEET)
         rect(cell, "m3", x0 - 0.2, y0 + SHEET, 0, y1 - SHEET)
-        cut_rows(cell, "via2", 0.2, 0.2, x0 - 0.115, y0 + SHEET + 0.085, -0.2, y1 - SHEET - 0.085)
+        cut_rows(cell, "via2", 0.2, 0.2, x0 - 0.115, y0 + SHEET + 0.085, x1 + 0.25, y1 - SHEET - 0.085)
 
     # taps, and the gate straps either side of each into one met4 strip over it
-    plane_x = -TANK_X - TANK_W / 2 - 1.6
     for y in taps:
         tap_row(cell, x0 - 0.8, x1 + 0.8, y)
         low, high = y - TAP_SPACE - BAR - 0.025, y + TAP + TAP_SPACE + BAR + 0.025
@@ -100,15 +99,18 @@ def var_tx_half():
     rect(cell, "m1", ring_box[2], ring_box[1], 0, ring_box[3])
 
     # gate plane, out to the port at its top
-    plane = (ring_box[0], ring_box[1] - 1.0, plane_x, ring_box[3] + 1.0)
+    plane = (ring_box[0], ring_box[1] - 1.0, x1 + 0.4, ring_box[3] + 1.0)
     rect(cell, "m5", *plane)
 
-    # the rows joined on met3 beside the axis, and the tuning input below the ring
+    # The whole differential current crosses the channel between the halves, so all rows' sheets
+    # merge there into one met2 and met3 block, which also reaches the tuning input below the ring.
     sheets = (row_y[0] + SHEET, row_y[-1] + finger - SHEET)
+    rect(cell, "m2", x1 + 0.55, sheets[0], 0, sheets[1])
     rect(cell, "m3", x1 + 0.55, sheets[0], 0, sheets[1])
+    cut_rows(cell, "via2", 0.2, 0.2, x1 + 0.64, sheets[0] + 0.085, -0.2, sheets[1] - 0.085)
     vtune = ring_box[1] - 1.4
     rect(cell, "m3", -1.0, vtune - 0.2, 0, sheets[0] + 1.0)
-    return cell, {"ring": ring_box, "plane": plane, "vtune": vtune}
+    return cell, {"ring": ring_box, "plane": plane, "vtune": vtune, "inner": inner}
 
 
 def kinvo_var_tx():
