@@ -101,9 +101,12 @@ $(LAYOUT): layout/kinvo_core.py
 $(LAYOUT_TX): layout/kinvo_core_tx.py layout/kinvo_var_tx.py layout/kinvo_core.py
 	$(LAYOUT_PYTHON) layout/kinvo_core_tx.py
 
-# committed picture of the drawn core, remade by hand after a layout change
+# committed pictures of the drawn cores, remade by hand after a layout change
 doc/kinvo_core.png: $(LAYOUT) layout/plot_core.py
 	$(LAYOUT_PYTHON) layout/plot_core.py
+
+doc/kinvo_core_tx.png: $(LAYOUT_TX) layout/plot_core.py
+	$(LAYOUT_PYTHON) layout/plot_core.py $(LAYOUT_TX) $@
 
 # committed wake-up waveform for the datasheet, from the wake bench's run at tt in the last signoff run
 doc/wake.png: doc/plot_wake.py

@@ -10,10 +10,10 @@ kinvo transformer core tank loss, admittance across the tank, alone and with the
 
 * supplies and bias
 vdda vdda 0 {vdd}
-xibias vdda ibias_out ibias_src current=85u
+xibias vdda ibias_out ibias_src current=70u
 * the pair is unbiased with its bias source cut off
 rfeed ibias_out ibias {1 + (1 - biased) * 1e12}
-vvarb vvarb_src 0 1.35
+vvarb vvarb_src 0 1.2
 rvarb vvarb_src vvarb 500
 vtune vtune_src 0 {vtune}
 rtune vtune_src vtune 1k

@@ -1051,3 +1051,82 @@ CPU time with the variant
   is the same run. The tune runs end 30 ns after the kick instead of 40 ns: at tt f_low and the
   overlap stayed the same, f_high moved by 0.2 MHz, the drift over the last 20 ns rose from 0.50
   to 1.17 MHz, and the bench took 176 against 222 CPU-s.
+
+Drawn varactor of the variant
+  Figures are from ``signoff sim`` on the extracted transformer core: the tune bench on the
+  capacitance-only extraction with the parallel fingers merged, the varpath and tankloss benches
+  of ``signoff/core_tx_rc.toml`` on Magic's resistance extraction. The base design's tune range at
+  tt is 480.1 MHz in these runs.
+
+  The first drawn varactor (454 fingers of 2.5 um and L = 0.5 um a side in rows of 42, two bars
+  on every row strapped on met1 to met3, a tap between rows, the tank leads on met4 and met5 over
+  the channel's VTUNE block) extracted to 0.354 pF from VARP to VTUNE, 0.342 pF from VARP to VSSA
+  and 0.186 pF from TANKP to VTUNE, against 0.065, 0.046 and no pF at the base design's
+  varactor. The tune bench at tt gave 1988.2 to 2487.5 MHz, a range ratio of 1.040, and
+  tune_high missed at tt (schematic: 2120.1 to 2790.0 MHz, 1.395). The path resistance was
+  0.39 ohm. The wiring on the primary is fixed capacitance beside the varactor's, which narrows
+  its C-V ratio; a wider varactor moves the band down with its range.
+
+  .. list-table:: Attempts on range and band (tune bench, tt and ss_hot)
+     :header-rows: 1
+     :widths: 52 24 24
+
+     * - drawn varactor
+       - band at tt (MHz), ratio
+       - f_high at ss_hot (MHz)
+     * - first drawn, centring MIMs of 6 um
+       - 1988.2 to 2487.5, 1.040
+       - not run
+     * - one shared bar between rows on met1 with risers to met4 and met5 strips, no taps
+         between rows, tank leads on met5 only, no centring MIMs (L 0.5, 454 fingers)
+       - 2087.3 to 2687.2, 1.249
+       - 2584.3
+     * - the same with L = 0.8 um, 370 fingers
+       - 2005.5 to 2676.7, 1.398
+       - 2574.7
+     * - bars with two contact rows at both ends of every row, a tap beside every row, met5
+         plane (L 0.8, 370 fingers, VVARB 1.2 V), the design
+       - 2002.4 to 2636.5, 1.321
+       - 2539.6
+
+  One finger of 2.5 um at VVARB 1.35 V (ngspice, tt, 2.4 GHz) has 10.30 fF at VTUNE 0.2 V and
+  2.81 fF at 1.6 V with L = 0.5 um, and 15.98 and 3.58 fF with L = 0.8 um, so with about 1 fF of
+  wiring a finger the longer gate keeps the larger ratio.
+
+Varactor path resistance
+  The design with one shared bar between rows and no taps between rows met the range but had
+  3.56 ohm of path resistance at tt against the row's 0.5 ohm. Scaling the resistors of one net
+  by 0.01 in the extracted deck shows where the loss lies. A met5 plane for the gate instead of
+  strips and a spine gave 3.16 ohm, met1 across the whole channel between the halves' rings
+  2.42 ohm, the rings strapped on met1 and met2 2.25 ohm, a tap between pairs of rows 0.97 ohm
+  (gate 0.69, body 0.23, VTUNE 0.04 ohm of it), bars with two contact rows at both ends of every
+  finger 0.62 ohm at VVARB 1.35 V and 0.79 ohm at 1.2 V, and a tap beside every row 0.468 ohm
+  at VVARB 1.2 V, which was 0.501 ohm at ss_cold. Risers every 1.25 um instead of 2.5 um gave
+  0.550 ohm at tt and 0.591 ohm at ss_cold, every 5 um 0.514 and 0.549 ohm, and every 3.75 um
+  0.464 and 0.497 ohm, which the design takes. Magic ties the bodies of a column of fingers to one node and reaches the taps
+  through the well's resistance, so the body current needs taps beside the rows. Rows of 31 um
+  instead of 27 um shortened the tank leads across the varactor but raised the path to 0.642 ohm.
+
+VVARB of the variant
+  With the drawn varactor at VVARB 1.35 V the tracked pushing at ss_cold (VVARB following VDDA by
+  0.1 V/V) was 51.6 MHz/V against 40 MHz/V, because VTUNE 0.9 V sat on the steepest part of the
+  C-V curve. VVARB 1.2 V moves it to the flatter part: 19.7 MHz/V at ss_cold, with the range ratio
+  at tt 1.358 on that layout.
+
+Pair stress and start-up margin of the drawn variant
+  On the extraction without the centring MIMs the tank's impedance at code 0 and VTUNE 1.6 V
+  (392 ohm at ff_hot) gives the pair 0.914 V of amplitude and 2.572 V from drain to gate at ff_hot
+  with IBIAS 72 uA (2.816 V at 85 uA with VVARB 1.35 V; 2.376 V at 62 uA), over the base
+  design's 2.554 V. The start-up margin at code 7 and VTUNE 0.2 V was 1.752 at ss_hot with 72 uA
+  and 1.720 at tt with 62 uA, under the row's 1.8. No IBIAS meets both rows. The variant takes
+  70 uA, which holds the stress row, and its start-up margin row stands in ``signoff/pending``.
+
+Tank Q of the drawn variant
+  Q of the transformer core alone at code 7 was 44.0 at ss_hot and 46.4 at ff_hot (53.0 at tt)
+  against the row's 50. Scaling the resistors of TANKP and TANKN by 0.01 in the extracted deck
+  gave 76.0 at ss_hot; those of VSSA, VTUNE or the primary moved it by less than 0.4. The tank
+  leads cross the varactor from the top edge to the bank, about 100 um of met5 31 um wide a side,
+  where the base design's coil meets the bank at its top; met4 under them would sit over the
+  channel's VTUNE block (0.186 pF a side in the first drawn varactor) and narrow the range. Rows
+  of 31 um shortened the leads to 46.2 at ss_hot and 48.8 at ff_hot but broke the path
+  resistance row. The row stands in ``signoff/pending``.

@@ -397,10 +397,12 @@ locked rows, outside CI); the figures are given in the datasheet's section on th
        swing grows with the square root of L1, so a step-up primary widens nothing and raises the
        varactor's gate to body from 2.38 V towards 2.6 V. Gate to source and drain was not listed.
      - breaks the variant's stress row
-     - Primary of 1 nH (Q = 8, k = 0.7) with 2.7 times the base varactor width. The first cut at
-       3 times the width, VVARB 1.65 V and 100 uA of IBIAS exceeded the base design's gate to
-       source and drain and the pair's drain to gate, so the variant takes IBIAS 85 uA and VVARB
-       1.35 V (design notes, Transformer variant).
+     - Primary of 1 nH (Q = 8, k = 0.7). The first cut at 3 times the base width, VVARB 1.65 V
+       and 100 uA of IBIAS exceeded the base design's gate to source and drain and the pair's
+       drain to gate. The drawn variant's varactor is 370 fingers of 2.5 um and L = 0.8 um a
+       side, at VVARB 1.2 V and IBIAS 70 uA, which hold the three stress rows on the extraction
+       and cost the start-up margin at ss_hot (design notes, Transformer variant, Pair stress and
+       start-up margin of the drawn variant).
      - mode at every corner (own rows varactor_gate_body, varactor_gate_channel, pair_drain_gate,
        each at most the base design's worst)
    * - V2
@@ -423,9 +425,10 @@ locked rows, outside CI); the figures are given in the datasheet's section on th
        source that follows VDDA by 0.2 V/V breaks the pushing row.
      - breaks pushing with a real VVARB
      - The variant's VVARB source follows VDDA by at most 0.1 V/V and stays under 3.5 nV/rtHz at
-       1 MHz (the benches model it as 500 ohm). With VVARB at 1.35 V and no extra centring
-       capacitance the tracked pushing reached 42.1 MHz/V at ss_cold; the 2.7 times varactor and
-       a 6 um floating MIM pair bring it under the row.
+       1 MHz (the benches model it as 500 ohm). On the schematic at VVARB 1.35 V without extra
+       centring capacitance the tracked pushing reached 42.1 MHz/V at ss_cold, and on the drawn
+       varactor 51.6 MHz/V. VVARB 1.2 V moves VTUNE 0.9 V to the flatter part of the C-V curve:
+       19.7 MHz/V at ss_cold (design notes, VVARB of the variant).
      - push of ``make signoff-tx`` with VVARB following VDDA by 0.1 V/V (own row
        pushing_vvarb_tracking)
    * - V5
@@ -433,5 +436,8 @@ locked rows, outside CI); the figures are given in the datasheet's section on th
        differential costs 0.36 mS with a 1 nH primary, against 0.03 mS per ohm in the base
        design.
      - loss budget
-     - The varactor's path held to 0.5 ohm differential on the resistance extraction.
+     - The varactor's path held to 0.5 ohm differential on the resistance extraction. The first
+       drawn varactor of low wiring capacitance had 3.56 ohm; a tap beside every row and bars with
+       two contact rows at both ends of every finger bring it to 0.468 ohm at tt (design notes,
+       Varactor path resistance).
      - varactor_path_ohm of ``signoff/core_tx_rc.toml``

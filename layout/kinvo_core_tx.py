@@ -2,7 +2,7 @@ import os
 
 from kinvo_core import (BANK_SPINE, EDGE, core_frame, grid, hwire, kinvo_bank, kinvo_pair,
                         kinvo_tail, label, layout, pair_y, place, rect, new_cell)
-from kinvo_var_tx import cut_rows, kinvo_var_tx
+from kinvo_var_tx import kinvo_var_tx
 
 GDS = "build/layout/kinvo_core_tx.gds"
 
@@ -25,16 +25,11 @@ def kinvo_core_tx(var, var_info, bank, tail, tail_info, pair, reach, pair_top):
         a, b = sorted((side * (BANK_SPINE - 0.5), side * (BANK_SPINE + 0.5)))
         rect(cell, "m1", a, y_bank, b, y_var + ring[1] + 0.4)
 
-    # The secondary's leads cross the varactor from the top edge to the bank, so the tank buses
-    # take the whole channel between the varactor's halves there, on met4 and met5.
-    plane = var_info["plane"]
-    low = y_var + plane[1]
+    # The secondary's leads cross the varactor from the top edge to the bank on met5 alone, so
+    # they take the whole channel between the varactor's halves and stay far above its met3.
     for side in (-1, 1):
-        a, b = sorted((side * 0.8, side * (-plane[2] - 1.6)))
+        a, b = sorted((side * 0.8, side * (-var_info["lead"] - 1.6)))
         rect(cell, "m5", a, y_bank + bank.dbbox().top, b, top)
-        c, d = sorted((side * 0.8, side * (-var_info["inner"] - 0.4)))
-        rect(cell, "m4", c, low, d, top)
-        cut_rows(cell, "via4", 0.8, 0.8, a + 0.31, low + 0.31, b - 0.31, top - 0.31, gap=1.2)
 
     # tuning input out to the left edge under the varactor
     vtune = y_var + var_info["vtune"]
@@ -42,6 +37,7 @@ def kinvo_core_tx(var, var_info, bank, tail, tail_info, pair, reach, pair_top):
     label(cell, "m3", "VTUNE", EDGE, vtune)
 
     # the primary's ports beside the tank's at the top edge
+    plane = var_info["plane"]
     port = (plane[0] + plane[2]) / 2
     label(cell, "m5", "VARP", port, top - 1.0)
     label(cell, "m5", "VARN", -port, top - 1.0)

@@ -2,6 +2,6 @@
 * mos junctions: ad = as = 0.29*w and pd = ps = 2*(w + 0.29*nf), fingers sharing diffusion
 
 .subckt kinvo_var_tx VARP VARN VTUNE VSSA
-xmp VTUNE VARP VTUNE VSSA sky130_fd_pr__nfet_01v8 w=1134 l=0.5 nf=454 ad=328.86 as=328.86 pd=2531.32 ps=2531.32 $ 2.7 times the base varactor for 1.4 times its range, 2.5 um fingers
-xmn VTUNE VARN VTUNE VSSA sky130_fd_pr__nfet_01v8 w=1134 l=0.5 nf=454 ad=328.86 as=328.86 pd=2531.32 ps=2531.32 $ 2.7 times the base varactor for 1.4 times its range, 2.5 um fingers
+xmp VTUNE VARP VTUNE VSSA sky130_fd_pr__nfet_01v8 w=925 l=0.8 nf=370 ad=268.25 as=268.25 pd=2064.6 ps=2064.6 $ l=0.8 for the largest C-V ratio beside the drawn wiring's capacitance, 370 fingers for the range and band at the extraction
+xmn VTUNE VARN VTUNE VSSA sky130_fd_pr__nfet_01v8 w=925 l=0.8 nf=370 ad=268.25 as=268.25 pd=2064.6 ps=2064.6 $ l=0.8 for the largest C-V ratio beside the drawn wiring's capacitance, 370 fingers for the range and band at the extraction
 .ends kinvo_var_tx
