@@ -805,8 +805,10 @@ primary's centre tap sets the varactor gates to VVARB. A capacitance C1 on the p
 the secondary as added inductance, L2 (1 + k^2 w^2 / (w1^2 - w^2)) with w1^2 = 1/(L1 C1), so the
 base design's loss of half the varactor's swing to its series MIM is avoided. The variant's core,
 kinvo_core_tx (``spice/kinvo_core_tx.sp``), holds the base design's pair, tail and bank
-unchanged, the varactor of ``spice/kinvo_var_tx.sp`` and a floating centring MIM pair of its own.
-The detector, the buffers and the sequencer are shared.
+unchanged and the varactor of ``spice/kinvo_var_tx.sp``: 370 fingers of 2.5 um and L = 0.8 um a
+side. The detector, the buffers and the sequencer are shared. The core is drawn
+(``layout/kinvo_core_tx.py``, README section Transformer core) and every figure below is from its
+extraction.
 
 The transformer is an assumption of the variant, modelled by ``spice/xfmr.sp``:
 
@@ -837,15 +839,17 @@ The ports differ from the base design's as follows. The other ports are the same
      - primary ends; the primary's centre tap is tied to the VVARB source
    * - VVARB
      - (transformer)
-     - 1.35 V at the primary's centre tap, not a macro pin; follows VDDA by at most 0.1 V/V and
+     - 1.2 V at the primary's centre tap, not a macro pin; follows VDDA by at most 0.1 V/V and
        stays under 3.5 nV/rtHz at 1 MHz (the benches model it as 500 ohm)
    * - IBIAS
      - input
-     - 85 uA, because the variant's tank has the higher impedance
+     - 70 uA, because the variant's tank has the higher impedance at the top of the band
 
-VVARB is 0.3 V lower than in the base design, so that the varactor's gate to source and drain
-stays under the base design's. The frequency moves with VVARB as with VTUNE, with the variant's
-larger KVCO, which is why its source must follow VDDA by at most 0.1 V/V.
+VVARB is 0.45 V lower than in the base design. The frequency moves with VVARB as with VTUNE, with
+the variant's larger KVCO, which is why its source must follow VDDA by at most 0.1 V/V; at 1.2 V
+VTUNE 0.9 V lies on the flatter part of the varactor's C-V curve, which keeps the pushing with
+VVARB following VDDA under 40 MHz/V, and the varactor's gate to source and drain stays under the
+base design's.
 
 Results
 ~~~~~~~

@@ -182,6 +182,30 @@ m = N (and the kit's mult = N for its mismatch), and `signoff/kinvo.toml` simula
 as `extracted`. signoff checks that it matches the schematic. The core configuration simulates
 the same merged netlist for its row.
 
+### Transformer core
+
+kinvo_core_tx is drawn by `layout/kinvo_core_tx.py` from the same blocks: the tail, pair and bank
+of `layout/kinvo_core.py` in the frame that both cores share, and the varactor of
+`layout/kinvo_var_tx.py` above the bank, with VARP and VARN at the top edge beside TANKP and
+TANKN. Each half of the varactor is 17 rows of 21 or 22 fingers (2.5 um, L = 0.8 um). Every row
+has a poly bar with two rows of contacts at each end of its fingers and a substrate tap beyond
+each bar, and its sources and drains run on met2 and met3 sheets across the channel to the other
+half. The bars' met1 straps rise every 3.75 um to met4 strips under a met5 plane, the gate port,
+so no gate metal runs beside the sheets. The tank leads cross the varactor's channel on met5
+alone, far above its met3.
+
+![kinvo_core_tx](doc/kinvo_core_tx.png)
+
+The cell is 135.7 um by 321.0 um (43,554 um2) with 4,450 fF of extracted wiring capacitance, of
+which 343 and 337 fF sit on TANKP and TANKN and 608 fF on each of VARP and VARN.
+`signoff/core_tx.toml` checks DRC, LVS against `spice/kinvo_core_tx.sp`, the capacitance-only
+extraction, the row core_amplitude with the lumped transformer and Magic's antenna check (the
+command bench antenna with a named cell). `signoff/core_tx_rc.toml` holds the tankloss rows of
+the base design on the resistance extraction, the core alone for Q and with the lumped transformer
+for the start-up margins, and the row varactor_path_ohm, the varactor path's series resistance
+between VARP and VARN at 2.44 GHz with the devices' own loss taken off, at most 0.5 ohm.
+`signoff/kinvo_tx.toml` and `make signoff-tx` simulate the merged capacitance-only extraction.
+
 ### Sequencer
 
 The sequencer (`rtl/kinvo_seq.sv`, 17 flops) sits in a digital wrapper, `rtl/kinvo_digital.sv`,
@@ -353,7 +377,8 @@ device stress against the 1.8 V rating, the phase-noise estimate and the class-C
 | spice/kinvo_core.sp | drawn core: pair, tail, varactor and bank |
 | spice/kinvo_analog.sp, kinvo.sp, kinvo_seq_io.sp | levels above the core, with wire-load estimates for the undrawn blocks; the sequencer's bridges and port cells, shared by both designs |
 | spice/kinvo_var_tx.sp, kinvo_core_tx.sp, kinvo_analog_tx.sp, kinvo_tx.sp | transformer variant: varactor across the primary, its core and the levels above it |
-| layout/kinvo_core.py, merge_fingers.py, plot_core.py | core layout, finger merge of its extraction, its picture |
+| layout/kinvo_core.py, merge_fingers.py, plot_core.py | core layout and the blocks and frame both cores share, finger merge of an extraction, the cores' pictures |
+| layout/kinvo_var_tx.py, kinvo_core_tx.py | the variant's varactor and its core from the shared blocks |
 | spice/coil.sp, xfmr.sp, psc_in.sp, ibias_src.sp | bench parts: coil, the variant's transformer, TSPC prescaler input, bias source |
 | rtl/kinvo_seq.sv, kinvo_digital.sv, kinvo_seq_cosim.sv | sequencer, its wrapper of kit cells, and the one-vector wrapper for d_cosim |
 | flow/ | OpenROAD flow configuration, constraints, kept cells and bench script of the digital wrapper |
@@ -362,7 +387,7 @@ device stress against the 1.8 V rating, the phase-noise estimate and the class-C
 | tb/ | sequencer logic bench, its model of the macro, and the Icarus reset test |
 | model/kinvo_vco.va | Verilog-A model of the oscillator, for OpenVAF |
 | doc/plot_tuning.py, doc/plot_wake.py | figures of the model's tuning curves and of a wake-up, for the datasheet |
-| signoff/ | sign-off configurations (kinvo.toml, core.toml, core_rc.toml, kinvo_tx.toml), the locked limits and the pending list |
+| signoff/ | sign-off configurations (kinvo.toml, core.toml, core_rc.toml, and the variant's kinvo_tx.toml, core_tx.toml, core_tx_rc.toml), the locked limits and the pending list |
 | tests/ | pytest cases of the measurements and scripts, their inputs in tests/cases, and the planted faults in tests/faults |
 | benches/crossings.toml, kinvo_tx_full.toml | crossing corners for `make crossings`, and the variant's full sign-off for `make signoff-tx`, outside CI |
 | doc/design_review.rst, doc/design_notes.rst | review table and design failures with their fixes |
