@@ -860,8 +860,10 @@ for the range ratio, and the mode bench at every corner. The mode bench runs the
 start-ups from the tank's noise and one more at the code and VTUNE whose second mode lies nearest
 three times the tank frequency, and AC runs of the tank with the transformer at the same cases.
 The stress rows hold the variant to the base design's worst over the four corners in its amp
-bench. The figures below are from ``signoff run signoff/kinvo_tx.toml`` of 2026-12-24 on the
-schematic variant.
+bench. The figures below are from ``signoff run signoff/kinvo_tx.toml`` of 2026-12-25 on the
+drawn variant core, Magic's capacitance-only extraction with the parallel fingers merged, beside
+the schematic detector, buffers and transformer (signoff labels the rows "on the schematic"
+because some cells are). The base design's core in the range ratio is its extraction too.
 
 .. list-table::
    :header-rows: 1
@@ -875,40 +877,40 @@ schematic variant.
      - ff_hot
    * - lowest frequency of the band (MHz)
      - at most 2380
-     - 2120.1
-     - 2219.2
-     - 2032.6
-     - 2030.0
+     - 1997.2
+     - 2069.4
+     - 1933.5
+     - 1929.5
    * - highest frequency of the band (MHz)
      - at least 2500
-     - 2790.0
-     - 2905.6
-     - 2651.8
-     - 2685.7
+     - 2640.3
+     - 2727.7
+     - 2542.2
+     - 2558.0
    * - least overlap of adjacent codes (MHz)
      - at least 20
-     - 204.0
-     - 248.5
-     - 165.8
-     - 164.6
+     - 266.0
+     - 311.8
+     - 223.6
+     - 224.7
    * - range over the base design's, tt (own row)
      - at least 1.3
-     - 1.395 (669.8 against 480.3 MHz)
+     - 1.340 (643.1 against 480.1 MHz)
      -
      -
      -
    * - least single-ended amplitude (V)
      - at least 0.4
-     - 0.685
-     - 0.774
-     - 0.585
-     - 0.607
+     - 0.528
+     - 0.561
+     - 0.464
+     - 0.493
    * - start-up to 90% of the amplitude (ns)
      - at most 500
-     - 57.8
-     - 58.9
-     - 61.5
-     - 49.5
+     - 60.9
+     - 63.7
+     - 64.3
+     - 51.6
    * - start-ups outside the intended mode (own row)
      - 0
      - 0
@@ -917,34 +919,103 @@ schematic variant.
      - 0
    * - largest loop gain between 4 and 15 GHz (own row)
      - at most 1
-     - 0.567
-     - 0.663
-     - 0.421
-     - 0.506
+     - 0.568
+     - 0.660
+     - 0.435
+     - 0.503
    * - varactor gate to body, from enable (V, own row)
      - at most 2.391
-     - 1.958
-     - 1.973
-     - 1.890
-     - 1.934
+     - 1.729
+     - 1.780
+     - 1.649
+     - 1.674
    * - varactor gate to source and drain, from enable (V, own row)
      - at most 1.900
-     - 1.756
-     - 1.768
-     - 1.688
-     - 1.733
+     - 1.421
+     - 1.434
+     - 1.395
+     - 1.412
    * - pair drain to gate, from enable (V, own row)
      - at most 2.554
-     - 2.275
-     - 1.982
-     - 1.919
-     - 2.518
+     - 2.372
+     - 2.156
+     - 1.966
+     - 2.532
 
 The stress limits are the base design's worst over the four corners in the amp bench of the CI
 run of 2026-12-24 (varactor gate to body 2.391 V and gate to source and drain 1.900 V at tt, pair
 drain to gate 2.554 V at ff_hot). The pair's drain to gate is the row with the least margin, at
-ff_hot. The kicked tune runs of the variant drift by up to 3.9 MHz over their last 20 ns, against
-0.5 MHz in the base design.
+ff_hot and code 0 at VTUNE 1.6 V, where the tank's impedance is highest (392 ohm). The kicked
+tune runs of the variant drift by up to 4.5 MHz over their last 20 ns (ss_cold), against 0.5 MHz
+in the base design.
+
+Drawn core
+~~~~~~~~~~
+
+``signoff run`` of ``signoff/core_tx.toml`` and ``signoff/core_tx_rc.toml`` of 2026-12-25 on the
+drawn kinvo_core_tx (README, Transformer core): DRC and LVS clean, Magic's antenna check with no
+violation, and the rows below. core_amplitude runs on the capacitance-only extraction with the
+lumped transformer, code 7 at VTUNE 0.2 V; the others run on Magic's resistance extraction. The
+Q rows take the core alone across the tank with its varactor ports on chokes; the start-up
+margins take the core with the lumped transformer, so the tank's conductance holds the primary's
+and the varactor's loss. The varactor path is the series resistance between VARP and VARN at
+2.44 GHz and VTUNE 0.9 V with the devices' own loss taken off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 12 12
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - core_amplitude (V)
+     - at least 0.4
+     - 0.529
+     - 0.563
+     - 0.465
+     - 0.495
+   * - tank_q_code0 (own row)
+     - at least 50
+     - 75.7
+     - 81.4
+     - 75.0
+     - 70.0
+   * - tank_q_code7 (own row)
+     - at least 50
+     - 53.0
+     - 59.3
+     - 44.0, missed
+     - 46.4, missed
+   * - startup_margin_low, code 7 at VTUNE 0.2 V (own row)
+     - at least 1.8
+     - 2.06
+     - 2.16
+     - 1.72, missed
+     - 1.95
+   * - startup_margin_high, code 0 at VTUNE 1.6 V (own row)
+     - at least 1.8
+     - 3.46
+     - 3.78
+     - 2.82
+     - 3.21
+   * - varactor_path_ohm (own row)
+     - at most 0.5
+     - 0.464
+     - 0.497
+     - 0.440
+     - 0.427
+
+The two missed rows stand in ``signoff/pending``, so ``signoff/core_tx_rc.toml`` ends with
+SIGNOFF OPEN, not SIGNOFF PASS. The tank leads cross the varactor from the transformer's ports at
+the top edge to the bank, about 100 um of met5 a side, and their resistance takes Q at code 7
+under 50 at the hot corners (76.0 at ss_hot with the tank's wiring resistance scaled by 0.01).
+IBIAS of 70 uA holds the pair's drain to gate under the base design's, and leaves the start-up
+margin at ss_hot at 1.72, under the project's 1.8 but well over 1: the start-ups from noise at
+ss_hot reach 90% of their amplitude within 64.3 ns. The attempts are in doc/design_notes.rst,
+sections Tank Q of the drawn variant and Pair stress and start-up margin of the drawn variant.
 
 Modes
 ~~~~~
@@ -953,15 +1024,14 @@ The coupled tanks have two modes. The mode bench drives TANKP against TANKN with
 attached, at the operating point with the pair unbiased and biased. The intended mode is the
 impedance peak between 1.5 and 4 GHz, and its loop gain is the pair's -G over the tank's G
 there. The other mode is the largest impedance peak between 4 and 15 GHz. Where it is damped
-into no peak (code 7 at VTUNE 1.6 V) it has no frequency of its own, so its row takes the largest
+into no peak it has no frequency of its own, so its row takes the largest
 magnitude of the loop gain 1 - Yb/Yu anywhere in that band, which bounds the loop gain of any mode
-there. At tt the intended mode's impedance is at least 272 ohm and the other mode's at most 54 ohm
-at the five cases,
-and the other mode lies at 2.4 to 2.6 times the tank frequency at VTUNE 0.2 V and 3.4 to 3.9
-times at 0.9 V. It crosses three times the tank frequency between VTUNE 0.6 and 0.9 V at every
-code; the bench searches codes 0 to 7 at VTUNE 0.2, 0.5 to 0.9 V in 0.05 V steps, 1.2 and 1.6 V
-and takes the case nearest (code 4 at 0.75 V at tt, ratio 2.99), where the start-up from noise
-lands in the intended mode at 2394 MHz.
+there. At tt the intended mode's impedance is 260 to 421 ohm and the other mode's at most 63 ohm
+at the five cases, and the other mode lies at 2.41 to 2.47 times the tank frequency at VTUNE
+0.2 V and 2.98 to 3.37 times at 1.6 V. The bench searches codes 0 to 7 at VTUNE 0.2, 0.5 to 0.9 V
+in 0.05 V steps, 1.2 and 1.6 V and takes the case whose ratio lies nearest three (code 6 at
+0.75 V at tt, 3.007; code 2 at 1.6 V at ss_cold; code 3 at 0.8 and 0.85 V at ss_hot and ff_hot),
+where the start-up from noise lands in the intended mode (2258.7 MHz at tt).
 
 Full sign-off
 ~~~~~~~~~~~~~
@@ -971,7 +1041,9 @@ variant with its own tune, amp (the mode bench), wake, pd, push, pn and classc b
 shared buffer and sequencer benches. A second full configuration in CI would double its time, so
 it runs outside CI. The model row is not built for the variant, because the Verilog-A model has
 one tank with C(VTUNE) and the variant's coupled tanks are not modelled; it stands in
-``signoff/pending``. The run of 2026-12-24 (schematic variant) gave:
+``signoff/pending``. The run of 2026-12-25 (``make signoff-tx``, the drawn variant core's
+capacitance-only extraction with the fingers merged, 1044 s of its spec check on the 8-core host
+beside other runs) ended SIGNOFF OPEN, with model_freq its only open row, and gave:
 
 .. list-table::
    :header-rows: 1
@@ -980,24 +1052,30 @@ one tank with C(VTUNE) and the variant's coupled tanks are not modelled; it stan
    * - row
      - limit
      - worst, corner
-   * - wake_time, wake_time_mismatch
+   * - tune_low, tune_high, tune_overlap, amplitude, startup
+     - as in CI
+     - the figures of the table above
+   * - wake_time, wake_time_mismatch (8 samples)
      - at most 500 ns
      - 282.25 ns, ss_cold; 282.2 ns
    * - wake_freq, wake_freq_mismatch
      - at most 0.1%
-     - 0.0123%, ss_hot; 0.0051%
+     - 0.0042%, tt; 0.0057%
    * - function_tt, function
      - 2380 to 2500 MHz
-     - 2458.0 MHz; 2440.5 to 2466.2 MHz
+     - 2433.9 MHz; 2428.5 to 2433.9 MHz
    * - supply_current, tt
      - at most 14 mA
-     - 7.53 mA
+     - 6.38 mA
+   * - powerdown_current, ff_hot
+     - at most 2 uA
+     - 0.0428 uA
    * - pushing
      - at most 40 MHz/V
-     - 7.93 MHz/V, ff_hot
+     - 4.24 MHz/V, ff_hot
    * - pushing_vvarb_tracking (own row), VVARB following VDDA by 0.1 V/V
      - at most 40 MHz/V
-     - 29.4 MHz/V, ss_cold
+     - 24.5 MHz/V, ff_hot (15.5 to 24.5 MHz/V)
    * - buffer_loop
      - at least 60 deg
      - 71.3 deg, ss_cold
@@ -1006,10 +1084,10 @@ one tank with C(VTUNE) and the variant's coupled tanks are not modelled; it stan
      - met
    * - phase_noise at 1 MHz, estimate (stretch)
      - at most -112 dBc/Hz
-     - -125.9 dBc/Hz, tt (base design -125.8)
+     - -126.4 dBc/Hz, tt (base design -125.8)
    * - classc_gain (stretch)
      - at least 2 dB
-     - 0.77 dB, ss_cold (0.77 to 1.23 dB), missed
+     - 0.30 dB, ss_cold (0.30 to 0.67 dB), missed
    * - model_freq
      - at most 1%
      - not built (pending)

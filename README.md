@@ -119,26 +119,47 @@ doc/design_notes.rst, section Corner crossings.
 A variant that widens the tuning range replaces the coil by a centre-tapped transformer (2 nH
 secondary with Q = 10, 1 nH primary with Q = 8, k = 0.7, outside the macro) and moves the
 varactor pair from the tank to the primary, with no coupling MIMs or gate resistors. Its core,
-kinvo_core_tx, holds the base design's pair, tail and bank unchanged, a varactor of 2.7 times the
-base width (`spice/kinvo_var_tx.sp`) and a floating centring MIM pair of its own. It takes VVARB
-at 1.35 V through the primary's centre tap and 85 uA of IBIAS, because its tank has the higher
-impedance. The datasheet's section on the variant gives its ports, figures and modes.
+kinvo_core_tx, holds the base design's pair, tail and bank unchanged and a varactor of 370 fingers
+of 2.5 um and L = 0.8 um a side (`spice/kinvo_var_tx.sp`), and is drawn (section Transformer
+core). It takes VVARB at 1.2 V through the primary's centre tap and 70 uA of IBIAS, because its
+tank has the higher impedance at the top of the band. The datasheet's section on the variant
+gives its ports, figures and modes.
 
 CI runs the variant's short rows in `signoff/kinvo_tx.toml`, with the specification's limits
-where they apply and the project's own rows on the rest:
+where they apply and the project's own rows on the rest, on the drawn core's capacitance-only
+extraction with the fingers merged, and its drawn core's rows in `signoff/core_tx.toml` and
+`signoff/core_tx_rc.toml`. The figures are from `signoff run` of the three configurations of
+2026-12-25:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| tune_low, tune_high, tune_overlap | at most 2380, at least 2500, at least 20 MHz | 2219.2 MHz (ss_cold), 2651.8 MHz (ss_hot), 164.6 MHz (ff_hot) | met |
-| tune_range_ratio (own row), range over the base design's, tt | at least 1.3 | 1.395 (669.8 against 480.3 MHz) | met |
-| amplitude, startup (mode bench, the amp bench's four start-ups) | at least 0.4 V, at most 500 ns | 0.585 V, 61.5 ns (ss_hot) | met |
+| tune_low, tune_high, tune_overlap | at most 2380, at least 2500, at least 20 MHz | 2069.4 MHz (ss_cold), 2542.2 MHz (ss_hot), 223.6 MHz (ss_hot) | met |
+| tune_range_ratio (own row), range over the base design's, tt | at least 1.3 | 1.340 (643.1 against 480.1 MHz) | met |
+| amplitude, startup (mode bench, the amp bench's four start-ups) | at least 0.4 V, at most 500 ns | 0.464 V, 64.3 ns (ss_hot) | met |
 | mode_landing (own row), start-ups from noise outside the intended mode | 0 | 0 | met |
-| mode_other_gain (own row), loop gain between 4 and 15 GHz | at most 1 | 0.663, ss_cold | met |
-| varactor_gate_body, varactor_gate_channel, pair_drain_gate (own rows), from enable | the base design's 2.391, 1.900, 2.554 V | 1.973, 1.768 (ss_cold), 2.518 V (ff_hot) | met |
+| mode_other_gain (own row), loop gain between 4 and 15 GHz | at most 1 | 0.660, ss_cold | met |
+| varactor_gate_body, varactor_gate_channel, pair_drain_gate (own rows), from enable | the base design's 2.391, 1.900, 2.554 V | 1.780, 1.434 (ss_cold), 2.532 V (ff_hot) | met |
+| core_amplitude (signoff/core_tx.toml), lumped transformer | at least 0.4 V | 0.465 V, ss_hot | met |
+| antenna_violations (own row, signoff/core_tx.toml) | 0 | 0 | met |
+| tank_q_code0 (own row, signoff/core_tx_rc.toml) | at least 50 | 70.0, ff_hot | met |
+| tank_q_code7 (own row, signoff/core_tx_rc.toml) | at least 50 | 44.0, ss_hot (46.4 ff_hot) | missed, pending |
+| startup_margin_low (own row, signoff/core_tx_rc.toml) | at least 1.8 | 1.72, ss_hot | missed, pending |
+| startup_margin_high (own row, signoff/core_tx_rc.toml) | at least 1.8 | 2.82, ss_hot | met |
+| varactor_path_ohm (own row, signoff/core_tx_rc.toml) | at most 0.5 ohm | 0.497 ohm, ss_cold | met |
+
+`signoff/kinvo_tx.toml` and `signoff/core_tx.toml` end with SIGNOFF PASS. `signoff/core_tx_rc.toml`
+ends with SIGNOFF OPEN: its two missed rows stand in `signoff/pending`, with the attempts in
+doc/design_notes.rst (Tank Q of the drawn variant; Pair stress and start-up margin of the drawn
+variant). The tank leads cross the varactor from the transformer's ports to the bank, and their
+resistance takes the core's Q at code 7 under 50 at the hot corners. The IBIAS that holds the
+pair's drain to gate under the base design's leaves the start-up margin at ss_hot under 1.8.
 
 The full sign-off of the variant with the locked rows, wake and mismatch included, is `make
-signoff-tx` (`benches/kinvo_tx_full.toml`), outside CI because it would double CI's time. The
-variant has no Verilog-A model yet, so its model_freq row stands in `signoff/pending`.
+signoff-tx` (`benches/kinvo_tx_full.toml`), outside CI because it would double CI's time. Its run
+of 2026-12-25 on the drawn core's extraction ended SIGNOFF OPEN with every locked row met (wake
+282.25 ns at ss_cold, 282.2 ns over 8 mismatch samples; function 2428.5 to 2433.9 MHz; pushing
+4.24 MHz/V, and 24.5 MHz/V with VVARB following VDDA by 0.1 V/V; supply current 6.38 mA) and
+model_freq open: the variant has no Verilog-A model yet, so that row stands in `signoff/pending`.
 
 ## Layout
 
