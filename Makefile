@@ -56,10 +56,17 @@ test: build pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration runs its benches on a few workers of its own, about as many together as
+# the host has cores, so the six runs don't crowd each other out: the base design's full
+# configuration takes 4, the variant's 2 and the cores' 1 each.
+JOBS_kinvo := 4
+JOBS_kinvo_tx := 2
+
 signoff: build
 	@status=0; pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( set -o pipefail; $(SIGNOFF) run $$config 2>&1 | sed -u "s|^|$$name: |" ) & pids="$$pids $$!"; \
+	  case $$name in kinvo) jobs=$(JOBS_kinvo) ;; kinvo_tx) jobs=$(JOBS_kinvo_tx) ;; *) jobs=1 ;; esac; \
+	  ( set -o pipefail; $(SIGNOFF) run $$config -j $$jobs 2>&1 | sed -u "s|^|$$name: |" ) & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # a block bench that no row runs, printed for the design review

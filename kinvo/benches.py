@@ -248,23 +248,25 @@ def tankloss(folder, point=2.44e9, choke=1e-6):
 
 
 def tankloss_tx(folder, point=2.44e9, choke=1e-6):
-    """Q of the transformer core alone across the tank, its chokes taken off, and the start-up
-    margin of two cases with the transformer in place of the chokes, so the tank's conductance
-    holds the transformer's and the varactor's loss."""
-    freq = None
+    """Q of the transformer core alone across the tank, its chokes taken off, the start-up margin
+    of two cases with the transformer in place of the chokes, so the tank's conductance holds the
+    transformer's and the varactor's loss, and the varactor path's series resistance."""
     figures = {}
+    sweeps = []
     for code in (0, 7):
-        check, network = swept(folder, f"tanklosstx_c{code}_v0.9_off", choke=choke)
-        if freq is not None and not np.array_equal(check, freq):
-            raise measure.MeasureError("the sweeps differ")
-        freq = check
+        freq, network = swept(folder, f"tanklosstx_c{code}_v0.9_off", choke=choke)
+        sweeps.append(freq)
         figures.update(tank_q(freq, network, code, point))
     for code, vtune in ((7, "0.2"), (0, "1.6")):
-        check, unbiased = swept(folder, f"tanklosstx_c{code}_v{vtune}_off_xfmr")
-        _, biased = swept(folder, f"tanklosstx_c{code}_v{vtune}_on_xfmr")
+        freq, unbiased = swept(folder, f"tanklosstx_c{code}_v{vtune}_off_xfmr")
+        check, biased = swept(folder, f"tanklosstx_c{code}_v{vtune}_on_xfmr")
+        sweeps.append(freq)
         if not np.array_equal(check, freq):
             raise measure.MeasureError("the sweeps differ")
         figures.update(startup(freq, unbiased, biased, np.zeros_like(unbiased), f"code{code}_v{vtune.replace('.', '')}"))
+    if not (np.array_equal(sweeps[0], sweeps[1]) and np.array_equal(sweeps[2], sweeps[3])):
+        raise measure.MeasureError("the sweeps differ")
+    figures.update(varpath(folder, point, choke))
     return figures
 
 
@@ -292,7 +294,6 @@ def varpath(folder, point=2.44e9, choke=1e-6):
 
 POSTS["tankloss"] = tankloss
 POSTS["tankloss_tx"] = tankloss_tx
-POSTS["varpath"] = varpath
 
 
 def main(argv):
