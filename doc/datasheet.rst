@@ -860,8 +860,8 @@ for the range ratio, and the mode bench at every corner. The mode bench runs the
 start-ups from the tank's noise and one more at the code and VTUNE whose second mode lies nearest
 three times the tank frequency, and AC runs of the tank with the transformer at the same cases.
 The stress rows hold the variant to the base design's worst over the four corners in its amp
-bench. The figures below are from ``signoff run signoff/kinvo_tx.toml`` of 2026-12-25 on the
-drawn variant core, Magic's capacitance-only extraction with the parallel fingers merged, beside
+bench. The figures below are from the CI run of 2026-12-25 (``.ci/run`` on a clean clone,
+``signoff run signoff/kinvo_tx.toml``) on the drawn variant core, Magic's capacitance-only extraction with the parallel fingers merged, beside
 the schematic detector, buffers and transformer (signoff labels the rows "on the schematic"
 because some cells are). The base design's core in the range ratio is its extraction too.
 
@@ -877,25 +877,25 @@ because some cells are). The base design's core in the range ratio is its extrac
      - ff_hot
    * - lowest frequency of the band (MHz)
      - at most 2380
-     - 1997.2
-     - 2069.4
-     - 1933.5
-     - 1929.5
+     - 1995.1
+     - 2067.0
+     - 1931.6
+     - 1927.7
    * - highest frequency of the band (MHz)
      - at least 2500
-     - 2640.3
-     - 2727.7
-     - 2542.2
-     - 2558.0
+     - 2635.3
+     - 2722.3
+     - 2537.8
+     - 2553.4
    * - least overlap of adjacent codes (MHz)
      - at least 20
-     - 266.0
-     - 311.8
-     - 223.6
-     - 224.7
+     - 265.0
+     - 310.5
+     - 222.8
+     - 224.0
    * - range over the base design's, tt (own row)
      - at least 1.3
-     - 1.340 (643.1 against 480.1 MHz)
+     - 1.340 (640.2 against 477.6 MHz)
      -
      -
      -
@@ -946,20 +946,25 @@ The stress limits are the base design's worst over the four corners in the amp b
 run of 2026-12-24 (varactor gate to body 2.391 V and gate to source and drain 1.900 V at tt, pair
 drain to gate 2.554 V at ff_hot). The pair's drain to gate is the row with the least margin, at
 ff_hot and code 0 at VTUNE 1.6 V, where the tank's impedance is highest (392 ohm). The kicked
-tune runs of the variant drift by up to 4.5 MHz over their last 20 ns (ss_cold), against 0.5 MHz
-in the base design.
+tune runs of the variant drift by up to 4.3 MHz over their last 20 ns (ss_cold), against 0.5 MHz
+in the base design. The variant's tune runs, and the base design's beside them for the ratio,
+take a 9.7 ps step instead of the tune deck's 4 ps. Trapezoidal steps read every frequency
+about 0.19% low near 2.6 GHz, so tune_high errs on its safe side: at tt the 4 ps runs gave 1997.2
+to 2640.3 MHz and a ratio of 1.3396 against the base design's 480.1 MHz (``signoff run
+signoff/kinvo_tx.toml`` of 2026-12-25 before the change).
 
 Drawn core
 ~~~~~~~~~~
 
-``signoff run`` of ``signoff/core_tx.toml`` and ``signoff/core_tx_rc.toml`` of 2026-12-25 on the
+The CI run of 2026-12-25 (``signoff/core_tx.toml`` and ``signoff/core_tx_rc.toml``) on the
 drawn kinvo_core_tx (README, Transformer core): DRC and LVS clean, Magic's antenna check with no
-violation, and the rows below. core_amplitude runs on the capacitance-only extraction with the
-lumped transformer, code 7 at VTUNE 0.2 V; the others run on Magic's resistance extraction. The
-Q rows take the core alone across the tank with its varactor ports on chokes; the start-up
-margins take the core with the lumped transformer, so the tank's conductance holds the primary's
-and the varactor's loss. The varactor path is the series resistance between VARP and VARN at
-2.44 GHz and VTUNE 0.9 V with the devices' own loss taken off.
+violation, and the rows below on Magic's resistance extraction. The amplitude and start-up of
+the extracted core with the lumped transformer are the mode bench's rows above, on the same
+capacitance-only extraction. The Q rows take the core alone across the tank with its varactor
+ports on chokes; the start-up margins take the core with the lumped transformer, so the tank's
+conductance holds the primary's and the varactor's loss. The varactor path is the series
+resistance between VARP and VARN at 2.44 GHz and VTUNE 0.9 V with the devices' own loss taken
+off.
 
 .. list-table::
    :header-rows: 1
@@ -971,24 +976,18 @@ and the varactor's loss. The varactor path is the series resistance between VARP
      - ss_cold
      - ss_hot
      - ff_hot
-   * - core_amplitude (V)
-     - at least 0.4
-     - 0.529
-     - 0.563
-     - 0.465
-     - 0.495
    * - tank_q_code0 (own row)
      - at least 50
-     - 75.7
-     - 81.4
-     - 75.0
+     - 75.6
+     - 81.3
+     - 74.9
      - 70.0
    * - tank_q_code7 (own row)
      - at least 50
      - 53.0
      - 59.3
      - 44.0, missed
-     - 46.4, missed
+     - 46.3, missed
    * - startup_margin_low, code 7 at VTUNE 0.2 V (own row)
      - at least 1.8
      - 2.06

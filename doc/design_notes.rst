@@ -1052,6 +1052,21 @@ CPU time with the variant
   overlap stayed the same, f_high moved by 0.2 MHz, the drift over the last 20 ns rose from 0.50
   to 1.17 MHz, and the bench took 176 against 222 CPU-s.
 
+  With the variant drawn, a clean-clone CI run took 192.1 CPU-minutes (11,523 CPU-s, 1651 s):
+  the drawn core's two configurations (DRC, LVS and both extractions, a core bench at four
+  corners, the tankloss and varpath decks on the resistance extraction) and the variant's
+  benches on the extraction came on top. Alone at tt the variant's tune bench with the base
+  design's runs took 331 CPU-s, the mode bench 151, the core bench 51, tankloss 104 and varpath
+  72 (each with its own extraction). The core bench is dropped, because the mode bench runs the
+  same start-up on the same merged extraction; the varactor path runs in the tankloss deck,
+  whose Q cases sweep three points around 2.44 GHz and whose start-up cases 36 points (the
+  figures at tt and ss_hot equal the separate decks' to the fourth digit); the variant's tune
+  runs take a 9.7 ps step (202 against 331 CPU-s at tt, datasheet section on the variant). The
+  largest saving was in the workers: six configurations at the host's default of a worker per
+  core ran up to 48 simulations on 8 cores. With 4 workers for ``signoff/kinvo.toml``, 2 for
+  ``signoff/kinvo_tx.toml`` and 1 for each core's configuration, the CI run took 157.9
+  CPU-minutes (9,476 CPU-s) and 2106 s of wall time.
+
 Drawn varactor of the variant
   Figures are from ``signoff sim`` on the extracted transformer core: the tune bench on the
   capacitance-only extraction with the parallel fingers merged, the varpath and tankloss benches

@@ -24,7 +24,7 @@ READY after a hold of four reference cycles.
 
 ## Results
 
-The figures come from the CI run of 2026-12-24, the `.ci/run` on a clean clone with an empty HOME
+The figures come from the CI run of 2026-12-25, the `.ci/run` on a clean clone with an empty HOME
 on an 8-core host of AMD EPYC (Zen 1, 2 GHz) (`signoff run` of `signoff/kinvo.toml`,
 `signoff/core.toml` and `signoff/core_rc.toml`). In it kinvo_core is simulated from its layout,
 extracted by Magic with capacitance only and with its parallel fingers merged, while the
@@ -37,9 +37,9 @@ at tt where the row has them), with its corner. Every row at every corner is in 
 | row | limit | figure | status |
 |---|---|---|---|
 | tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2324.3 MHz, ss_cold | met |
-| tune_high, highest frequency | at least 2500 MHz | 2576.8 MHz, ss_hot | met |
-| tune_overlap, adjacent codes | at least 20 MHz | 66.7 MHz, ff_hot | met |
-| amplitude, single-ended peak | at least 0.4 V | 0.562 V, ss_hot | met |
+| tune_high, highest frequency | at least 2500 MHz | 2576.7 MHz, ss_hot | met |
+| tune_overlap, adjacent codes | at least 20 MHz | 66.6 MHz, ff_hot | met |
+| amplitude, single-ended peak | at least 0.4 V | 0.561 V, ss_hot | met |
 | startup, seed to 90% amplitude | at most 500 ns | 64.5 ns, ss_hot | met |
 | wake_time, enable to READY | at most 500 ns | 282.3 ns, ss_cold | met |
 | wake_freq, frequency at READY against final | at most 0.1% | 0.024%, ss_hot | met |
@@ -64,7 +64,7 @@ at tt where the row has them), with its corner. Every row at every corner is in 
 | logic_routed (own row), failed checks of the logic bench on the routed netlist | 0 | 0 | met |
 | flow_violations, routing and antenna (OpenROAD, sky130hd) | 0 | 0 | met |
 | flow_setup and flow_hold, worst slack, slow and fast, 5% derate | at least 0 ns | 3.762 and 0.156 ns | met |
-| core_amplitude (signoff/core.toml), fingers merged | at least 0.4 V | 0.562 V, ss_hot | met |
+| core_amplitude (signoff/core.toml), fingers merged | at least 0.4 V | 0.561 V, ss_hot | met |
 | tank_q_code0 and tank_q_code7 (own rows, signoff/core_rc.toml) | at least 50 | 64.1 and 51.9 | met |
 | startup_margin_low and startup_margin_high (own rows, signoff/core_rc.toml) | at least 1.8 | 1.92 and 2.94 | met |
 | antenna_violations (own row), Magic's antenna check of the core | 0 | 0 | met |
@@ -128,21 +128,20 @@ gives its ports, figures and modes.
 CI runs the variant's short rows in `signoff/kinvo_tx.toml`, with the specification's limits
 where they apply and the project's own rows on the rest, on the drawn core's capacitance-only
 extraction with the fingers merged, and its drawn core's rows in `signoff/core_tx.toml` and
-`signoff/core_tx_rc.toml`. The figures are from `signoff run` of the three configurations of
-2026-12-25:
+`signoff/core_tx_rc.toml`. The figures are from the CI run of 2026-12-25 (section Build and
+test):
 
 | row | limit | figure | status |
 |---|---|---|---|
-| tune_low, tune_high, tune_overlap | at most 2380, at least 2500, at least 20 MHz | 2069.4 MHz (ss_cold), 2542.2 MHz (ss_hot), 223.6 MHz (ss_hot) | met |
-| tune_range_ratio (own row), range over the base design's, tt | at least 1.3 | 1.340 (643.1 against 480.1 MHz) | met |
+| tune_low, tune_high, tune_overlap | at most 2380, at least 2500, at least 20 MHz | 2067.0 MHz (ss_cold), 2537.8 MHz (ss_hot), 222.8 MHz (ss_hot) | met |
+| tune_range_ratio (own row), range over the base design's, tt | at least 1.3 | 1.340 (640.2 against 477.6 MHz, both at a 9.7 ps step) | met |
 | amplitude, startup (mode bench, the amp bench's four start-ups) | at least 0.4 V, at most 500 ns | 0.464 V, 64.3 ns (ss_hot) | met |
 | mode_landing (own row), start-ups from noise outside the intended mode | 0 | 0 | met |
 | mode_other_gain (own row), loop gain between 4 and 15 GHz | at most 1 | 0.660, ss_cold | met |
 | varactor_gate_body, varactor_gate_channel, pair_drain_gate (own rows), from enable | the base design's 2.391, 1.900, 2.554 V | 1.780, 1.434 (ss_cold), 2.532 V (ff_hot) | met |
-| core_amplitude (signoff/core_tx.toml), lumped transformer | at least 0.4 V | 0.465 V, ss_hot | met |
 | antenna_violations (own row, signoff/core_tx.toml) | 0 | 0 | met |
 | tank_q_code0 (own row, signoff/core_tx_rc.toml) | at least 50 | 70.0, ff_hot | met |
-| tank_q_code7 (own row, signoff/core_tx_rc.toml) | at least 50 | 44.0, ss_hot (46.4 ff_hot) | missed, pending |
+| tank_q_code7 (own row, signoff/core_tx_rc.toml) | at least 50 | 44.0, ss_hot (46.3 ff_hot) | missed, pending |
 | startup_margin_low (own row, signoff/core_tx_rc.toml) | at least 1.8 | 1.72, ss_hot | missed, pending |
 | startup_margin_high (own row, signoff/core_tx_rc.toml) | at least 1.8 | 2.82, ss_hot | met |
 | varactor_path_ohm (own row, signoff/core_tx_rc.toml) | at most 0.5 ohm | 0.497 ohm, ss_cold | met |
@@ -220,8 +219,9 @@ alone, far above its met3.
 The cell is 135.7 um by 321.0 um (43,554 um2) with 4,450 fF of extracted wiring capacitance, of
 which 343 and 337 fF sit on TANKP and TANKN and 608 fF on each of VARP and VARN.
 `signoff/core_tx.toml` checks DRC, LVS against `spice/kinvo_core_tx.sp`, the capacitance-only
-extraction, the row core_amplitude with the lumped transformer and Magic's antenna check (the
-command bench antenna with a named cell). `signoff/core_tx_rc.toml` holds the tankloss rows of
+extraction and Magic's antenna check (the command bench antenna with a named cell). The amplitude
+and start-up of the extracted core with the lumped transformer are the mode bench's rows in
+`signoff/kinvo_tx.toml`, which simulates the same merged extraction. `signoff/core_tx_rc.toml` holds the tankloss rows of
 the base design on the resistance extraction, the core alone for Q and with the lumped transformer
 for the start-up margins, and the row varactor_path_ohm, the varactor path's series resistance
 between VARP and VARN at 2.44 GHz with the devices' own loss taken off, at most 0.5 ohm.
@@ -305,16 +305,24 @@ make signoff-tx        # full sign-off of the transformer variant, outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). The last `.ci/run`
-on a clean clone with an empty HOME took 1639 s on an 8-core host of AMD EPYC (Zen 1, 2 GHz) and
-exited 0, with `SIGNOFF PASS` for `signoff/core.toml`, `signoff/core_rc.toml` and
-`signoff/kinvo.toml`. It used 10,496 CPU-seconds (174.9 CPU-minutes, user plus system, `.ci/run`
-whole with the build and the Python installs, so `make test` alone used less). The run before
-it, of the same benches before the code search and the model bench shared one kicked transient,
-gave every figure the same and took 1568 s and 9,753 CPU-seconds (162.5 CPU-minutes), so the
-CPU time of one run varies by several percent on this host. The CI figures of this README and of
-the datasheet come from these runs. On a 2-core host 175 CPU-minutes give at least 88 minutes of
-wall time, within CI's two hours, but with little margin to the 3 CPU-hours. The run before the
-CPU work of the same day took 289 CPU-minutes.
+on a clean clone with an empty HOME, of 2026-12-25, took 2106 s on an 8-core host of AMD EPYC
+(Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml`, `signoff/core_rc.toml`,
+`signoff/kinvo.toml`, `signoff/core_tx.toml` and `signoff/kinvo_tx.toml`, and `SIGNOFF OPEN` for
+`signoff/core_tx_rc.toml`, whose two missed rows stand in `signoff/pending`. It used 9,476
+CPU-seconds (157.9 CPU-minutes, user plus system, `.ci/run` whole with the build and the Python
+installs, so `make test` alone used less). The run before it, with every configuration on the
+host's default number of workers, the variant's tune at 4 ps and a separate core bench and
+varactor-path deck for the variant, took 1651 s and 11,523 CPU-seconds (192.1 CPU-minutes), over
+the 3 CPU-hours: six configurations with a worker per core each crowded the 8 cores. Each
+configuration now runs on a few workers of its own (4 for `signoff/kinvo.toml`, 2 for
+`signoff/kinvo_tx.toml`, 1 for each core's), which took the CPU time down by a sixth and the
+wall time up by 455 s. The CI figures of this README and of the datasheet's variant section come
+from the run of 2026-12-25. The datasheet's per-corner tables of the base design are from the CI
+run of 2026-12-24 and were not rerun into it; of the worst figures in this README's table, the
+run of 2026-12-25 moved the amplitude at ss_hot (0.561 against 0.562 V, the amp bench's 9.7 ps
+step), tune_high (2576.7 against 2576.8 MHz) and the overlap (66.6 against 66.7 MHz, the tune
+runs of 30 ns), and gave the rest the same. On a 2-core host 158
+CPU-minutes give at least 79 minutes of wall time, within CI's two hours.
 
 The CPU time was brought under 3 hours without dropping a row's run or a mismatch sample. The
 code search measures the large-signal ratio with a kicked run, so every searched bench runs its
