@@ -1051,9 +1051,13 @@ beside other runs) ended SIGNOFF OPEN, with model_freq its only open row, and ga
    * - row
      - limit
      - worst, corner
-   * - tune_low, tune_high, tune_overlap, amplitude, startup
-     - as in CI
-     - the figures of the table above
+   * - tune_low, tune_high, tune_overlap
+     - at most 2380, at least 2500, at least 20 MHz
+     - 2069.4 MHz, ss_cold; 2542.2 MHz, ss_hot; 223.6 MHz, ss_hot (tune runs at 4 ps, before the
+       variant's tune took the 9.7 ps step)
+   * - amplitude, startup
+     - at least 0.4 V, at most 500 ns
+     - 0.464 V, 64.3 ns, ss_hot (as in CI)
    * - wake_time, wake_time_mismatch (8 samples)
      - at most 500 ns
      - 282.25 ns, ss_cold; 282.2 ns
