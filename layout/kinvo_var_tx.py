@@ -1,19 +1,20 @@
 from kinvo_core import cut_array, label, mirrored, new_cell, rect, ring, stack, via1_column
 
+# spice/kinvo_var_tx.sp: 370 fingers of 2.5 um a side, L = 0.8 um for the C-V ratio beside the wiring
 VAR_TX_W, VAR_TX_L, VAR_TX_NF = 925, 0.8, 370
 PITCH = VAR_TX_L + 0.36
 FINGER = 2.5
 
 # Rows of at most 27 um; with a tap beside every row each finger is well within LU.2's 15 um.
 # Rows of 31 um gave shorter tank leads across the varactor but more path resistance
-# (doc/design_notes.rst, Drawn varactor of the variant).
+# (doc/design_notes.rst, Tank Q of the drawn variant).
 ROW_MAX = int(27.0 / PITCH)
 VAR_TX_ROWS = -(-VAR_TX_NF // ROW_MAX)
 
 # Every row has a poly bar with two rows of contacts at each end of its fingers, and a substrate
 # tap row beyond each bar, shared with the next row. The gate current of a finger thus finds a bar
 # at either end, and the body current that crosses from one half to the other a tap beside every
-# finger (varactor path resistance, doc/design_notes.rst).
+# finger (doc/design_notes.rst, Varactor path resistance).
 BAR = 0.75
 BAR_SPACE = 0.16
 TAP = 0.82
@@ -30,7 +31,8 @@ SHEET = 0.3
 # fewer conductors than a single row of them, so cuts go in rows at least ROW_GAP apart.
 ROW_GAP = 0.25
 
-# risers from each gate strap up to its met4 strip, this far apart
+# risers from each gate strap up to its met4 strip, this far apart; 1.25 and 5 um gave more path
+# resistance on Magic's extraction (doc/design_notes.rst, Varactor path resistance)
 RISER = 3.75
 
 
