@@ -33,43 +33,48 @@ co-simulated from its RTL. signoff labels such rows "on the schematic" because s
 cells are. The rows of `signoff/core_rc.toml` use Magic's resistance extraction of the core
 alone. Each entry is the worst over tt, ss_cold, ss_hot and ff_hot (and 8 or 30 mismatch samples
 at tt where the row has them), with its corner. Every row at every corner is in doc/datasheet.rst.
+The variant column gives the transformer-decoupled variant's worst figure on its drawn core's
+extraction: "(CI)" from the same CI run's `signoff/kinvo_tx.toml`, `signoff/core_tx.toml` and
+`signoff/core_tx_rc.toml`, "(full)" from its full sign-off `make signoff-tx` of 2026-12-25 (section
+Transformer-decoupled variant). "not run" marks a bench that the variant's configurations do not
+have; the detector and the bank are the base design's, unchanged.
 
-| row | limit | figure | status |
-|---|---|---|---|
-| tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2324.3 MHz, ss_cold | met |
-| tune_high, highest frequency | at least 2500 MHz | 2576.7 MHz, ss_hot | met |
-| tune_overlap, adjacent codes | at least 20 MHz | 66.6 MHz, ff_hot | met |
-| amplitude, single-ended peak | at least 0.4 V | 0.561 V, ss_hot | met |
-| startup, seed to 90% amplitude | at most 500 ns | 64.5 ns, ss_hot | met |
-| wake_time, enable to READY | at most 500 ns | 282.3 ns, ss_cold | met |
-| wake_freq, frequency at READY against final | at most 0.1% | 0.024%, ss_hot | met |
-| wake_time_mismatch | at most 500 ns | 282.2 ns, tt | met |
-| wake_freq_mismatch | at most 0.1% | 0.020%, tt | met |
-| function_tt, CKP frequency | 2380 to 2500 MHz | 2463.4 MHz | met |
-| function, CKP frequency | 2380 to 2500 MHz | 2410.5 to 2463.4 MHz | met |
-| supply_current | at most 14 mA | 8.72 mA, tt | met |
-| powerdown_current | at most 2 uA | 0.041 uA, ff_hot | met |
-| pushing | at most 40 MHz/V | 9.7 MHz/V, ss_hot | met |
-| pushing_vvarb_tracking (own row), VVARB following VDDA by 0.2 V/V | at most 40 MHz/V | 28.5 MHz/V, ss_cold | met |
-| buffer_loop, phase margin | at least 60 deg | 71.3 deg, ss_cold | met |
-| det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.300 V, tt | met |
-| model_freq, model against the extracted core, VTUNE 0.9 V, worst code | at most 1% | 0.105%, tt | met |
-| model_freq_ends (own row), codes 0, 4 and 7 at VTUNE 0.2 and 1.6 V | at most 1% | 0.528%, ff_hot | met |
-| model_kvco (own row), KVCO at VTUNE 0.9 V | at most 10% | 8.70%, ss_hot | met |
-| bank_msb_step (own row), step from code 3 to 4 over the mean step, tt | 0.8 to 1.2 | 1.006 | met |
-| wake_time_early_enable and wake_freq_early_enable (own rows), EN 1 ns before an edge, tt | 500 ns, 0.1% | 252.1 ns, 0.019% | met |
-| rewake_stale_det, rewake_time and rewake_after_swing (own rows), second enable after one cut with DET set, tt | DET at least 0.9 V, at most 500 ns, at least 125 ns | 1.8 V, 274.3 ns, 232.6 ns | met |
-| logic_bench, failed checks of the sequencer bench (RTL) | 0 | 0 | met |
-| logic_reset, unknown outputs after reset in Icarus (RTL) | 0 | 0 | met |
-| logic_routed (own row), failed checks of the logic bench on the routed netlist | 0 | 0 | met |
-| flow_violations, routing and antenna (OpenROAD, sky130hd) | 0 | 0 | met |
-| flow_setup and flow_hold, worst slack, slow and fast, 5% derate | at least 0 ns | 3.762 and 0.156 ns | met |
-| core_amplitude (signoff/core.toml), fingers merged | at least 0.4 V | 0.561 V, ss_hot | met |
-| tank_q_code0 and tank_q_code7 (own rows, signoff/core_rc.toml) | at least 50 | 64.1 and 51.9 | met |
-| startup_margin_low and startup_margin_high (own rows, signoff/core_rc.toml) | at least 1.8 | 1.92 and 2.94 | met |
-| antenna_violations (own row), Magic's antenna check of the core | 0 | 0 | met |
-| phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.8 dBc/Hz, tt | met, estimate |
-| classc_gain (stretch) | at least 2 dB | 0.16 dB, ss_cold | missed |
+| row | limit | figure | status | variant |
+|---|---|---|---|---|
+| tune_low, lowest frequency within VTUNE 0.2 to 1.6 V | at most 2380 MHz | 2324.3 MHz, ss_cold | met | 2067.0 MHz, ss_cold (CI) |
+| tune_high, highest frequency | at least 2500 MHz | 2576.7 MHz, ss_hot | met | 2537.8 MHz, ss_hot (CI) |
+| tune_overlap, adjacent codes | at least 20 MHz | 66.6 MHz, ff_hot | met | 222.8 MHz, ss_hot (CI) |
+| amplitude, single-ended peak | at least 0.4 V | 0.561 V, ss_hot | met | 0.464 V, ss_hot (CI) |
+| startup, seed to 90% amplitude | at most 500 ns | 64.5 ns, ss_hot | met | 64.3 ns, ss_hot (CI) |
+| wake_time, enable to READY | at most 500 ns | 282.3 ns, ss_cold | met | 282.25 ns, ss_cold (full) |
+| wake_freq, frequency at READY against final | at most 0.1% | 0.024%, ss_hot | met | 0.0042%, tt (full) |
+| wake_time_mismatch | at most 500 ns | 282.2 ns, tt | met | 282.2 ns, tt (full) |
+| wake_freq_mismatch | at most 0.1% | 0.020%, tt | met | 0.0057%, tt (full) |
+| function_tt, CKP frequency | 2380 to 2500 MHz | 2463.4 MHz | met | 2433.9 MHz (full) |
+| function, CKP frequency | 2380 to 2500 MHz | 2410.5 to 2463.4 MHz | met | 2428.5 to 2433.9 MHz (full) |
+| supply_current | at most 14 mA | 8.72 mA, tt | met | 6.38 mA, tt (full) |
+| powerdown_current | at most 2 uA | 0.041 uA, ff_hot | met | 0.043 uA, ff_hot (full) |
+| pushing | at most 40 MHz/V | 9.7 MHz/V, ss_hot | met | 4.24 MHz/V, ff_hot (full) |
+| pushing_vvarb_tracking (own row), VVARB following VDDA by 0.2 V/V | at most 40 MHz/V | 28.5 MHz/V, ss_cold | met | 24.5 MHz/V at 0.1 V/V, ff_hot (full) |
+| buffer_loop, phase margin | at least 60 deg | 71.3 deg, ss_cold | met | 71.3 deg, ss_cold (full) |
+| det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.300 V, tt | met | shared detector, not rerun |
+| model_freq, model against the extracted core, VTUNE 0.9 V, worst code | at most 1% | 0.105%, tt | met | not built, pending |
+| model_freq_ends (own row), codes 0, 4 and 7 at VTUNE 0.2 and 1.6 V | at most 1% | 0.528%, ff_hot | met | not built |
+| model_kvco (own row), KVCO at VTUNE 0.9 V | at most 10% | 8.70%, ss_hot | met | not built |
+| bank_msb_step (own row), step from code 3 to 4 over the mean step, tt | 0.8 to 1.2 | 1.006 | met | shared bank, not rerun |
+| wake_time_early_enable and wake_freq_early_enable (own rows), EN 1 ns before an edge, tt | 500 ns, 0.1% | 252.1 ns, 0.019% | met | not run |
+| rewake_stale_det, rewake_time and rewake_after_swing (own rows), second enable after one cut with DET set, tt | DET at least 0.9 V, at most 500 ns, at least 125 ns | 1.8 V, 274.3 ns, 232.6 ns | met | not run |
+| logic_bench, failed checks of the sequencer bench (RTL) | 0 | 0 | met | 0 (full) |
+| logic_reset, unknown outputs after reset in Icarus (RTL) | 0 | 0 | met | 0 (full) |
+| logic_routed (own row), failed checks of the logic bench on the routed netlist | 0 | 0 | met | not run |
+| flow_violations, routing and antenna (OpenROAD, sky130hd) | 0 | 0 | met | 0 (full) |
+| flow_setup and flow_hold, worst slack, slow and fast, 5% derate | at least 0 ns | 3.762 and 0.156 ns | met | 3.762 and 0.156 ns (full) |
+| core_amplitude (signoff/core.toml), fingers merged | at least 0.4 V | 0.561 V, ss_hot | met | the mode bench's 0.464 V, ss_hot (CI) |
+| tank_q_code0 and tank_q_code7 (own rows, signoff/core_rc.toml) | at least 50 | 64.1 and 51.9 | met | 70.0 and 44.0, missed (CI, signoff/core_tx_rc.toml) |
+| startup_margin_low and startup_margin_high (own rows, signoff/core_rc.toml) | at least 1.8 | 1.92 and 2.94 | met | 1.72, missed, and 2.82 (CI, signoff/core_tx_rc.toml) |
+| antenna_violations (own row), Magic's antenna check of the core | 0 | 0 | met | 0 (CI, signoff/core_tx.toml) |
+| phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.8 dBc/Hz, tt | met, estimate | -126.4 dBc/Hz, tt, estimate (full) |
+| classc_gain (stretch) | at least 2 dB | 0.16 dB, ss_cold | missed | 0.30 dB, ss_cold, missed (full) |
 
 The four planted faults are caught in the same run: det_sink_gate (powerdown_current, 67.3 uA),
 bank_bit2_unit (bank_msb_step, -0.347), seq_hold_short (logic_bench, 38 failures) and
