@@ -310,24 +310,25 @@ make signoff-tx        # full sign-off of the transformer variant, outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). The last `.ci/run`
-on a clean clone with an empty HOME, of 2026-12-25, took 2106 s on an 8-core host of AMD EPYC
+on a clean clone with an empty HOME, of 2026-12-25, took 2148 s on an 8-core host of AMD EPYC
 (Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml`, `signoff/core_rc.toml`,
 `signoff/kinvo.toml`, `signoff/core_tx.toml` and `signoff/kinvo_tx.toml`, and `SIGNOFF OPEN` for
-`signoff/core_tx_rc.toml`, whose two missed rows stand in `signoff/pending`. It used 9,476
-CPU-seconds (157.9 CPU-minutes, user plus system, `.ci/run` whole with the build and the Python
-installs, so `make test` alone used less). The run before it, with every configuration on the
+`signoff/core_tx_rc.toml`, whose two missed rows stand in `signoff/pending`. It used 9,641
+CPU-seconds (160.7 CPU-minutes, user plus system, `.ci/run` whole with the build and the Python
+installs, so `make test` alone used less). A run of the same code but for the docs before it gave
+every figure the same in 2106 s and 9,476 CPU-seconds (157.9 CPU-minutes). The run before those, with every configuration on the
 host's default number of workers, the variant's tune at 4 ps and a separate core bench and
 varactor-path deck for the variant, took 1651 s and 11,523 CPU-seconds (192.1 CPU-minutes), over
 the 3 CPU-hours: six configurations with a worker per core each crowded the 8 cores. Each
 configuration now runs on a few workers of its own (4 for `signoff/kinvo.toml`, 2 for
 `signoff/kinvo_tx.toml`, 1 for each core's), which took the CPU time down by a sixth and the
-wall time up by 455 s. The CI figures of this README and of the datasheet's variant section come
-from the run of 2026-12-25. The datasheet's per-corner tables of the base design are from the CI
+wall time up by 455 to 497 s. The CI figures of this README and of the datasheet's variant section come
+from these runs of 2026-12-25. The datasheet's per-corner tables of the base design are from the CI
 run of 2026-12-24 and were not rerun into it; of the worst figures in this README's table, the
 run of 2026-12-25 moved the amplitude at ss_hot (0.561 against 0.562 V, the amp bench's 9.7 ps
 step), tune_high (2576.7 against 2576.8 MHz) and the overlap (66.6 against 66.7 MHz, the tune
-runs of 30 ns), and gave the rest the same. On a 2-core host 158
-CPU-minutes give at least 79 minutes of wall time, within CI's two hours.
+runs of 30 ns), and gave the rest the same. On a 2-core host 161
+CPU-minutes give at least 81 minutes of wall time, within CI's two hours.
 
 The CPU time was brought under 3 hours without dropping a row's run or a mismatch sample. The
 code search measures the large-signal ratio with a kicked run, so every searched bench runs its
