@@ -36,19 +36,20 @@ AMP_CASES = ((0, 0.2), (0, 1.6), (7, 0.2), (7, 1.6))
 
 
 # The variant's tune runs, and the base design's beside them for the range ratio, take the amp
-# bench's step instead of the tune deck's 4 ps: trapezoidal steps read every frequency about
-# 0.19% low at 2.6 GHz, so the ratio holds and tune_high errs on its safe side (at tt 2635.3
-# against 2640.3 MHz, ratio 1.3404 against 1.3396, in 202 against 331 CPU-s).
-TUNE_STEP = "4p"
+# bench's step instead of the tune deck's own: trapezoidal steps read every frequency about
+# 0.19% low at 2.6 GHz, so the ratio holds and tune_high errs on its safe side (signoff sim at tt
+# on the capacitance-only extraction, 2026-12-25: 2635.3 against 2640.3 MHz, ratio 1.3404 against
+# 1.3396, in 202 against 331 CPU-s).
+TUNE_DECK_STEP = "4p"
 
 
 def tune_runs():
     """The tune deck's control section at the variant's step, without its own .control lines
     and thread setting."""
     text = (ROOT / "benches/tune_runs.sp").read_text()
-    if text.count(f" {TUNE_STEP}\n") != 1:
-        raise measure.MeasureError(f"benches/tune_runs.sp has no single transient of step {TUNE_STEP}")
-    text = text.replace(f" {TUNE_STEP}\n", f" {STEP * 1e12:g}p\n")
+    if text.count(f" {TUNE_DECK_STEP}\n") != 1:
+        raise measure.MeasureError(f"benches/tune_runs.sp has no single transient of step {TUNE_DECK_STEP}")
+    text = text.replace(f" {TUNE_DECK_STEP}\n", f" {STEP * 1e12:g}p\n")
     lines = [line for line in text.splitlines()
              if line.strip() not in (".control", ".endc", "set num_threads=1")]
     return "\n".join(lines)

@@ -1280,10 +1280,14 @@ def kinvo_core(var, var_ring, bank, tail, tail_info, pair, reach, pair_top):
     return cell
 
 
+def write(gds):
+    os.makedirs(os.path.dirname(gds), exist_ok=True)
+    layout.write(gds)
+
+
 def main():
     kinvo_core(*kinvo_var(), kinvo_bank(), *kinvo_tail(), *kinvo_pair())
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    layout.write(GDS)
+    write(GDS)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
-import os
-
 from kinvo_core import (BANK_SPINE, EDGE, core_frame, grid, hwire, kinvo_bank, kinvo_pair,
-                        kinvo_tail, label, layout, pair_y, place, rect, new_cell)
+                        kinvo_tail, label, pair_y, place, rect, new_cell, write)
 from kinvo_var_tx import kinvo_var_tx
 
 GDS = "build/layout/kinvo_core_tx.gds"
@@ -46,8 +44,7 @@ def kinvo_core_tx(var, var_info, bank, tail, tail_info, pair, reach, pair_top):
 
 def main():
     kinvo_core_tx(*kinvo_var_tx(), kinvo_bank(), *kinvo_tail(), *kinvo_pair())
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    layout.write(GDS)
+    write(GDS)
 
 
 if __name__ == "__main__":
