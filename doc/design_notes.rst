@@ -1118,21 +1118,29 @@ Varactor path resistance
   finger 0.62 ohm at VVARB 1.35 V and 0.79 ohm at 1.2 V, and a tap beside every row 0.468 ohm
   at VVARB 1.2 V, which was 0.501 ohm at ss_cold. Risers every 1.25 um instead of 2.5 um gave
   0.550 ohm at tt and 0.591 ohm at ss_cold, every 5 um 0.514 and 0.549 ohm, and every 3.75 um
-  0.464 and 0.497 ohm, which the design takes. Magic ties the bodies of a column of fingers to one node and reaches the taps
-  through the well's resistance, so the body current needs taps beside the rows. Rows of 31 um
-  instead of 27 um shortened the tank leads across the varactor but raised the path to 0.642 ohm.
+  0.464 and 0.497 ohm, which the design takes. Magic ties the bodies of a column of fingers to
+  one node and reaches the taps through the well's resistance, so the body current needs taps
+  beside the rows. Rows of 31 um instead of 27 um shortened the tank leads across the varactor but
+  raised the path to 0.642 ohm.
+
+Varactor rows and latch-up spacing
+  The first rows of 38 fingers (32.7 um) with taps only in the ring failed the kit's LU.2 in
+  Magic's rules: 50 places of n-diffusion more than 15 um from a p-tap. Rows of at most 27 um
+  fixed it; with a tap beside every row the rule now holds with room to spare.
 
 VVARB of the variant
   With the drawn varactor at VVARB 1.35 V the tracked pushing at ss_cold (VVARB following VDDA by
-  0.1 V/V) was 51.6 MHz/V against 40 MHz/V, because VTUNE 0.9 V sat on the steepest part of the
+  0.1 V/V; push bench of ``benches/kinvo_tx_full.toml`` on the capacitance-only extraction) was
+  51.6 MHz/V against 40 MHz/V, because VTUNE 0.9 V sat on the steepest part of the
   C-V curve. VVARB 1.2 V moves it to the flatter part: 19.7 MHz/V at ss_cold, with the range ratio
   at tt 1.358 on that layout.
 
 Pair stress and start-up margin of the drawn variant
-  On the extraction without the centring MIMs the tank's impedance at code 0 and VTUNE 1.6 V
+  On the capacitance-only extraction (mode bench) without the centring MIMs the tank's impedance at code 0 and VTUNE 1.6 V
   (392 ohm at ff_hot) gives the pair 0.914 V of amplitude and 2.572 V from drain to gate at ff_hot
   with IBIAS 72 uA (2.816 V at 85 uA with VVARB 1.35 V; 2.376 V at 62 uA), over the base
-  design's 2.554 V. The start-up margin at code 7 and VTUNE 0.2 V was 1.752 at ss_hot with 72 uA
+  design's 2.554 V. The start-up margin at code 7 and VTUNE 0.2 V (tankloss bench on the
+  resistance extraction) was 1.752 at ss_hot with 72 uA
   and 1.720 at tt with 62 uA, under the row's 1.8. No IBIAS meets both rows. The variant takes
   70 uA, which holds the stress row, and its start-up margin row stands in ``signoff/pending``.
 

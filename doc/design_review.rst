@@ -427,7 +427,7 @@ locked rows, outside CI); the figures are given in the datasheet's section on th
      - The variant's VVARB source follows VDDA by at most 0.1 V/V and stays under 3.5 nV/rtHz at
        1 MHz (the benches model it as 500 ohm). On the schematic at VVARB 1.35 V without extra
        centring capacitance the tracked pushing reached 42.1 MHz/V at ss_cold, and on the drawn
-       varactor 51.6 MHz/V. VVARB 1.2 V moves VTUNE 0.9 V to the flatter part of the C-V curve:
+       varactor's capacitance-only extraction 51.6 MHz/V. VVARB 1.2 V moves VTUNE 0.9 V to the flatter part of the C-V curve:
        19.7 MHz/V at ss_cold (design notes, VVARB of the variant).
      - push of ``make signoff-tx`` with VVARB following VDDA by 0.1 V/V (own row
        pushing_vvarb_tracking)

@@ -221,7 +221,8 @@ alone, far above its met3.
 
 ![kinvo_core_tx](doc/kinvo_core_tx.png)
 
-The cell is 135.7 um by 321.0 um (43,554 um2) with 4,450 fF of extracted wiring capacitance, of
+The cell is 135.7 um by 321.0 um (43,554 um2) with 4,450 fF of wiring capacitance in Magic's
+capacitance-only extraction of the CI run's layout (`make extracted`, fingers merged), of
 which 343 and 337 fF sit on TANKP and TANKN and 608 fF on each of VARP and VARN.
 `signoff/core_tx.toml` checks DRC, LVS against `spice/kinvo_core_tx.sp`, the capacitance-only
 extraction and Magic's antenna check (the command bench antenna with a named cell). The amplitude
