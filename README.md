@@ -70,8 +70,8 @@ have; the detector and the bank are the base design's, unchanged.
 | flow_violations, routing and antenna (OpenROAD, sky130hd) | 0 | 0 | met | 0 (full) |
 | flow_setup and flow_hold, worst slack, slow and fast, 5% derate | at least 0 ns | 3.762 and 0.156 ns | met | 3.762 and 0.156 ns (full) |
 | core_amplitude (signoff/core.toml), fingers merged | at least 0.4 V | 0.561 V, ss_hot | met | the mode bench's 0.464 V, ss_hot (CI) |
-| tank_q_code0 and tank_q_code7 (own rows, signoff/core_rc.toml) | at least 50 | 64.1 and 51.9 | met | 70.0 and 44.0, missed (CI, signoff/core_tx_rc.toml) |
-| startup_margin_low and startup_margin_high (own rows, signoff/core_rc.toml) | at least 1.8 | 1.92 and 2.94 | met | 1.72, missed, and 2.82 (CI, signoff/core_tx_rc.toml) |
+| tank_q_code0 and tank_q_code7 (own rows, signoff/core_rc.toml) | at least 50 | 63.7 and 51.7 | met | 70.0 and 44.0, missed (CI, signoff/core_tx_rc.toml) |
+| startup_margin_low and startup_margin_high (own rows, signoff/core_rc.toml) | at least 1.8 | 1.91 and 2.93 | met | 1.72, missed, and 2.82 (CI, signoff/core_tx_rc.toml) |
 | antenna_violations (own row), Magic's antenna check of the core | 0 | 0 | met | 0 (CI, signoff/core_tx.toml) |
 | phase_noise at 1 MHz, estimate from .noise (stretch) | at most -112 dBc/Hz | -125.8 dBc/Hz, tt | met, estimate | -126.4 dBc/Hz, tt, estimate (full) |
 | classc_gain (stretch) | at least 2 dB | 0.16 dB, ss_cold | missed | 0.30 dB, ss_cold, missed (full) |
@@ -311,19 +311,24 @@ make signoff-tx        # full sign-off of the transformer variant, outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). The last `.ci/run`
-on a clean clone with an empty HOME, of 2026-12-25, took 2148 s on an 8-core host of AMD EPYC
+on a clean clone with an empty HOME, of 2026-12-25, took 2068 s on an 8-core host of AMD EPYC
 (Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml`, `signoff/core_rc.toml`,
 `signoff/kinvo.toml`, `signoff/core_tx.toml` and `signoff/kinvo_tx.toml`, and `SIGNOFF OPEN` for
-`signoff/core_tx_rc.toml`, whose two missed rows stand in `signoff/pending`. It used 9,641
-CPU-seconds (160.7 CPU-minutes, user plus system, `.ci/run` whole with the build and the Python
-installs, so `make test` alone used less). A run of the same code but for the docs before it gave
-every figure the same in 2106 s and 9,476 CPU-seconds (157.9 CPU-minutes). The run before those, with every configuration on the
+`signoff/core_tx_rc.toml`, whose two missed rows stand in `signoff/pending`. It used 9,219
+CPU-seconds (153.6 CPU-minutes, user plus system, `.ci/run` whole with the build and the Python
+installs, so `make test` alone used less). Two runs before it of the same benches gave every
+figure the same in 2148 s and 9,641 CPU-seconds (160.7 CPU-minutes) and in 2106 s and 9,476
+CPU-seconds (157.9 CPU-minutes), but for `signoff/core_rc.toml`: on the same GDS, byte for byte
+in its shapes and with the same capacitance-only extraction, Magic's resistance extraction
+numbered its nodes otherwise in the last run, and the base core's Q and start-up margins moved by
+up to 0.8% (64.1 and 51.9 before, 63.7 and 51.7 in the last run; every row still met). The
+variant's resistance extraction gave the same figures in all three runs. The run before those, with every configuration on the
 host's default number of workers, the variant's tune at 4 ps and a separate core bench and
 varactor-path deck for the variant, took 1651 s and 11,523 CPU-seconds (192.1 CPU-minutes), over
 the 3 CPU-hours: six configurations with a worker per core each crowded the 8 cores. Each
 configuration now runs on a few workers of its own (4 for `signoff/kinvo.toml`, 2 for
 `signoff/kinvo_tx.toml`, 1 for each core's), which took the CPU time down by a sixth and the
-wall time up by 455 to 497 s. The CI figures of this README and of the datasheet's variant section come
+wall time up by 417 to 497 s. The CI figures of this README and of the datasheet's variant section come
 from these runs of 2026-12-25. The datasheet's per-corner tables of the base design are from the CI
 run of 2026-12-24 and were not rerun into it; of the worst figures in this README's table, the
 run of 2026-12-25 moved the amplitude at ss_hot (0.561 against 0.562 V, the amp bench's 9.7 ps
