@@ -318,8 +318,8 @@ on a clean clone with an empty HOME, of 2026-12-25, took 2068 s on an 8-core hos
 CPU-seconds (153.6 CPU-minutes, user plus system, `.ci/run` whole with the build and the Python
 installs, so `make test` alone used less). Two runs before it of the same benches gave every
 figure the same in 2148 s and 9,641 CPU-seconds (160.7 CPU-minutes) and in 2106 s and 9,476
-CPU-seconds (157.9 CPU-minutes), but for `signoff/core_rc.toml`: on the same GDS, byte for byte
-in its shapes and with the same capacitance-only extraction, Magic's resistance extraction
+CPU-seconds (157.9 CPU-minutes), but for `signoff/core_rc.toml`: on a GDS identical in every layer's shapes
+and with the same capacitance-only extraction, Magic's resistance extraction
 numbered its nodes otherwise in the last run, and the base core's Q and start-up margins moved by
 up to 0.8% (64.1 and 51.9 before, 63.7 and 51.7 in the last run; every row still met). The
 variant's resistance extraction gave the same figures in all three runs. The run before those, with every configuration on the
