@@ -333,8 +333,8 @@ from these runs of 2026-12-25. The datasheet's per-corner tables of the base des
 run of 2026-12-24 and were not rerun into it; of the worst figures in this README's table, the
 run of 2026-12-25 moved the amplitude at ss_hot (0.561 against 0.562 V, the amp bench's 9.7 ps
 step), tune_high (2576.7 against 2576.8 MHz) and the overlap (66.6 against 66.7 MHz, the tune
-runs of 30 ns), and gave the rest the same. On a 2-core host 161
-CPU-minutes give at least 81 minutes of wall time, within CI's two hours.
+runs of 30 ns), and gave the rest the same. On a 2-core host 154
+CPU-minutes give at least 77 minutes of wall time, within CI's two hours.
 
 The CPU time was brought under 3 hours without dropping a row's run or a mismatch sample. The
 code search measures the large-signal ratio with a kicked run, so every searched bench runs its
