@@ -313,7 +313,7 @@ high) and ff_hot (1.98 V, 85 C, res low, cap high).
      - 0.47
      - 0.53
      - model against extracted
-   * - model KVCO against the transistors, VTUNE 0.9 V (%)
+   * - model KVCO against the transistors, fitted code, VTUNE 0.9 V (%)
      - at most 10 (own row)
      - 4.9
      - 1.3
@@ -554,26 +554,29 @@ extracted core:
      - 0.669 / 0.615, 7
      - 6.5 / 6.4
 
-The model's KVCO is below the transistors' at every corner, and its frequency at the tuning ends
-is 0.1 to 0.5% low. The branch calculation alone, without the tanh, gives a KVCO 5 to 8% low, and
-the tanh's shape error moves this by up to 6% either way. The rest was not traced. The computed
-gate swing agrees with a transistor run within 1%, and neither the tank's own waveform nor the
-energy integral of the nonlinear tank in place of the fundamental moves the KVCO by more than
-1.5%. The model's amplitude is up to 9% above the transistors' at code 7.
+At the fitted code, the model's KVCO is below the transistors' at every corner, and its frequency
+at the tuning ends is 0.1 to 0.5% low. The branch calculation alone, without the tanh, gives a KVCO
+5 to 8% low, and the tanh's shape error moves this by up to 6% either way. The rest was not traced.
+The computed gate swing agrees with a transistor run within 1%, and neither the tank's own waveform
+nor the energy integral of the nonlinear tank in place of the fundamental moves the KVCO by more
+than 1.5%. The model's amplitude is up to 9% above the transistors' at code 7.
 
 Tuning
 ------
 
-The tuning curves and the gain KVCO are records too long for CI's transistor runs, so they come
-from the model fitted at each corner. ``make curves`` runs the model bench at the four corners
-into ``build/signoff/curves`` and draws the figure with ``doc/plot_tuning.py``. The figure shows the eight codes at tt and the band edges at every corner, code 7 at VTUNE 0.2 V
-(lowest) and code 0 at 1.6 V (highest).
+The tuning curves are records too long for CI's transistor runs, so they come from the model fitted
+at each corner. ``make curves`` runs the model bench at the four corners into
+``build/signoff/curves`` and draws the figure with ``doc/plot_tuning.py``. The figure shows the
+eight codes at tt and the band edges at every corner, code 7 at VTUNE 0.2 V (lowest) and code 0 at
+1.6 V (highest).
 
 .. image:: tuning.png
    :alt: model tuning curves of the eight codes at tt with the band edges at every corner
 
-KVCO at VTUNE 0.9 V falls from 190 MHz/V (code 0) to 126 MHz/V (code 7) at tt, from 229 to
-157 MHz/V at ss_cold, from 168 to 108 MHz/V at ss_hot and from 160 to 102 MHz/V at ff_hot. At the
+KVCO at VTUNE 0.9 V is given for the fitted code of each corner only, as the transistors' figure
+in the model bench's table above. The model's KVCO is held against the transistors at that code
+alone (own row model_kvco), and no run of the project compares it at another code, so the slopes
+of the other codes' curves in the figure are the model's and give no KVCO of the macro. At the
 band edges the model stays within 0.3% of the tune bench on the extracted core: code 7 at 0.2 V
 gives 2317.9 MHz at ss_cold against 2324.3 MHz for tune_low, and code 0 at 1.6 V gives 2571.8 MHz
 at ss_hot against 2576.8 MHz for tune_high. The figure is drawn from the model bench's CSVs of

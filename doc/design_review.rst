@@ -373,6 +373,12 @@ loss in the drawn core).
        periods), wake_time_early_enable and wake_freq_early_enable.
      - rewake: DET 1.8 V at the cut, READY 274.3 ns after the second enable and 232.6 ns after the
        swing; wakephase: 252.1 ns, 0.0192%
+   * - D13
+     - The datasheet gave KVCO of codes 0 and 7 from the model, held against the transistors at
+       the fitted code only.
+     - wrong loop gain
+     - Withdrawn; the fitted code's transistor KVCO stays.
+     - none; documents only
 
 
 Review of the transformer variant's plan

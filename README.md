@@ -60,7 +60,7 @@ have; the detector and the bank are the base design's, unchanged.
 | det_threshold_mismatch (own row), 30 samples | at most 0.36 V | 0.300 V, tt | met | shared detector, not rerun |
 | model_freq, model against the extracted core, VTUNE 0.9 V, worst code | at most 1% | 0.105%, tt | met | not built, pending |
 | model_freq_ends (own row), codes 0, 4 and 7 at VTUNE 0.2 and 1.6 V | at most 1% | 0.528%, ff_hot | met | not built |
-| model_kvco (own row), KVCO at VTUNE 0.9 V | at most 10% | 8.70%, ss_hot | met | not built |
+| model_kvco (own row), KVCO at VTUNE 0.9 V on the fitted code | at most 10% | 8.70%, ss_hot | met | not built |
 | bank_msb_step (own row), step from code 3 to 4 over the mean step, tt | 0.8 to 1.2 | 1.006 | met | shared bank, not rerun |
 | wake_time_early_enable and wake_freq_early_enable (own rows), EN 1 ns before an edge, tt | 500 ns, 0.1% | 252.1 ns, 0.019% | met | not run |
 | rewake_stale_det, rewake_time and rewake_after_swing (own rows), second enable after one cut with DET set, tt | DET at least 0.9 V, at most 500 ns, at least 125 ns | 1.8 V, 274.3 ns, 232.6 ns | met | not run |
@@ -289,9 +289,8 @@ Verilog model lacks) and 1.0004 ns through the wrapper (its delay at tt in the r
 compiled by OpenVAF (`make osdi`, part of `make build`). The command bench `model` fits it at each
 corner from AC and transient runs of the analog macro with the extracted core, and holds it
 against transients of the eight codes at VTUNE 0.9 V for the row model_freq, of codes 0, 4 and 7
-at VTUNE 0.2 and 1.6 V for the own row model_freq_ends and of the KVCO at 0.9 V for the own row
-model_kvco, none of which the fit uses. `make curves` runs
-it at the four corners and draws `doc/tuning.png`. The model, its fit and its results are
+at VTUNE 0.2 and 1.6 V for the own row model_freq_ends and of the fitted code's KVCO at 0.9 V for
+the own row model_kvco, none of which the fit uses. `make curves` runs it at the four corners and draws `doc/tuning.png`. The model, its fit and its results are
 described in doc/datasheet.rst.
 
 ## Build and test
