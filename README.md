@@ -309,41 +309,51 @@ make curves            # model bench at four corners, then doc/tuning.png
 make signoff-tx        # full sign-off of the transformer variant, outside CI
 ```
 
-`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). The last `.ci/run`
-on a clean clone with an empty HOME, of 2026-12-25, took 2068 s on an 8-core host of AMD EPYC
-(Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml`, `signoff/core_rc.toml`,
-`signoff/kinvo.toml`, `signoff/core_tx.toml` and `signoff/kinvo_tx.toml`, and `SIGNOFF OPEN` for
-`signoff/core_tx_rc.toml`, whose two missed rows stand in `signoff/pending`. It used 9,219
-CPU-seconds (153.6 CPU-minutes, user plus system, `.ci/run` whole with the build and the Python
-installs, so `make test` alone used less). Two runs before it of the same benches gave every
-figure the same in 2148 s and 9,641 CPU-seconds (160.7 CPU-minutes) and in 2106 s and 9,476
-CPU-seconds (157.9 CPU-minutes), but for `signoff/core_rc.toml`: on a GDS identical in every layer's shapes
-and with the same capacitance-only extraction, Magic's resistance extraction
-numbered its nodes otherwise in the last run, and the base core's Q and start-up margins moved by
-up to 0.8% (64.1 and 51.9 before, 63.7 and 51.7 in the last run; every row still met). The
-variant's resistance extraction gave the same figures in all three runs. The run before those, with every configuration on the
-host's default number of workers, the variant's tune at 4 ps and a separate core bench and
-varactor-path deck for the variant, took 1651 s and 11,523 CPU-seconds (192.1 CPU-minutes), over
-the 3 CPU-hours: six configurations with a worker per core each crowded the 8 cores. Each
-configuration now runs on a few workers of its own (4 for `signoff/kinvo.toml`, 2 for
-`signoff/kinvo_tx.toml`, 1 for each core's), which took the CPU time down by a sixth and the
-wall time up by 417 to 497 s. The CI figures of this README and of the datasheet's variant section come
-from these runs of 2026-12-25. The datasheet's per-corner tables of the base design are from the CI
-run of 2026-12-24 and were not rerun into it; of the worst figures in this README's table, the
-run of 2026-12-25 moved the amplitude at ss_hot (0.561 against 0.562 V, the amp bench's 9.7 ps
-step), tune_high (2576.7 against 2576.8 MHz) and the overlap (66.6 against 66.7 MHz, the tune
-runs of 30 ns), and gave the rest the same. On a 2-core host 154
-CPU-minutes give at least 77 minutes of wall time, within CI's two hours.
+`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). The last `.ci/run` on
+a clean clone with an empty HOME, of 2026-12-25 after a change to the documents alone, exited 0 in
+2690 s with the same `SIGNOFF` lines as the run below, and used 11,880 CPU-seconds (198.0
+CPU-minutes, `.ci/run` whole), over the 3 CPU-hours. Its benches were those of the run below, and
+its base core's resistance-extraction figures those of the two runs before that (lowest tank Q 64.1
+at code 0 and 51.9 at code 7). On the same host a lone `signoff sim signoff/kinvo.toml wakephase
+--corner tt -j 1` then took 284 CPU-seconds against 214 in doc/design_notes.rst (CPU time of the
+benches), so the host gave about a third less work per CPU-second than in the runs below. On a
+2-core host 198 CPU-minutes give at least 99 minutes of wall time, within CI's two hours; the 3
+CPU-hour bar stands in `signoff/pending` as unmet.
 
-The CPU time was brought under 3 hours without dropping a row's run or a mismatch sample. The
-code search measures the large-signal ratio with a kicked run, so every searched bench runs its
-own transient once (the stale first guess had doubled wake and push at tt). Push and its VVARB
-case share the run at nominal supply. Tune and push read 40 and 60 ns after a kick from the
-operating point, amp ends at 120 ns, the detector's runs end after their two settled decisions,
-the wake runs end 150 ns past READY with the settled frequency of a kicked run as a second
-reference, and the wake's noise seed ends 150 ns after EN. The coil fault, which reran amp at
-four corners, is replaced by a fault in the bank caught at tt. The CPU time of every bench and
-what each step saved are in doc/design_notes.rst, section CPU time of the benches.
+The run before it, on a clean clone with an empty HOME, of 2026-12-25, took 2068 s on an 8-core
+host of AMD EPYC (Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml`,
+`signoff/core_rc.toml`, `signoff/kinvo.toml`, `signoff/core_tx.toml` and `signoff/kinvo_tx.toml`,
+and `SIGNOFF OPEN` for `signoff/core_tx_rc.toml`, whose two missed rows stand in `signoff/pending`.
+It used 9,219 CPU-seconds (153.6 CPU-minutes, user plus system, `.ci/run` whole with the build and
+the Python installs, so `make test` alone used less). Two runs before it of the same benches gave
+every figure the same in 2148 s and 9,641 CPU-seconds (160.7 CPU-minutes) and in 2106 s and 9,476
+CPU-seconds (157.9 CPU-minutes), but for `signoff/core_rc.toml`: on a GDS identical in every
+layer's shapes and with the same capacitance-only extraction, Magic's resistance extraction
+numbered its nodes otherwise in that run, and the base core's Q and start-up margins moved by
+up to 0.8% (64.1 and 51.9 before, 63.7 and 51.7 in that run; every row still met). The
+variant's resistance extraction gave the same figures in all three runs. The run before those, with
+every configuration on the host's default number of workers, the variant's tune at 4 ps and a
+separate core bench and varactor-path deck for the variant, took 1651 s and 11,523 CPU-seconds
+(192.1 CPU-minutes), over the 3 CPU-hours: six configurations with a worker per core each crowded
+the 8 cores. Each configuration now runs on a few workers of its own (4 for `signoff/kinvo.toml`, 2
+for `signoff/kinvo_tx.toml`, 1 for each core's), which took the CPU time down by a sixth and the
+wall time up by 417 to 497 s. The CI figures of this README and of the datasheet's variant section
+come from these runs of 2026-12-25. The datasheet's per-corner tables of the base design are from
+the CI run of 2026-12-24 and were not rerun into it; of the worst figures in this README's table,
+the run of 2026-12-25 moved the amplitude at ss_hot (0.561 against 0.562 V, the amp bench's 9.7 ps
+step), tune_high (2576.7 against 2576.8 MHz) and the overlap (66.6 against 66.7 MHz, the tune runs
+of 30 ns), and gave the rest the same. On a 2-core host 154 CPU-minutes give at least 77 minutes of
+wall time, within CI's two hours.
+
+The CPU time was brought from 289 to 154 CPU-minutes without dropping a row's run or a mismatch
+sample. The code search measures the large-signal ratio with a kicked run, so every searched bench
+runs its own transient once (the stale first guess had doubled wake and push at tt). Push and its
+VVARB case share the run at nominal supply. Tune and push read 40 and 60 ns after a kick from the
+operating point, amp ends at 120 ns, the detector's runs end after their two settled decisions, the
+wake runs end 150 ns past READY with the settled frequency of a kicked run as a second reference,
+and the wake's noise seed ends 150 ns after EN. The coil fault, which reran amp at four corners, is
+replaced by a fault in the bank caught at tt. The CPU time of every bench and what each step saved
+are in doc/design_notes.rst, section CPU time of the benches.
 
 The wall time is still over the 30 minutes that CI aims at. The 8 wake mismatch samples, the
 nominal wake run of each corner, the model bench at four corners and the 30 detector mismatch
