@@ -309,16 +309,18 @@ make curves            # model bench at four corners, then doc/tuning.png
 make signoff-tx        # full sign-off of the transformer variant, outside CI
 ```
 
-`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). The last `.ci/run` on
-a clean clone with an empty HOME, of 2026-12-25 after a change to the documents alone, exited 0 in
-2690 s with the same `SIGNOFF` lines as the run below, and used 11,880 CPU-seconds (198.0
-CPU-minutes, `.ci/run` whole), over the 3 CPU-hours. Its benches were those of the run below, and
-its base core's resistance-extraction figures those of the two runs before that (lowest tank Q 64.1
-at code 0 and 51.9 at code 7). On the same host a lone `signoff sim signoff/kinvo.toml wakephase
---corner tt -j 1` then took 284 CPU-seconds against 214 in doc/design_notes.rst (CPU time of the
-benches), so the host gave about a third less work per CPU-second than in the runs below. On a
-2-core host 198 CPU-minutes give at least 99 minutes of wall time, within CI's two hours; the 3
-CPU-hour bar stands in `signoff/pending` as unmet.
+`make test` is what CI runs (`.ci/run`, which also prints `signoff/pending`). The last two
+`.ci/run`s on clean clones with an empty HOME, of 2026-12-25 after a change to the documents alone,
+exited 0 in 2690 and 2756 s with the same `SIGNOFF` lines as the run below, and used 11,880 and
+12,357 CPU-seconds (198.0 and 205.9 CPU-minutes, `.ci/run` whole), over the 3 CPU-hours. Their
+benches were those of the run below and gave the worst figures of this README's table, but for the
+base core's resistance extraction, which varies from run to run as described below: lowest tank Q
+64.1 at code 0 and 51.9 at code 7 in the first, 63.7 and 51.7 in the second. Between the two, on
+the same host, a lone `signoff sim signoff/kinvo.toml wakephase --corner tt -j 1` took 284
+CPU-seconds against 214 in doc/design_notes.rst (CPU time of the benches), so the host gave about a
+third less work per CPU-second than in the runs below. On a 2-core host 206 CPU-minutes give at
+least 103 minutes of wall time, within CI's two hours; the 3 CPU-hour bar stands in
+`signoff/pending` as unmet.
 
 The run before it, on a clean clone with an empty HOME, of 2026-12-25, took 2068 s on an 8-core
 host of AMD EPYC (Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml`,
