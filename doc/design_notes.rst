@@ -837,6 +837,13 @@ The model bench doubled, because it now judges the model on transients that the 
 Its transients stay at 60 ns (Shorter model transients). No row's run and no mismatch sample was
 dropped.
 
+CPU time over 3 hours on a slower host
+   Two ``.ci/run``\ s of 2026-12-25 on clean clones, with the benches of the 153.6 CPU-minute run
+   above and the same figures, took 198.0 and 205.9 CPU-minutes (2690 and 2756 s wall). The cause
+   is the host: between the two, ``signoff sim signoff/kinvo.toml wakephase --corner tt -j 1``
+   took 284 CPU-s against the 214 of the table above. No fix yet: the bar stands in
+   ``signoff/pending`` (ci_cpu_time) until the benches are shortened by design.
+
 Corner crossings
 ----------------
 

@@ -287,11 +287,11 @@ Verilog model lacks) and 1.0004 ns through the wrapper (its delay at tt in the r
 
 `model/kinvo_vco.va` is the Verilog-A model of the oscillator for the synthesizer's simulations,
 compiled by OpenVAF (`make osdi`, part of `make build`). The command bench `model` fits it at each
-corner from AC and transient runs of the analog macro with the extracted core, and holds it
-against transients of the eight codes at VTUNE 0.9 V for the row model_freq, of codes 0, 4 and 7
-at VTUNE 0.2 and 1.6 V for the own row model_freq_ends and of the fitted code's KVCO at 0.9 V for
-the own row model_kvco, none of which the fit uses. `make curves` runs it at the four corners and draws `doc/tuning.png`. The model, its fit and its results are
-described in doc/datasheet.rst.
+corner from AC and transient runs of the analog macro with the extracted core, and holds it against
+transients of the eight codes at VTUNE 0.9 V for the row model_freq, of codes 0, 4 and 7 at VTUNE
+0.2 and 1.6 V for the own row model_freq_ends and of the fitted code's KVCO at 0.9 V for the own
+row model_kvco, none of which the fit uses. `make curves` runs it at the four corners and draws
+`doc/tuning.png`. The model, its fit and its results are described in doc/datasheet.rst.
 
 ## Build and test
 
@@ -322,7 +322,7 @@ third less work per CPU-second than in the runs below. On a 2-core host 206 CPU-
 least 103 minutes of wall time, within CI's two hours; the 3 CPU-hour bar stands in
 `signoff/pending` as unmet.
 
-The run before it, on a clean clone with an empty HOME, of 2026-12-25, took 2068 s on an 8-core
+The run before them, on a clean clone with an empty HOME, of 2026-12-25, took 2068 s on an 8-core
 host of AMD EPYC (Zen 1, 2 GHz) and exited 0, with `SIGNOFF PASS` for `signoff/core.toml`,
 `signoff/core_rc.toml`, `signoff/kinvo.toml`, `signoff/core_tx.toml` and `signoff/kinvo_tx.toml`,
 and `SIGNOFF OPEN` for `signoff/core_tx_rc.toml`, whose two missed rows stand in `signoff/pending`.
@@ -331,21 +331,21 @@ the Python installs, so `make test` alone used less). Two runs before it of the 
 every figure the same in 2148 s and 9,641 CPU-seconds (160.7 CPU-minutes) and in 2106 s and 9,476
 CPU-seconds (157.9 CPU-minutes), but for `signoff/core_rc.toml`: on a GDS identical in every
 layer's shapes and with the same capacitance-only extraction, Magic's resistance extraction
-numbered its nodes otherwise in that run, and the base core's Q and start-up margins moved by
-up to 0.8% (64.1 and 51.9 before, 63.7 and 51.7 in that run; every row still met). The
-variant's resistance extraction gave the same figures in all three runs. The run before those, with
-every configuration on the host's default number of workers, the variant's tune at 4 ps and a
-separate core bench and varactor-path deck for the variant, took 1651 s and 11,523 CPU-seconds
-(192.1 CPU-minutes), over the 3 CPU-hours: six configurations with a worker per core each crowded
-the 8 cores. Each configuration now runs on a few workers of its own (4 for `signoff/kinvo.toml`, 2
-for `signoff/kinvo_tx.toml`, 1 for each core's), which took the CPU time down by a sixth and the
-wall time up by 417 to 497 s. The CI figures of this README and of the datasheet's variant section
-come from these runs of 2026-12-25. The datasheet's per-corner tables of the base design are from
-the CI run of 2026-12-24 and were not rerun into it; of the worst figures in this README's table,
-the run of 2026-12-25 moved the amplitude at ss_hot (0.561 against 0.562 V, the amp bench's 9.7 ps
-step), tune_high (2576.7 against 2576.8 MHz) and the overlap (66.6 against 66.7 MHz, the tune runs
-of 30 ns), and gave the rest the same. On a 2-core host 154 CPU-minutes give at least 77 minutes of
-wall time, within CI's two hours.
+numbered its nodes otherwise in that run, and the base core's Q and start-up margins moved by up to
+0.8% (64.1 and 51.9 before, 63.7 and 51.7 in that run; every row still met). The variant's
+resistance extraction gave the same figures in all three runs. The run before those, with every
+configuration on the host's default number of workers, the variant's tune at 4 ps and a separate
+core bench and varactor-path deck for the variant, took 1651 s and 11,523 CPU-seconds (192.1
+CPU-minutes), over the 3 CPU-hours: six configurations with a worker per core each crowded the 8
+cores. Each configuration now runs on a few workers of its own (4 for `signoff/kinvo.toml`, 2 for
+`signoff/kinvo_tx.toml`, 1 for each core's), which took the CPU time down by a sixth and the wall
+time up by 417 to 497 s. The CI figures of this README and of the datasheet's variant section come
+from these runs of 2026-12-25. The datasheet's per-corner tables of the base design are from the CI
+run of 2026-12-24 and were not rerun into it; of the worst figures in this README's table, the run
+of 2026-12-25 moved the amplitude at ss_hot (0.561 against 0.562 V, the amp bench's 9.7 ps step),
+tune_high (2576.7 against 2576.8 MHz) and the overlap (66.6 against 66.7 MHz, the tune runs of 30
+ns), and gave the rest the same. On a 2-core host 154 CPU-minutes give at least 77 minutes of wall
+time, within CI's two hours.
 
 The CPU time was brought from 289 to 154 CPU-minutes without dropping a row's run or a mismatch
 sample. The code search measures the large-signal ratio with a kicked run, so every searched bench
